@@ -1,0 +1,63 @@
+# sawcol build
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+BUILD := build
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
+SEQ_VVP := $(BUILD)/rtl/sawcol_seq.vvp
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+APT_PACKAGES := gnuplot-nox
+
+.PHONY: all xschem rtl deps signoff test check column clean
+all: xschem rtl
+
+xschem: $(NETLISTS)
+
+# Netlist one leaf block as a subcircuit. xschem wants its own folder in HOME
+# before parallel runs, and keeps undo in memory to avoid clashing temp files.
+$(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) $<
+	@test -s $@
+
+rtl: $(SEQ_VVP)
+
+$(SEQ_VVP): $(wildcard rtl/*.sv)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ rtl/sawcol_seq.sv
+
+# Install what the benches and plots need, only where it is missing.
+deps:
+	@missing=""; for package in $(APT_PACKAGES); do \
+	  dpkg -s $$package >/dev/null 2>&1 || missing="$$missing $$package"; done; \
+	if [ -n "$$missing" ]; then \
+	  echo "installing$$missing"; \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
+	fi
+	@for tool in xschem ngspice iverilog vvp tclsh signoff gnuplot; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+
+# Run every sign-off configuration whole. OPEN passes here, because every
+# open item is on signoff/pending; FAIL and ERROR stop the build.
+signoff: all
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test:
+	tclsh tests/all.tcl
+
+check: signoff test
+
+# Main job: the column bench at the typical corner, with its waveform
+column: all
+	signoff sim signoff/sawcol.toml column --corner tt_27C_1v80
+	tclsh scripts/plot_column.tcl build/signoff/sawcol.sim.column/spec/column/tt_27C_1v80 doc/column_tt.png
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,155 @@
+Design review
+=============
+
+The plan was read by reviewers who had only the requirements and the plan,
+and again later for a second set of cases. Each finding below gives the case
+that failed, how serious it is, the fix that the design now carries, and the
+bench, test or run of this project that shows it. Bench names are those of
+``signoff/sawcol.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A standard transmission gate passing 0.7 to 1.1 V at ss, -10 C,
+       1.62 V has both devices below threshold (30 kOhm to 1 MOhm), which
+       puts a pole inside the AZ loop and opens the Y feedback at the top
+       of the swing.
+     - Serious
+     - ``sawcol_tgate_mid`` uses nfet_01v8_lvt and pfet_01v8_lvt, sized for
+       8 kOhm or less at that corner, and its resistance sits in both loops.
+     - ``switch`` (row ``switch``, ron_mid_kohm at every corner);
+       ``loop`` and ``settle`` at ss_m10C_1v62.
+   * - D2
+     - The noise budget left out the loop's noise gain of 2 in Y and the
+       samples held when R, S and AZ open; with Cc of 1 pF the total was
+       231 to 320 uV.
+     - Serious
+     - Cc of 2 pF per side, 2 uA tail, folding sources and sinks at
+       0.25 V of overdrive or more.
+     - ``noise`` at 85 C in both modes, every corner, with each term
+       printed.
+   * - D3
+     - cmc, the Y-state inputs and the shorted left plates have no DC path,
+       so a plain operating point rails the outputs and gives a false
+       margin or noise figure.
+     - Serious
+     - The loop and noise benches run the transient into the state under
+       test, hold each floating node at its transient value through a
+       bench-only path that is open at the loop's frequencies, and stop
+       when the operating point differs by more than 2 mV.
+     - ``loop`` and ``noise`` (their ``opcheck`` post step);
+       tcltest ``post-opcheck-miss`` in ``tests/measure.test``.
+   * - D4
+     - A speed change reached the bias at once but the timing only at the
+       next row, and a 200 ns glitch during Y collapsed every current.
+     - Serious
+     - The sequencer's registered ``spd`` changes only at tick 0 and
+       drives the bias through a kit buffer.
+     - ``modes`` (row ``modes``); ``seq_bench``.
+   * - D5
+     - The CMFB was frozen in reset and refreshed once a row, so the common
+       mode was 75 to 190 mV off at the third Y, and could latch with both
+       outputs at ground.
+     - Serious
+     - C1 and C2 alternate several times a row outside ticks 19 to 66 and
+       during reset, reset is held 20 us, and figures are read only after
+       a spare row.
+     - ``startup`` at every corner, from discharged capacitors and from
+       outputs held at 0 V.
+   * - D6
+     - With pfet_01v8 the class-AB PMOS gate falls below the NMOS gate at
+       ss, -10 C, 1.62 V, and the floating source's diode stack does not
+       fit.
+     - Serious
+     - Output PMOS, floating PMOS and its stack are pfet_01v8_lvt with L of
+       0.35 to 0.5 um.
+     - ``ota_op`` (sat_margin_mv) at ss_m10C_1v62; ``loop``, ``settle``
+       and ``column`` there.
+   * - D7
+     - A 2 uA sink leaves a 350 mV row near 30 mV on the column when cold,
+       with the sink in triode.
+     - Serious
+     - 1 uA sink in weak inversion and a wide SEL device.
+     - ``column`` and ``inl`` print col_min_v at ss_m10C_1v62.
+   * - D8
+     - An analog 4 MHz clock makes every edge a breakpoint, and the slow
+       INL run would take 15 to 35 minutes a corner.
+     - Serious
+     - The sequencer runs in d_cosim on a digital clock, so only the phases
+       are analog events.
+     - CPU time of each bench, listed in the README.
+   * - D9
+     - The supply table left out the sequencer (about 2.8 uA at 4 MHz).
+     - Serious
+     - The sequencer is shared by the array and runs from the digital
+       supply, with only its prescaler at 4 MHz in slow mode.
+     - ``idd`` for the column's own supply; the sequencer's own current is
+       not simulated yet (pending item ``sequencer_current``).
+   * - m1
+     - Reset entered during Y dropped Y and raised AZ on one edge.
+     - Minor
+     - Synchronous reset, AZ one tick after Y falls.
+     - ``seq_bench``; ``modes`` (reset during Y).
+   * - m2
+     - The first row after reset ran before ``fast`` had passed its
+       synchroniser.
+     - Minor
+     - The row counter waits two clocks after reset.
+     - ``seq_bench``.
+   * - m3
+     - A passive CMFB acting on the first stage can close a positive loop,
+       because the class-AB stage inverts.
+     - Minor
+     - cmc closes a negative loop through both stages.
+     - ``loop`` (pm_cm_deg); ``ota_ac``.
+   * - m4
+     - Slewing takes 0.35 us for 175 mV, not 0.2 us.
+     - Minor
+     - The settling budget uses (I_tail / 2) / Cc.
+     - ``settle``.
+   * - m5
+     - Folding sources equal to the tail starve a cascode branch while
+       slewing.
+     - Minor
+     - Folding sources carry 1.2 times the tail.
+     - ``settle``.
+   * - m6
+     - Junction leakage at 85 C is about 70 fA per switch, not a few fA.
+     - Minor
+     - None needed; the droop is about 10 uV over a slow row.
+     - ``inl`` at ss_85C_1v62 and ff_85C_1v98.
+   * - m7
+     - The capacitors are 0.89 pF at ff with cap low, so kT/C is 75 uV.
+     - Minor
+     - The noise bench takes the capacitance at its own corner.
+     - ``noise``.
+   * - m8
+     - Slow mode was claimed to improve the ratio of the poles; with both
+       stages in weak inversion it stays about the same.
+     - Minor
+     - Stability is shown in both modes.
+     - ``loop`` in both modes.
+   * - R1
+     - C2 refreshed the CMFB between the R and S samples, so the two held
+       common modes differed by about 280 uV of kT/C noise, which the
+       noise bench did not count.
+     - Serious
+     - C1 and C2 stay low from tick 19 to 66, so both samples see the same
+       held common mode, and the noise bench adds the OTA's common-mode
+       noise at the sampling instants.
+     - ``seq_bench`` (C1 and C2 against ticks 19 to 66); ``noise``.
+   * - R2
+     - The ADC sampled on the edge of Y that opens the feedback switches,
+       so their charge injection (about 2 mV) could reach the held sample.
+     - Serious
+     - The sequencer's ``smp`` output falls at the start of tick 65, one
+       tick before Y, and the column, settle and INL figures are read at
+       that edge.
+     - ``seq_bench`` (smp against Y); ``column``, ``settle``, ``inl``.

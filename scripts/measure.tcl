@@ -1,0 +1,140 @@
+# sawcol bench measurements
+
+namespace eval measure {}
+
+# Read a bench record file. Each line is a name followed by one or more
+# numbers, and '#' starts a comment. Any other line is an error, so a
+# garbled or truncated file never yields a figure.
+proc measure::read_records {path} {
+    if {![file readable $path]} {
+        error "record file $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set records {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] < 2} {
+            error "$path:$number: no value after '[lindex $words 0]'"
+        }
+        set values {}
+        foreach word [lrange $words 1 end] {
+            if {![string is double -strict $word] || [string match -nocase *nan* $word] || [string match -nocase *inf* $word]} {
+                error "$path:$number: '$word' is not a number"
+            }
+            lappend values [expr {double($word)}]
+        }
+        dict lappend records [lindex $words 0] $values
+    }
+    if {[dict size $records] == 0} {
+        error "record file $path holds no records"
+    }
+    return $records
+}
+
+# Return every record of one name, or fail when there is none.
+proc measure::records_of {records name {width 1}} {
+    if {![dict exists $records $name]} {
+        error "no '$name' record"
+    }
+    set rows [dict get $records $name]
+    foreach row $rows {
+        if {[llength $row] != $width} {
+            error "'$name' record has [llength $row] values, expected $width"
+        }
+    }
+    return $rows
+}
+
+# End-point INL in mV of output against input, both in volts. The line runs
+# through the points with the smallest and largest input.
+proc measure::inl_endpoint_mv {points} {
+    if {[llength $points] < 3} {
+        error "INL needs three points or more, got [llength $points]"
+    }
+    set sorted [lsort -real -index 0 $points]
+    lassign [lindex $sorted 0] x0 y0
+    lassign [lindex $sorted end] x1 y1
+    if {$x1 - $x0 <= 0.0} {
+        error "INL points span no input range"
+    }
+    set slope [expr {($y1 - $y0) / ($x1 - $x0)}]
+    set worst 0.0
+    foreach point $sorted {
+        lassign $point x y
+        set deviation [expr {abs($y - ($y0 + $slope * ($x - $x0)))}]
+        if {$deviation > $worst} { set worst $deviation }
+    }
+    return [expr {$worst * 1000.0}]
+}
+
+# Root-sum-square of noise terms, each a list of name and microvolts.
+proc measure::noise_total_uv {terms} {
+    if {[llength $terms] == 0} {
+        error "no noise terms"
+    }
+    set sum 0.0
+    foreach term $terms {
+        lassign $term name value
+        if {$value < 0.0} {
+            error "noise term $name is negative ($value uV)"
+        }
+        set sum [expr {$sum + $value * $value}]
+    }
+    return [expr {sqrt($sum)}]
+}
+
+# Largest absolute difference in mV between pairs of volts.
+proc measure::worst_difference_mv {pairs} {
+    if {[llength $pairs] == 0} {
+        error "no value pairs"
+    }
+    set worst 0.0
+    foreach pair $pairs {
+        lassign $pair first second
+        set difference [expr {abs($first - $second) * 1000.0}]
+        if {$difference > $worst} { set worst $difference }
+    }
+    return $worst
+}
+
+# Compare the operating point with the transient, node by node. Returns the
+# nodes that differ by more than the limit, each with its difference in mV.
+proc measure::operating_point_misses {nodes limit_mv} {
+    if {[llength $nodes] == 0} {
+        error "no nodes to compare"
+    }
+    set misses {}
+    foreach node $nodes {
+        lassign $node name transient operating
+        set difference [expr {abs($operating - $transient) * 1000.0}]
+        if {$difference > $limit_mv} {
+            lappend misses [list $name $difference]
+        }
+    }
+    return $misses
+}
+
+# Every record whose name starts with a prefix, as a list of name and values.
+proc measure::records_with_prefix {records prefix {width 1}} {
+    set found {}
+    dict for {name rows} $records {
+        if {[string first $prefix $name] != 0} continue
+        foreach row $rows {
+            if {[llength $row] != $width} {
+                error "'$name' record has [llength $row] values, expected $width"
+            }
+            lappend found [list [string range $name [string length $prefix] end] {*}$row]
+        }
+    }
+    if {[llength $found] == 0} {
+        error "no record starts with '$prefix'"
+    }
+    return $found
+}
