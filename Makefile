@@ -28,7 +28,7 @@ rtl: $(SEQ_VVP)
 
 $(SEQ_VVP): $(wildcard rtl/*.sv)
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ rtl/sawcol_seq.sv
+	iverilog -g2012 -s sawcol_seq -o $@ rtl/sawcol_seq.sv
 
 # Install what the benches and plots need, only where it is missing.
 deps:

@@ -11,12 +11,12 @@ C {devices/ipin.sym} -400 -220 0 0 {name=p_rs lab=rs}
 C {devices/ipin.sym} -400 -200 0 0 {name=p_tg lab=tg}
 C {devices/ipin.sym} -400 -180 0 0 {name=p_sel lab=sel}
 C {devices/iopin.sym} -400 -160 0 0 {name=p_phd lab=phd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MTG L=0.3 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MTG L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=fd}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=tg}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l3 lab=phd}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l4 lab=vss}
-T {TG: standard device, long enough to keep the transfer lag low} 60 -210 0 0 0.2 0.2 {}
+T {TG: minimum size, so its channel charge barely moves FD in a dark row} 60 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MRST L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l6 lab=rs}

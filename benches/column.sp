@@ -1,0 +1,60 @@
+sawcol column, fast rows at about 0, 175 and 350 mV
+
+.include $ROOT/spice/sawcol.spice
+.include $ROOT/spice/sawcol_core.spice
+.include $ROOT/spice/wires.spice
+.include $ROOT/benches/include/sequencer.spice
+.include $ROOT/benches/include/column_bench.spice
+
+* Photocurrent of each row in nA (1 V stands for 1 nA), taken during TG
+.param light_row1=0 light_row2=0.27 light_row3=0.55
+vlight light_nA 0 pwl(0 0 22u 0 22.01u 0 40u 0 40.01u {light_row1}
++ 60u {light_row1} 60.01u {light_row2} 80u {light_row2} 80.01u {light_row3} 100u {light_row3})
+elight light 0 light_nA 0 1n
+
+* Reset for 20 us, fast mode, clock running
+vrst rst_n_src 0 pwl(0 0 20u 0 20.01u {vdd})
+vfast fast_src 0 {vdd}
+vclken clk_en 0 {vdd}
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(col) v(r) v(s) v(smp) v(y)
+tran 20n 100u 0 200n
+
+* Read the three measured rows after the spare one
+let error = vector(3)
+let swing = vector(3)
+let index = 0
+while index < 3
+  let fall = index + 2
+  let row = index + 1
+  meas tran t_r when v(r)=0.8 fall=$&fall
+  meas tran t_s when v(s)=0.8 fall=$&fall
+  meas tran t_smp when v(smp)=0.8 fall=$&fall
+  meas tran v_reset find v(col) at=t_r
+  meas tran v_signal find v(col) at=t_s
+  meas tran v_outp find v(outp) at=t_smp
+  meas tran v_outn find v(outn) at=t_smp
+  let swing[index] = v_reset - v_signal
+  let error[index] = (v_outp - v_outn) - swing[index]
+  let swing_now = swing[index]
+  let error_now = error[index]
+  echo "row $&row: swing $&swing_now V, output error $&error_now V"
+  let index = index + 1
+end
+
+meas tran col_min_v min v(col) from=40u to=100u
+let cds_error_mv = vecmax(abs(error)) * 1000
+let swing_max_mv = vecmax(swing) * 1000
+echo "cds_error_mv = $&cds_error_mv"
+echo "swing_max_mv = $&swing_max_mv"
+echo "col_min_v = $&col_min_v"
+
+* Waveform for the datasheet plot
+let vout = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.dat vout v(col) v(y)
+.endc
+.end

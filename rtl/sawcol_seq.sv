@@ -1,0 +1,163 @@
+// Column phase sequencer
+
+`timescale 1ns / 1ps
+
+module sawcol_seq (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic fast,
+    output logic rs,
+    output logic tg,
+    output logic r,
+    output logic s,
+    output logic y,
+    output logic az,
+    output logic c1,
+    output logic c2,
+    output logic spd,
+    output logic smp
+);
+
+  localparam int ROW_TICKS = 80;
+  localparam int SLOW_CLOCKS = 20;
+
+  typedef enum logic [2:0] {
+    RUN   = 3'd0,
+    ENTRY = 3'd1,
+    HOLD  = 3'd2,
+    WAIT1 = 3'd3,
+    WAIT2 = 3'd4
+  } state_t;
+
+  state_t state;
+  logic [6:0] tick;
+  logic [4:0] prescale;
+  logic fast_meta, fast_sync;
+  logic resumed;
+
+  logic step;
+  logic [6:0] next_tick;
+  logic row_start;
+  logic refresh;
+  logic c1_next, c2_next;
+
+  // Synchronise the speed pin
+  always_ff @(posedge clk) begin
+    fast_meta <= fast;
+    fast_sync <= fast_meta;
+  end
+
+  // Advance one tick per clock in fast mode, per 20 clocks in slow mode
+  assign step = spd || prescale == 5'(SLOW_CLOCKS - 1);
+  assign next_tick = (tick == 7'(ROW_TICKS - 1)) ? 7'd0 : tick + 7'd1;
+  assign row_start = next_tick == 7'd0;
+
+  // Decode the refresh phases of the next tick
+  assign refresh = next_tick < 7'd19 || next_tick > 7'd66;
+  assign c1_next = next_tick[2:0] <= 3'd2;
+  assign c2_next = next_tick[2:0] >= 3'd4 && next_tick[2:0] <= 3'd6;
+
+  always_ff @(posedge clk) begin
+    case (state)
+      RUN: begin
+        if (!rst_n) begin
+          // Drop Y and every column phase now and raise AZ one tick later.
+          // Restarting the prescaler makes that a whole tick in slow mode too.
+          {rs, tg, r, s, y, smp} <= '0;
+          prescale <= '0;
+          state <= ENTRY;
+        end else if (step) begin
+          tick <= next_tick;
+          prescale <= '0;
+          if (row_start)
+            spd <= fast_sync;
+          if (next_tick == 7'd3)
+            resumed <= 1'b0;
+          rs  <= next_tick >= 7'd1  && next_tick <= 7'd8;
+          r   <= next_tick >= 7'd10 && next_tick <= 7'd21;
+          tg  <= next_tick >= 7'd23 && next_tick <= 7'd30;
+          s   <= next_tick >= 7'd32 && next_tick <= 7'd43;
+          az  <= next_tick <= 7'd44 || next_tick >= 7'd67;
+          y   <= next_tick >= 7'd46 && next_tick <= 7'd65;
+          smp <= next_tick >= 7'd46 && next_tick <= 7'd64;
+          c1  <= refresh && c1_next && !resumed;
+          c2  <= refresh && c2_next;
+        end else begin
+          prescale <= prescale + 5'd1;
+        end
+      end
+
+      ENTRY: begin
+        if (step) begin
+          tick <= next_tick;
+          prescale <= '0;
+          if (row_start)
+            spd <= fast_sync;
+          az <= 1'b1;
+          c1 <= c1_next && !rst_n;
+          c2 <= c2_next && !rst_n;
+          if (rst_n)
+            state <= WAIT1;
+          else
+            state <= HOLD;
+        end else begin
+          prescale <= prescale + 5'd1;
+        end
+      end
+
+      // Keep the refresh phases running while reset is held
+      HOLD: begin
+        if (rst_n) begin
+          {c1, c2} <= '0;
+          state <= WAIT1;
+        end else if (step) begin
+          tick <= next_tick;
+          prescale <= '0;
+          if (row_start)
+            spd <= fast_sync;
+          c1 <= c1_next;
+          c2 <= c2_next;
+        end else begin
+          prescale <= prescale + 5'd1;
+        end
+      end
+
+      // Wait two clocks so the first row sees the synchronised speed
+      WAIT1: begin
+        {c1, c2} <= '0;
+        prescale <= '0;
+        if (rst_n)
+          state <= WAIT2;
+        else
+          state <= HOLD;
+      end
+
+      WAIT2: begin
+        prescale <= '0;
+        if (rst_n) begin
+          // Start the row at tick 0. C1 skips its first pulse, because C2
+          // may have fallen less than a tick ago when reset was released.
+          tick <= '0;
+          spd <= fast_sync;
+          resumed <= 1'b1;
+          c1 <= 1'b0;
+          state <= RUN;
+        end else begin
+          state <= HOLD;
+        end
+      end
+
+      // Load a known state from power-up or an illegal code
+      default: begin
+        {rs, tg, r, s, y, smp, c1, c2} <= '0;
+        az <= 1'b1;
+        spd <= 1'b1;
+        tick <= '0;
+        prescale <= '0;
+        resumed <= 1'b0;
+        state <= HOLD;
+      end
+    endcase
+  end
+
+endmodule

@@ -1,0 +1,273 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {sawcol_ota: folded cascode with class-AB output} -400 -1000 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -400 -800 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -400 -760 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -400 -720 0 0 {name=p3 lab=inp}
+C {devices/ipin.sym} -400 -680 0 0 {name=p4 lab=inn}
+C {devices/opin.sym} -400 -640 0 0 {name=p5 lab=outp}
+C {devices/opin.sym} -400 -600 0 0 {name=p6 lab=outn}
+C {devices/ipin.sym} -400 -560 0 0 {name=p7 lab=cmc}
+C {devices/opin.sym} -400 -520 0 0 {name=p8 lab=cmref}
+C {devices/iopin.sym} -400 -480 0 0 {name=p9 lab=ibn}
+C {devices/iopin.sym} -400 -440 0 0 {name=p10 lab=ibp}
+
+T {ibp diode, Vov near 0.3 V, 0.5 um fingers} 40 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -800 0 0 {name=MBP L=3 W=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -830 0 0 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} -20 -800 0 0 {name=l2 lab=ibp}
+C {devices/lab_pin.sym} 20 -770 0 0 {name=l3 lab=ibp}
+C {devices/lab_pin.sym} 20 -800 0 0 {name=l4 lab=vdd}
+
+T {folding source 1.5 uA plus MPS3, 0.5 um fingers as MBP} 240 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -800 0 0 {name=MPS1 L=3 W=1.5 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 -830 0 0 {name=l5 lab=vdd}
+C {devices/lab_pin.sym} 180 -800 0 0 {name=l6 lab=ibp}
+C {devices/lab_pin.sym} 220 -770 0 0 {name=l7 lab=fp}
+C {devices/lab_pin.sym} 220 -800 0 0 {name=l8 lab=vdd}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -800 0 0 {name=MPS2 L=3 W=1.5 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 -830 0 0 {name=l9 lab=vdd}
+C {devices/lab_pin.sym} 380 -800 0 0 {name=l10 lab=ibp}
+C {devices/lab_pin.sym} 420 -770 0 0 {name=l11 lab=fn}
+C {devices/lab_pin.sym} 420 -800 0 0 {name=l12 lab=vdd}
+
+T {replica of MOP at a tenth of its W/L} 640 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -800 0 0 {name=MAP1 L=1.5 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 -830 0 0 {name=l13 lab=vdd}
+C {devices/lab_pin.sym} 580 -800 0 0 {name=l14 lab=xp}
+C {devices/lab_pin.sym} 620 -770 0 0 {name=l15 lab=xp}
+C {devices/lab_pin.sym} 620 -800 0 0 {name=l16 lab=vdd}
+
+T {vfn stack source} 840 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -800 0 0 {name=MANS L=4 W=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 -830 0 0 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 780 -800 0 0 {name=l18 lab=ibp}
+C {devices/lab_pin.sym} 820 -770 0 0 {name=l19 lab=vfn}
+C {devices/lab_pin.sym} 820 -800 0 0 {name=l20 lab=vdd}
+
+T {diode in strong inversion, puts fp about 0.4 V below vdd} 1040 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -800 0 0 {name=MCP L=5 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -830 0 0 {name=l21 lab=vdd}
+C {devices/lab_pin.sym} 980 -800 0 0 {name=l22 lab=vcp}
+C {devices/lab_pin.sym} 1020 -770 0 0 {name=l23 lab=vcp}
+C {devices/lab_pin.sym} 1020 -800 0 0 {name=l24 lab=vdd}
+
+T {cmref source} 1240 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -800 0 0 {name=MCNS L=3 W=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -830 0 0 {name=l25 lab=vdd}
+C {devices/lab_pin.sym} 1180 -800 0 0 {name=l26 lab=ibp}
+C {devices/lab_pin.sym} 1220 -770 0 0 {name=l27 lab=cmref}
+C {devices/lab_pin.sym} 1220 -800 0 0 {name=l28 lab=vdd}
+
+T {class-AB output, 4 uA, strong inversion keeps ap low enough for the cascode at ff} 1440 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -800 0 0 {name=MOP1 L=0.5 W=0.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -830 0 0 {name=l29 lab=vdd}
+C {devices/lab_pin.sym} 1380 -800 0 0 {name=l30 lab=ap}
+C {devices/lab_pin.sym} 1420 -770 0 0 {name=l31 lab=outp}
+C {devices/lab_pin.sym} 1420 -800 0 0 {name=l32 lab=vdd}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -800 0 0 {name=MOP2 L=0.5 W=0.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -830 0 0 {name=l33 lab=vdd}
+C {devices/lab_pin.sym} 1580 -800 0 0 {name=l34 lab=an}
+C {devices/lab_pin.sym} 1620 -770 0 0 {name=l35 lab=outn}
+C {devices/lab_pin.sym} 1620 -800 0 0 {name=l36 lab=vdd}
+
+T {cascode, weak inversion} 240 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -600 0 0 {name=MPC1 L=0.5 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 -630 0 0 {name=l37 lab=fp}
+C {devices/lab_pin.sym} 180 -600 0 0 {name=l38 lab=vcp}
+C {devices/lab_pin.sym} 220 -570 0 0 {name=l39 lab=ap}
+C {devices/lab_pin.sym} 220 -600 0 0 {name=l40 lab=vdd}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -600 0 0 {name=MPC2 L=0.5 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 -630 0 0 {name=l41 lab=fn}
+C {devices/lab_pin.sym} 380 -600 0 0 {name=l42 lab=vcp}
+C {devices/lab_pin.sym} 420 -570 0 0 {name=l43 lab=an}
+C {devices/lab_pin.sym} 420 -600 0 0 {name=l44 lab=vdd}
+
+T {replica of MFP at its density} 640 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -600 0 0 {name=MAP2 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 -630 0 0 {name=l45 lab=xp}
+C {devices/lab_pin.sym} 580 -600 0 0 {name=l46 lab=vfp}
+C {devices/lab_pin.sym} 620 -570 0 0 {name=l47 lab=vfp}
+C {devices/lab_pin.sym} 620 -600 0 0 {name=l48 lab=vdd}
+
+T {floating source, 0.75 uA each half, MFP wide for a low vfp} 240 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=MFP1 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 -430 0 0 {name=l49 lab=ap}
+C {devices/lab_pin.sym} 180 -400 0 0 {name=l50 lab=vfp}
+C {devices/lab_pin.sym} 220 -370 0 0 {name=l51 lab=bp}
+C {devices/lab_pin.sym} 220 -400 0 0 {name=l52 lab=vdd}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=MFP2 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 -430 0 0 {name=l53 lab=an}
+C {devices/lab_pin.sym} 380 -400 0 0 {name=l54 lab=vfp}
+C {devices/lab_pin.sym} 420 -370 0 0 {name=l55 lab=bn}
+C {devices/lab_pin.sym} 420 -400 0 0 {name=l56 lab=vdd}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -400 0 0 {name=MFN1 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 -430 0 0 {name=l57 lab=ap}
+C {devices/lab_pin.sym} 580 -400 0 0 {name=l58 lab=vfn}
+C {devices/lab_pin.sym} 620 -370 0 0 {name=l59 lab=bp}
+C {devices/lab_pin.sym} 620 -400 0 0 {name=l60 lab=vss}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -400 0 0 {name=MFN2 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 -430 0 0 {name=l61 lab=an}
+C {devices/lab_pin.sym} 780 -400 0 0 {name=l62 lab=vfn}
+C {devices/lab_pin.sym} 820 -370 0 0 {name=l63 lab=bn}
+C {devices/lab_pin.sym} 820 -400 0 0 {name=l64 lab=vss}
+
+T {input pair, weak inversion} 1040 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -400 0 0 {name=M1 L=0.5 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -430 0 0 {name=l65 lab=fp}
+C {devices/lab_pin.sym} 980 -400 0 0 {name=l66 lab=inp}
+C {devices/lab_pin.sym} 1020 -370 0 0 {name=l67 lab=tail}
+C {devices/lab_pin.sym} 1020 -400 0 0 {name=l68 lab=vss}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -400 0 0 {name=M2 L=0.5 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -430 0 0 {name=l69 lab=fn}
+C {devices/lab_pin.sym} 1180 -400 0 0 {name=l70 lab=inn}
+C {devices/lab_pin.sym} 1220 -370 0 0 {name=l71 lab=tail}
+C {devices/lab_pin.sym} 1220 -400 0 0 {name=l72 lab=vss}
+
+T {cmc input, replica of MCN} 1440 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -400 0 0 {name=MCX L=20 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -430 0 0 {name=l73 lab=vbc}
+C {devices/lab_pin.sym} 1380 -400 0 0 {name=l74 lab=cmc}
+C {devices/lab_pin.sym} 1420 -370 0 0 {name=l75 lab=vss}
+C {devices/lab_pin.sym} 1420 -400 0 0 {name=l76 lab=vss}
+
+T {NMOS cascode, gate on cmref} 240 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MNC1 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -230 0 0 {name=l77 lab=bp}
+C {devices/lab_pin.sym} 180 -200 0 0 {name=l78 lab=cmref}
+C {devices/lab_pin.sym} 220 -170 0 0 {name=l79 lab=snp}
+C {devices/lab_pin.sym} 220 -200 0 0 {name=l80 lab=vss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=MNC2 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -230 0 0 {name=l81 lab=bn}
+C {devices/lab_pin.sym} 380 -200 0 0 {name=l82 lab=cmref}
+C {devices/lab_pin.sym} 420 -170 0 0 {name=l83 lab=snn}
+C {devices/lab_pin.sym} 420 -200 0 0 {name=l84 lab=vss}
+
+T {replica of MFN at its density} 640 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -200 0 0 {name=MAN2 L=1.6 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 -230 0 0 {name=l85 lab=vfn}
+C {devices/lab_pin.sym} 580 -200 0 0 {name=l86 lab=vfn}
+C {devices/lab_pin.sym} 620 -170 0 0 {name=l87 lab=xn}
+C {devices/lab_pin.sym} 620 -200 0 0 {name=l88 lab=vss}
+
+T {cmc mirror diode, density of MBP} 1040 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -1000 0 0 {name=MPD L=3 W=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -1030 0 0 {name=l89 lab=vdd}
+C {devices/lab_pin.sym} 980 -1000 0 0 {name=l90 lab=vbc}
+C {devices/lab_pin.sym} 1020 -970 0 0 {name=l91 lab=vbc}
+C {devices/lab_pin.sym} 1020 -1000 0 0 {name=l92 lab=vdd}
+
+T {cmc share of the folding source, 1.0 uA} 240 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -1000 0 0 {name=MPS3 L=3 W=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 -1030 0 0 {name=l93 lab=vdd}
+C {devices/lab_pin.sym} 180 -1000 0 0 {name=l94 lab=vbc}
+C {devices/lab_pin.sym} 220 -970 0 0 {name=l95 lab=fp}
+C {devices/lab_pin.sym} 220 -1000 0 0 {name=l96 lab=vdd}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -1000 0 0 {name=MPS4 L=3 W=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 -1030 0 0 {name=l153 lab=vdd}
+C {devices/lab_pin.sym} 380 -1000 0 0 {name=l154 lab=vbc}
+C {devices/lab_pin.sym} 420 -970 0 0 {name=l155 lab=fn}
+C {devices/lab_pin.sym} 420 -1000 0 0 {name=l156 lab=vdd}
+
+T {class-AB output, 4 uA, lvt leaves room between ap and bp at ss cold} 1440 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -200 0 0 {name=MON1 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -230 0 0 {name=l97 lab=outp}
+C {devices/lab_pin.sym} 1380 -200 0 0 {name=l98 lab=bp}
+C {devices/lab_pin.sym} 1420 -170 0 0 {name=l99 lab=vss}
+C {devices/lab_pin.sym} 1420 -200 0 0 {name=l100 lab=vss}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -200 0 0 {name=MON2 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -230 0 0 {name=l101 lab=outn}
+C {devices/lab_pin.sym} 1580 -200 0 0 {name=l102 lab=bn}
+C {devices/lab_pin.sym} 1620 -170 0 0 {name=l103 lab=vss}
+C {devices/lab_pin.sym} 1620 -200 0 0 {name=l104 lab=vss}
+
+T {ibn diode, Vov near 0.3 V} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MBN L=12 W=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l105 lab=ibn}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l106 lab=ibn}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l107 lab=vss}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l108 lab=vss}
+
+T {folding sink 1.5 uA, 0.5 um fingers as MBN} 240 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MNS1 L=12 W=1.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l109 lab=snp}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l110 lab=ibn}
+C {devices/lab_pin.sym} 220 30 0 0 {name=l111 lab=vss}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l112 lab=vss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MNS2 L=12 W=1.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l113 lab=snn}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l114 lab=ibn}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l115 lab=vss}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l116 lab=vss}
+
+T {replica of MON at its density} 640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MAN1 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l117 lab=xn}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l118 lab=xn}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l119 lab=vss}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l120 lab=vss}
+
+T {vfp stack sink, mirrors MAN1 for a low vdsat} 840 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MAS L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l121 lab=vfp}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l122 lab=xn}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l123 lab=vss}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l124 lab=vss}
+
+T {vcp sink, mirrors MAN1 for a low vdsat} 1040 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=MCPS L=0.8 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -30 0 0 {name=l125 lab=vcp}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l126 lab=xn}
+C {devices/lab_pin.sym} 1020 30 0 0 {name=l127 lab=vss}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l128 lab=vss}
+
+T {cmref diode, also the NMOS cascode gate} 1240 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MCN L=20 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l129 lab=cmref}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l130 lab=cmref}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l131 lab=vss}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l132 lab=vss}
+
+T {tail 2 uA, 0.5 um fingers as MBN} 1440 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MT L=12 W=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -30 0 0 {name=l133 lab=tail}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l134 lab=ibn}
+C {devices/lab_pin.sym} 1420 30 0 0 {name=l135 lab=vss}
+C {devices/lab_pin.sym} 1420 0 0 0 {name=l136 lab=vss}
+
+T {Cc into the fold node, no Miller zero} 240 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=CC1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 170 0 0 {name=l141 lab=fp}
+C {devices/lab_pin.sym} 200 230 0 0 {name=l142 lab=outp}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=CC2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 170 0 0 {name=l143 lab=fn}
+C {devices/lab_pin.sym} 400 230 0 0 {name=l144 lab=outn}
+
+T {start-up: takes the tail when the inputs fall, so the outputs cannot latch at vss} 1040 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -600 0 0 {name=MR1 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -630 0 0 {name=l145 lab=fp}
+C {devices/lab_pin.sym} 980 -600 0 0 {name=l146 lab=ibn}
+C {devices/lab_pin.sym} 1020 -570 0 0 {name=l147 lab=tail}
+C {devices/lab_pin.sym} 1020 -600 0 0 {name=l148 lab=vss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -600 0 0 {name=MR2 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -630 0 0 {name=l149 lab=fn}
+C {devices/lab_pin.sym} 1180 -600 0 0 {name=l150 lab=ibn}
+C {devices/lab_pin.sym} 1220 -570 0 0 {name=l151 lab=tail}
+C {devices/lab_pin.sym} 1220 -600 0 0 {name=l152 lab=vss}
