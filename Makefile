@@ -11,7 +11,7 @@ SEQ_VVP := $(BUILD)/rtl/sawcol_seq.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 APT_PACKAGES := gnuplot-nox
 
-.PHONY: all xschem rtl deps signoff test check column clean
+.PHONY: all xschem rtl deps signoff test check column bench-times clean
 all: xschem rtl
 
 xschem: $(NETLISTS)
@@ -58,6 +58,13 @@ check: signoff test
 column: all
 	signoff sim signoff/sawcol.toml column --corner tt_27C_1v80
 	tclsh scripts/plot_column.tcl build/signoff/sawcol.sim.column/spec/column/tt_27C_1v80 doc/column_tt.png
+
+# CPU time of every bench at the typical corner, into the README
+BENCHES := column settle inl offset noise loop idd startup modes switch ota_op ota_ac seq_bench
+bench-times: all
+	@mkdir -p $(BUILD)/times
+	tclsh scripts/bench_times.tcl $(BUILD)/times/benches.tsv $(BENCHES)
+	tclsh scripts/readme_tables.tcl benches "make bench-times on $$(date +%Y-%m-%d)" $(BUILD)/times/benches.tsv
 
 clean:
 	rm -rf $(BUILD)

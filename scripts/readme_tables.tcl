@@ -1,0 +1,77 @@
+# README tables from a sign-off run
+#
+# Usage: tclsh scripts/readme_tables.tcl results RUN_NAME TABLE.md
+#        tclsh scripts/readme_tables.tcl benches RUN_NAME TIMES.tsv
+# Replaces the block between the matching markers in README.md. TABLE.md is
+# the table that `signoff run` leaves in build/signoff/sawcol/spec/, and
+# TIMES.tsv holds a bench name and its CPU seconds on each line.
+
+proc read_file {path} {
+    if {![file readable $path]} {
+        error "$path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc replace_block {text name body} {
+    set begin "<!-- $name begin -->"
+    set end "<!-- $name end -->"
+    set first [string first $begin $text]
+    set last [string first $end $text]
+    if {$first < 0 || $last < $first} {
+        error "README.md has no $name markers"
+    }
+    return "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n$body\n[string range $text $last end]"
+}
+
+proc results_body {run table} {
+    set rows [lmap line [split [string trim $table] \n] {
+        if {![string match |* $line]} continue
+        set line
+    }]
+    if {[llength $rows] < 3} {
+        error "the sign-off table has no rows"
+    }
+    return "Figures from $run. The sign-off command wrote this table, and scripts/readme_tables.tcl copied it here.\n\n[join $rows \n]"
+}
+
+proc benches_body {run times} {
+    set lines [list "| Bench | CPU time (s) |" "|---|---|"]
+    foreach line [split [string trim $times] \n] {
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+            error "bad bench time line '$line'"
+        }
+        lappend lines [format "| %s | %.0f |" {*}$line]
+    }
+    if {[llength $lines] == 2} {
+        error "no bench times"
+    }
+    return "CPU time of one run at tt_27C_1v80, from $run.\n\n[join $lines \n]"
+}
+
+# Run only when called as a script, so the tests can source the procedures
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 3} {
+        puts stderr "usage: tclsh scripts/readme_tables.tcl results|benches RUN_NAME FILE"
+        exit 2
+    }
+    lassign $argv kind run source
+    if {[catch {
+        set readme [read_file README.md]
+        switch -- $kind {
+            results { set body [results_body $run [read_file $source]] }
+            benches { set body [benches_body $run [read_file $source]] }
+            default { error "unknown table '$kind'" }
+        }
+        set channel [open README.md w]
+        puts -nonewline $channel [replace_block $readme $kind $body]
+        close $channel
+    } message]} {
+        puts stderr "readme_tables: $message"
+        exit 1
+    }
+    puts "readme_tables: $kind table written from $source"
+}

@@ -1,0 +1,87 @@
+# sawcol
+
+sawcol is a column readout for a 4T-pixel fluorescence imager in SKY130 at 1.8 V. It is a fully differential, offset-compensated switched-capacitor correlated double sampler that runs at two speeds. It takes the pixel's reset level on C_R and its signal level on C_S, cancels the OTA's offset on two offset capacitors, and during phase Y drives Vreset - Vsig around a 0.9 V common mode straight into a column ADC. One speed pin scales every bias current by ten, between a 50 kHz row rate (fast mode, under 25 uA) and a 2.5 kHz row rate (slow mode, under 3 uA).
+
+```
+   bench: photodiode, 1 pF column line, 2 pF ADC load per side, VCM, iref, clock
+
+   pixel ----------------- col --------------------+---------------------------+
+   (TG RST SF SEL)                                 |        sawcol_core        |
+      ^ rs tg                 bias ----- sink -----+    sc: C_R C_S C_FP C_FN  |--- outp
+      |                  (iref, spd) -- ibn ibp -->|    ota: folded cascode    |--- outn
+   sawcol_seq -- r s y az c1 c2 spd smp            |         + class AB        |
+   (clk rst_n fast)       kit buffers ------------>|    cmfb: switched-cap     |<-- vcm
+                                                   +---------------------------+
+```
+
+The column is transistor level throughout. Leaf blocks are xschem schematics drawn from the PDK's symbols, the levels above them are SPICE, and the phase sequencer is synthesisable SystemVerilog that runs inside every column testbench through ngspice's d_cosim with Icarus Verilog.
+
+## Results
+
+<!-- results begin -->
+Figures from a test. The sign-off command wrote this table, and scripts/readme_tables.tcl copied it here.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Fast mode, whole column on transistors: \|Vout - (Vreset - Vsig)\| over the bench swings | at most 2 | 0.3519 | mV | tt_27C_1v80 | 0.3519 | 0.3519 | met on the schematic |
+| Fast mode, whole column on transistors, every corner: \|Vout - (Vreset - Vsig)\| | at most 2 |  | mV |  |  |  | not measured |
+| Fast mode, 350 mV swing, extracted core: output at the end of Y against its final value | at most 0.5 |  | mV |  |  |  | not measured |
+| Fast-mode settling at a 100 kHz row rate (stretch) | at most 0.5 |  | mV |  |  |  | not measured (stretch) |
+| Slow mode, transistors: INL from 1 mV to 350 mV swing | at most 1 |  | mV |  |  |  | not measured |
+| Fast mode, typical, before trim: residual output offset, mean plus and minus three sigma | at least -3, at most 3 |  | mV |  |  |  | not measured |
+| Both modes at 85 C: input-referred noise, estimated from .noise plus the sampled kT/C | at most 300 |  | uV |  |  |  | not measured |
+| Input-referred noise at 85 C (stretch) | at most 200 |  | uV |  |  |  | not measured (stretch) |
+| Both modes, 2 pF ADC load per side: differential loop phase margin, worse of the AZ and Y states | at least 55 |  | deg |  |  |  | not measured |
+| Both modes, 2 pF ADC load per side: common-mode loop phase margin, worse of the AZ and Y states | at least 55 |  | deg |  |  |  | not measured |
+| Fast mode: mean supply current over a row | at most 25 |  | uA |  |  |  | not measured |
+| Slow mode: mean supply current over a row | at most 3 |  | uA |  |  |  | not measured |
+| Supply ramp from 0 V: output common mode against VCM at the end of the third Y | at most 30 |  | mV |  |  |  | not measured |
+| Slow mode: model against transistors over a ramp of pixel levels | at most 1 |  | mV |  |  |  | not measured |
+| Sequencer self-checking bench: failed checks | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
+| Sequencer reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Sequencer through the sky130_fd_sc_hd flow: worst setup slack | at least 0 |  | ns |  |  |  | not measured |
+| Sequencer through the sky130_fd_sc_hd flow: worst hold slack | at least 0 |  | ns |  |  |  | not measured |
+| Sequencer through the sky130_fd_sc_hd flow: routing violations | at most 0 |  |  |  |  |  | not measured |
+| Mid-level switch on-resistance over 0.7 to 1.1 V, every corner | at most 8 | 5.6481 | kOhm | ss_m10C_1v62 | 0.92905 | 5.6481 | met on the schematic |
+| Fast mode: worst row error after a speed change mid-row either way, a 200 ns glitch on the speed pin during Y, and reset asserted during Y | at most 2 |  | mV |  |  |  | not measured |
+<!-- results end -->
+
+## Running it
+
+You need the tools of this machine's image: ngspice 45 with d_cosim, xschem, Icarus Verilog, tclsh with tcllib, the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which is installed apart from this project. `make deps` installs the one Debian package that the plots need (gnuplot-nox) where it is missing.
+
+The main job simulates the whole column at the typical corner (fast rows at about 0, 175 and 350 mV) and draws its waveform into `doc/column_tt.png`:
+
+    make deps column
+
+The test command builds everything from source, runs `signoff run` on every configuration in `signoff/`, and runs the Tcl test suites:
+
+    make check
+
+`.ci/run` runs both set-up steps in CI.
+
+## Sign-off
+
+`signoff` judges every figure against the limits in `signoff/sawcol.limits.toml`, a copy of the locked limits, which `signoff/sawcol.toml` includes together with the project's own rows and benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason. The project never edits the locked limits or the command.
+
+While you work, run one bench at one corner:
+
+    signoff sim signoff/sawcol.toml column --corner tt_27C_1v80
+
+## Benches
+
+<!-- benches begin -->
+<!-- benches end -->
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf blocks: pixel, bias, OTA, CMFB, switch-capacitor network, both transmission gates |
+| `spice/` | `sawcol_core` and `sawcol`, and the estimated wire loads |
+| `rtl/`, `tb/` | phase sequencer and its self-checking testbench |
+| `benches/` | ngspice testbenches, and their shared surroundings in `benches/include/` |
+| `scripts/` | Tcl measurements, the sequencer bench driver and the plot |
+| `tests/` | tcltest suites, with their inputs in `tests/cases/` |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `doc/` | design review, design failures, plots |
