@@ -5,11 +5,14 @@
 .model sawcol_seq_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sawcol_seq.vvp"]
 + delay=200e-9
 
-.subckt sawcol_sequencer rst_n fast clk_en rs tg r s y az c1 c2 spd smp fclk=4e6
+* Sequencer with a clock-rate input, fclk at 0 V and twice fclk at vdd.
+* Change the rate only while clk_en holds the clock, or expect one short
+* clock period where the rate moves.
+.subckt sawcol_sequencer_rate rst_n fast clk_en rate rs tg r s y az c1 c2 spd smp fclk=4e6
 
 * Digital clock, gated glitch-free while clk_en is low
-aclock 0 clk_free clock
-.model clock d_osc cntl_array=[-1 1] freq_array=[{fclk} {fclk}] duty_cycle=0.5 init_phase=180
+aclock rate clk_free clock
+.model clock d_osc cntl_array=[0 {vdd}] freq_array=[{fclk} {2*fclk}] duty_cycle=0.5 init_phase=180
 + rise_delay=1e-12 fall_delay=1e-12
 
 * Sample the pins at half supply
@@ -32,4 +35,9 @@ asequencer [clk rst_n_d fast_d] [rs_d tg_d r_d s_d y_d az_d c1_d c2_d spd_d smp_
 aphases [rs_d tg_d r_d s_d y_d az_d c1_d c2_d spd_d smp_d] [rs tg r s y az c1 c2 spd smp] phase
 .model phase dac_bridge out_low=0 out_high={vdd} out_undef=0 input_load=1e-12 t_rise=1e-9 t_fall=1e-9
 
+.ends sawcol_sequencer_rate
+
+* Sequencer at a fixed clock rate
+.subckt sawcol_sequencer rst_n fast clk_en rs tg r s y az c1 c2 spd smp fclk=4e6
+xsequencer rst_n fast clk_en 0 rs tg r s y az c1 c2 spd smp sawcol_sequencer_rate fclk={fclk}
 .ends sawcol_sequencer
