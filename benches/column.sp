@@ -19,12 +19,14 @@ vclken clk_en 0 {vdd}
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(col) v(r) v(s) v(smp) v(y)
+save v(outp) v(outn) v(col) v(r) v(s) v(smp) v(y) v(c1) v(c2)
 tran 20n 100u 0 200n
 
 * Read the three measured rows after the spare one
 let error = vector(3)
 let swing = vector(3)
+let lead = vector(3)
+let refreshes = vector(3)
 let index = 0
 while index < 3
   let fall = index + 2
@@ -36,6 +38,11 @@ while index < 3
   meas tran v_signal find v(col) at=t_s
   meas tran v_outp find v(outp) at=t_smp
   meas tran v_outn find v(outn) at=t_smp
+  meas tran t_y when v(y)=0.8 fall=$&fall
+  meas tran c1_held max v(c1) from=t_r to=t_s
+  meas tran c2_held max v(c2) from=t_r to=t_s
+  let lead[index] = t_y - t_smp
+  let refreshes[index] = (c1_held gt 0.8) + (c2_held gt 0.8)
   let swing[index] = v_reset - v_signal
   let error[index] = (v_outp - v_outn) - swing[index]
   let swing_now = swing[index]
@@ -50,6 +57,13 @@ let swing_max_mv = vecmax(swing) * 1000
 echo "cds_error_mv = $&cds_error_mv"
 echo "swing_max_mv = $&swing_max_mv"
 echo "col_min_v = $&col_min_v"
+
+* The ADC must hold before Y opens the feedback, and the CMFB must not
+* refresh between the R and S samples
+let smp_lead_ns = vecmin(lead) * 1e9
+let refresh_between_samples = vecmax(refreshes)
+echo "smp_lead_ns = $&smp_lead_ns"
+echo "refresh_between_samples = $&refresh_between_samples"
 
 * Waveform for the datasheet plot
 let vout = v(outp) - v(outn)

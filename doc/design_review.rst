@@ -43,9 +43,12 @@ bench, test or run of this project that shows it. Bench names are those of
      - The loop and noise benches run the transient into the state under
        test, hold each floating node at its transient value through a
        bench-only path that is open at the loop's frequencies, and stop
-       when the operating point differs by more than 2 mV.
-     - ``loop`` and ``noise`` (their ``opcheck`` post step);
-       tcltest ``post-opcheck-miss`` in ``tests/measure.test``.
+       when the operating point differs by more than 2 mV. The co-simulated
+       sequencer cannot run a second analysis, so the held part is a second
+       ngspice pass driven by ``scripts/smallsignal.tcl``.
+     - ``loop`` and ``noise``; the operating-point cases of
+       ``tests/smallsignal.test`` and ``post-opcheck-miss`` in
+       ``tests/measure.test``.
    * - D4
      - A speed change reached the bias at once but the timing only at the
        next row, and a 200 ns glitch during Y collapsed every current.
@@ -83,7 +86,9 @@ bench, test or run of this project that shows it. Bench names are those of
        INL run would take 15 to 35 minutes a corner.
      - Serious
      - The sequencer runs in d_cosim on a digital clock, so only the phases
-       are analog events.
+       are analog events. Each clock edge still costs the analog solver a
+       time point, so a slow row costs about as much per microsecond as a
+       fast one, and the estimate stays low by that much.
      - CPU time of each bench, listed in the README.
    * - D9
      - The supply table left out the sequencer (about 2.8 uA at 4 MHz).
@@ -144,7 +149,10 @@ bench, test or run of this project that shows it. Bench names are those of
      - C1 and C2 stay low from tick 19 to 66, so both samples see the same
        held common mode, and the noise bench adds the OTA's common-mode
        noise at the sampling instants.
-     - ``seq_bench`` (C1 and C2 against ticks 19 to 66); ``noise``.
+     - ``seq_bench`` (C1 and C2 against ticks 19 to 66); row ``cmfb_hold``
+       (refresh pulses between the R and S samples, from ``column``);
+       ``noise`` (term ``column_samples``, the column and input difference
+       weighted by the 5.5 us between the samples).
    * - R2
      - The ADC sampled on the edge of Y that opens the feedback switches,
        so their charge injection (about 2 mV) could reach the held sample.
@@ -152,4 +160,6 @@ bench, test or run of this project that shows it. Bench names are those of
      - The sequencer's ``smp`` output falls at the start of tick 65, one
        tick before Y, and the column, settle and INL figures are read at
        that edge.
-     - ``seq_bench`` (smp against Y); ``column``, ``settle``, ``inl``.
+     - ``seq_bench`` (smp against Y); row ``adc_sample_lead`` (smp's lead
+       on Y, from ``column``); ``column``, ``settle``, ``inl`` and
+       ``modes`` read their figures at smp's fall.

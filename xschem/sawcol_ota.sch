@@ -278,3 +278,11 @@ C {devices/lab_pin.sym} 2020 -30 0 0 {name=l308 lab=ibn}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l309 lab=cmref}
 C {devices/lab_pin.sym} 2020 30 0 0 {name=l310 lab=ibnx}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l311 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 600 0 0 {name=CDCP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 570 0 0 {name=ldcp1 lab=vcp}
+C {devices/lab_pin.sym} 2400 630 0 0 {name=ldcp2 lab=vdd}
+T {1 pF on the cascode bias: in slow mode vcp is a 0.1 uA node, and without it the common mode rang at 6.5 MHz through vcp and vfn} 2440 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 800 0 0 {name=CDFN model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 770 0 0 {name=ldfn1 lab=vfn}
+C {devices/lab_pin.sym} 2400 830 0 0 {name=ldfn2 lab=vss}
+T {1 pF on the floating NMOS bias, for the same slow-mode ring} 2440 780 0 0 0.2 0.2 {}

@@ -1,0 +1,511 @@
+#!/usr/bin/env tclsh
+# Loop and noise benches in two passes
+
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval smallsignal {
+    variable states {az y}
+
+    # Nodes that pass one records in each state
+    variable held_nodes {
+        outp outn col rs tg r s y az c1 c2 spd smp photodiode
+        cmc cmref inp inn lr ls fp fn rpt rpb rnt rnb fd
+    }
+
+    # Nodes that pass two compares with the transient
+    variable checked_nodes {
+        outp outn col photodiode fd cmc cmref inp inn lr ls fp fn rpt rpb rnt rnb
+    }
+
+    # Lines of an ngspice log that void its results
+    variable log_errors {
+        {^\s*(error|fatal)\M}
+        {error:}
+        {time reversal}
+        {timestep too small}
+        {aborted}
+        {can not be reused}
+        {interrupted due to error}
+        {\mmeas\w*\M.*\mfailed}
+        {failed!}
+        {no such vector}
+        {mismatched}
+        {too (few|many) parameters}
+        {undefined parameter}
+        {unable to open}
+        {is not a valid}
+    }
+}
+
+proc smallsignal::progress {message} {
+    puts "smallsignal: $message"
+    flush stdout
+}
+
+proc smallsignal::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# Return the lines of a log that make its run worthless
+proc smallsignal::log_errors {text} {
+    variable log_errors
+    set found {}
+    foreach line [split $text \n] {
+        foreach pattern $log_errors {
+            if {[regexp -nocase -- $pattern $line]} {
+                lappend found [string trim $line]
+                break
+            }
+        }
+    }
+    return $found
+}
+
+# Inline every .include under $ROOT, so the kit's and the run's own files
+# stay as includes and $ROOT never reaches ngspice.
+proc smallsignal::expand {text root {depth 0}} {
+    if {$depth > 8} {
+        error "includes nest deeper than 8 files"
+    }
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\.include\s+"?\$ROOT/([^"\s]+)"?\s*$} $line -> relative]} {
+            set path [file join $root $relative]
+            if {![file readable $path]} {
+                error "included file $path is missing"
+            }
+            set channel [open $path r]
+            set included [read $channel]
+            close $channel
+            lappend lines "* $relative" [expand $included $root [expr {$depth + 1}]]
+        } else {
+            lappend lines [string map [list {$ROOT} $root] $line]
+        }
+    }
+    return [join $lines \n]
+}
+
+# Link each co-simulation image into the run folder. ngspice lowers the case
+# of a sim_args path, so a short relative name is used instead.
+proc smallsignal::link_cosim {text folder} {
+    set result $text
+    foreach {match path} [regexp -all -inline {sim_args=\["([^"]+)"\]} $text] {
+        if {![file readable $path]} {
+            error "co-simulation image $path is missing"
+        }
+        set link [file join $folder [string tolower [file tail $path]]]
+        file delete $link
+        file link -symbolic $link $path
+        set result [string map [list $match "sim_args=\[\"./[file tail $link]\"\]"] $result]
+    }
+    return $result
+}
+
+# Column top with the probed core in place of sawcol_core
+proc smallsignal::probed_column {text} {
+    set count [regsub -all -line {^(xcore\s.*\s)sawcol_core\s*$} $text {\1sawcol_core_probe} result]
+    if {$count != 1} {
+        error "expected one xcore instance of sawcol_core, found $count"
+    }
+    return $result
+}
+
+# Build a deck from a template: its title, the corner's header and cells,
+# then the body with its placeholders filled in.
+proc smallsignal::deck {template root header netlist {placeholders {}}} {
+    set channel [open $template r]
+    set text [read $channel]
+    close $channel
+    set title [lindex [split $text \n] 0]
+    set body [join [lrange [split $text \n] 1 end] \n]
+    set body [expand [string map $placeholders $body] $root]
+    if {[regexp {@\w+@} $body unfilled]} {
+        error "[file tail $template]: placeholder $unfilled is not filled in"
+    }
+    return "$title\n.include \"$header\"\n.include \"$netlist\"\n$body\n.end\n"
+}
+
+proc smallsignal::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc smallsignal::read_file {path} {
+    if {![file readable $path]} {
+        error "[file tail $path] is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Run one deck in the run folder and fail on any error in its log
+proc smallsignal::simulate {name text folder} {
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    write_file $deck $text
+    progress "running $name.sp"
+    flush stdout
+    set start [clock milliseconds]
+    set failed [catch {exec -ignorestderr ngspice -b $deck >& $log} message]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    set output [read_file $log]
+    set errors [log_errors $output]
+    if {$failed} {
+        lappend errors "ngspice exited with an error ($message)"
+    }
+    if {[llength $errors] > 0} {
+        foreach line [lrange $errors 0 4] {
+            puts stderr "smallsignal: $name.log: $line"
+        }
+        error "$name failed, see $log"
+    }
+    progress [format "%s finished in %.1f s" $name $seconds]
+    return $output
+}
+
+# Values that pass one held in one state, every node exactly once
+proc smallsignal::read_held {path} {
+    variable held_nodes
+    set records [measure::read_records $path]
+    set held {}
+    foreach node $held_nodes {
+        set rows [measure::records_of $records $node]
+        if {[llength $rows] != 1} {
+            error "[file tail $path] holds $node [llength $rows] times"
+        }
+        dict set held $node [lindex $rows 0 0]
+    }
+    return $held
+}
+
+# Ripple of each node over the window before a state, largest first, as
+# node, ripple and drift in mV. The drift over the window is twice the step
+# between the means of its halves, and the ripple is the swing left once that
+# straight line is taken out, so a steady drift has no ripple and a node that
+# rings through several periods has no drift.
+proc smallsignal::window_ripples {records nodes} {
+    set ripples {}
+    foreach node $nodes {
+        set rows [measure::records_of $records window.$node 4]
+        if {[llength $rows] != 1} {
+            error "window of $node is recorded [llength $rows] times"
+        }
+        lassign [lindex $rows 0] early late lowest highest
+        if {$lowest > min($early, $late) || $highest < max($early, $late)} {
+            error "window of $node has a mean outside its lowest and highest values"
+        }
+        set drift [expr {2.0 * ($late - $early) * 1000.0}]
+        set ripple [expr {max(0.0, ($highest - $lowest) * 1000.0 - abs($drift))}]
+        lappend ripples [list $node $ripple $drift]
+    }
+    return [lsort -real -decreasing -index 1 $ripples]
+}
+
+# Parameters and extra holds of one state for pass two
+proc smallsignal::hold_text {held state root} {
+    set lines [list "* held values, $state state"]
+    dict for {node value} $held {
+        lappend lines ".param hold_$node=$value"
+    }
+    if {$state eq "y"} {
+        lappend lines ".include \"[file join $root benches include hold_nodes_y.spice]\""
+    }
+    return "[join $lines \n]\n"
+}
+
+# Pair each checked node's transient and operating values
+proc smallsignal::operating_pairs {held operating state} {
+    variable checked_nodes
+    set pairs {}
+    foreach node $checked_nodes {
+        foreach {source values} [list transient $held "operating point" $operating] {
+            if {![dict exists $values $node]} {
+                error "$state state: no $source value for $node"
+            }
+        }
+        lappend pairs [list ${state}_$node [dict get $held $node] [dict get $operating $node]]
+    }
+    return $pairs
+}
+
+# Read a wrdata table of numbers, each row as wide as the first
+proc smallsignal::read_table {path {width 0}} {
+    set rows {}
+    set number 0
+    foreach line [split [read_file $path] \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} continue
+        foreach word $words {
+            if {![string is double -strict $word] || [string match -nocase *nan* $word] || [string match -nocase *inf* $word]} {
+                error "[file tail $path]:$number: '$word' is not a number"
+            }
+        }
+        if {$width == 0} {
+            set width [llength $words]
+        } elseif {[llength $words] != $width} {
+            error "[file tail $path]:$number: [llength $words] columns, expected $width"
+        }
+        lappend rows $words
+    }
+    if {[llength $rows] < 2} {
+        error "[file tail $path] holds fewer than two rows"
+    }
+    return $rows
+}
+
+# Crossover and phase margin of a return ratio given as frequency, real and
+# imaginary part. The return ratio is positive at low frequency for negative
+# feedback, so the margin is 180 degrees plus its phase at the crossover.
+proc smallsignal::loop_margin {rows} {
+    set pi [expr {acos(-1.0)}]
+    set previous_phase {}
+    set points {}
+    foreach row [lsort -real -index 0 $rows] {
+        lassign $row frequency real imaginary
+        set magnitude [expr {hypot($real, $imaginary)}]
+        if {$frequency <= 0.0 || $magnitude <= 0.0} {
+            error "loop table has a point at $frequency Hz with no gain"
+        }
+        set phase [expr {atan2($imaginary, $real) * 180.0 / $pi}]
+        if {$previous_phase ne ""} {
+            while {$phase - $previous_phase > 180.0} { set phase [expr {$phase - 360.0}] }
+            while {$phase - $previous_phase < -180.0} { set phase [expr {$phase + 360.0}] }
+        }
+        set previous_phase $phase
+        lappend points [list $frequency $magnitude $phase]
+    }
+
+    # Check the low-frequency end
+    lassign [lindex $points 0] low_frequency low_magnitude low_phase
+    if {$low_magnitude <= 1.0} {
+        error [format "loop gain is %.3g at %.3g Hz, below one" $low_magnitude $low_frequency]
+    }
+    if {abs($low_phase) > 90.0} {
+        error [format "loop phase is %.1f deg at %.3g Hz, so the feedback is not negative" $low_phase $low_frequency]
+    }
+
+    # Interpolate the first crossing of unity gain on log scales
+    for {set index 1} {$index < [llength $points]} {incr index} {
+        lassign [lindex $points [expr {$index - 1}]] f0 m0 p0
+        lassign [lindex $points $index] f1 m1 p1
+        if {$m0 >= 1.0 && $m1 < 1.0} {
+            set fraction [expr {log($m0) / (log($m0) - log($m1))}]
+            set crossover [expr {exp(log($f0) + $fraction * (log($f1) - log($f0)))}]
+            set phase [expr {$p0 + $fraction * ($p1 - $p0)}]
+            return [dict create crossover_hz $crossover margin_deg [expr {180.0 + $phase}] low_gain $low_magnitude]
+        }
+    }
+    error [format "loop gain never falls through one below %.3g Hz" [lindex $points end 0]]
+}
+
+# The worse of several margins, as a state and its margin
+proc smallsignal::worse_margin {margins} {
+    if {[dict size $margins] == 0} {
+        error "no margins to compare"
+    }
+    set worst {}
+    dict for {state margin} $margins {
+        if {$worst eq "" || $margin < [lindex $worst 1]} {
+            set worst [list $state $margin]
+        }
+    }
+    return $worst
+}
+
+# Power of a density table (V/sqrt(Hz)) between two neighbouring points,
+# taken as a power law, as ngspice integrates its own noise totals
+proc smallsignal::segment_power {f0 p0 f1 p1} {
+    if {$p0 <= 0.0 || $p1 <= 0.0} {
+        return [expr {($f1 - $f0) * ($p0 + $p1) / 2.0}]
+    }
+    set slope [expr {log($p1 / $p0) / log($f1 / $f0)}]
+    if {abs($slope + 1.0) < 1e-9} {
+        return [expr {$p0 * $f0 * log($f1 / $f0)}]
+    }
+    return [expr {$p0 * $f0 / ($slope + 1.0) * (($f1 / $f0) ** ($slope + 1.0) - 1.0)}]
+}
+
+# Mean over f0 to f1 of 4 sin^2(pi f dt), the weight of a stationary noise in
+# the difference of two samples dt apart. Taking the mean over each segment
+# keeps it right where the sweep is far coarser than 1/dt.
+proc smallsignal::cds_weight {f0 f1 dt} {
+    set pi [expr {acos(-1.0)}]
+    if {$f1 - $f0 <= 0.0} {
+        return [expr {4.0 * sin($pi * $f0 * $dt) ** 2}]
+    }
+    return [expr {2.0 - (sin(2.0 * $pi * $f1 * $dt) - sin(2.0 * $pi * $f0 * $dt)) / ($pi * $dt * ($f1 - $f0))}]
+}
+
+# Integrated noise in uV of a density table, over the whole sweep. With dt
+# the density is weighted for the difference of two samples dt apart.
+proc smallsignal::integrated_uv {rows {dt {}}} {
+    set sum 0.0
+    set previous {}
+    foreach row [lsort -real -index 0 $rows] {
+        lassign $row frequency density
+        set power [expr {$density * $density}]
+        if {$previous ne ""} {
+            lassign $previous f0 p0
+            set segment [segment_power $f0 $p0 $frequency $power]
+            if {$dt ne ""} {
+                set segment [expr {$segment * [cds_weight $f0 $frequency $dt]}]
+            }
+            set sum [expr {$sum + $segment}]
+        }
+        set previous [list $frequency $power]
+    }
+    if {$previous eq "" || $sum <= 0.0} {
+        error "empty noise spectrum"
+    }
+    return [expr {sqrt($sum) * 1e6}]
+}
+
+# Noise terms in uV from the spectra of both states. The held input
+# difference reaches the output through C_F alone, because R and S are open
+# by then. The column samples are taken dt apart, so what the two share
+# cancels and the rest adds twice.
+proc smallsignal::noise_terms {spectra dt} {
+    dict set terms y_output [integrated_uv [dict get $spectra y_output]]
+    dict set terms az_held [integrated_uv [dict get $spectra az_inputs]]
+    dict set terms column_samples [integrated_uv [dict get $spectra az_column] $dt]
+    return $terms
+}
+
+proc smallsignal::environment {} {
+    set values {}
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_FAST SIGNOFF_TEMP} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set"
+        }
+        dict set values $name $::env($name)
+    }
+    if {![string is double -strict [dict get $values SIGNOFF_FAST]]} {
+        error "SIGNOFF_FAST is not a number"
+    }
+    return $values
+}
+
+proc smallsignal::main {mode} {
+    variable states
+    variable checked_nodes
+    if {$mode ni {loop noise}} {
+        error "usage: tclsh scripts/smallsignal.tcl loop|noise"
+    }
+    set settings [environment]
+    set root [pwd]
+    set folder [file normalize [dict get $settings SIGNOFF_DIR]]
+    set header [file normalize [dict get $settings SIGNOFF_HEADER]]
+    set netlist [file normalize [dict get $settings SIGNOFF_NETLIST]]
+    set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "corner"}]
+    progress "$mode at $corner, fast [dict get $settings SIGNOFF_FAST], [dict get $settings SIGNOFF_TEMP] C"
+    file mkdir $folder
+    cd $folder
+    foreach old [glob -nocomplain -directory $folder held_*.dat op_*.dat loop_*.dat noise_*.dat timing.dat op.dat noise.dat] {
+        file delete $old
+    }
+
+    # Pass one: the column's transient
+    set text [deck [file join $root benches smallsignal_tran.sp] $root $header $netlist]
+    simulate pass1 [link_cosim $text $folder] $folder
+    set timing [measure::read_records [file join $folder timing.dat]]
+    set window [lindex [measure::records_of $timing window] 0 0]
+    set unsettled {}
+    foreach state $states {
+        set path [file join $folder held_$state.dat]
+        dict set held $state [read_held $path]
+
+        # Check that the state is quiet
+        set ripples [window_ripples [measure::read_records $path] $checked_nodes]
+        lassign [lindex $ripples 0] node ripple
+        set drifts [lsort -real -decreasing -index 1 [lmap row $ripples {list [lindex $row 0] [expr {abs([lindex $row 2])}]}]]
+        progress [format "%s state: ripple at most %.3f mV (%s), drift at most %.3f mV (%s) over %.2f us" \
+            $state $ripple $node [lindex $drifts 0 1] [lindex $drifts 0 0] [expr {$window * 1e6}]]
+        if {$ripple > 2.0} {
+            lappend unsettled [format "%s ripples by %.1f mV in the %s state" $node $ripple $state]
+        }
+    }
+
+    # Stop where a state rings, because no held operating point stands for it
+    if {[llength $unsettled] > 0} {
+        error [format "the column is not at a DC state (%s, limit 2 mV over %.2f us)" [join $unsettled ", "] [expr {$window * 1e6}]]
+    }
+
+    # Pass two: each state held
+    set template [file join $root benches [expr {$mode eq "loop" ? "loop_held.sp" : "noise_held.sp"}]]
+    write_file [file join $folder column_probed.spice] [probed_column [read_file [file join $root spice sawcol.spice]]]
+    foreach state $states {
+        write_file [file join $folder hold_$state.spice] [hold_text [dict get $held $state] $state $root]
+        set placeholders [list @state@ $state @holds@ [file join $folder hold_$state.spice] @column@ [file join $folder column_probed.spice]]
+        simulate ${mode}_$state [deck $template $root $header $netlist $placeholders] $folder
+    }
+
+    # Check the operating points against the transient
+    set lines {}
+    foreach state $states {
+        set operating {}
+        dict for {node rows} [measure::read_records [file join $folder op_$state.dat]] {
+            dict set operating $node [lindex $rows 0 0]
+        }
+        foreach pair [operating_pairs [dict get $held $state] $operating $state] {
+            lappend lines "op.[join $pair]"
+        }
+    }
+    write_file [file join $folder op.dat] "[join $lines \n]\n"
+    set nodes [measure::records_with_prefix [measure::read_records [file join $folder op.dat]] op. 2]
+    set misses [measure::operating_point_misses $nodes 2.0]
+    foreach miss $misses {
+        progress [format "node %s differs from the transient by %.3f mV" {*}$miss]
+    }
+    if {[llength $misses] > 0} {
+        error "operating point differs from the transient at [llength $misses] nodes"
+    }
+    progress "[llength $nodes] nodes within 2 mV of the transient"
+
+    if {$mode eq "loop"} {
+        foreach loop {diff cm} {
+            set margins {}
+            foreach state $states {
+                set result [loop_margin [read_table [file join $folder loop_${state}_$loop.dat] 3]]
+                dict set margins $state [dict get $result margin_deg]
+                progress [format "%s loop, %s state: T0 %.4g, crossover %.4g kHz" \
+                    $loop $state [dict get $result low_gain] [expr {[dict get $result crossover_hz] / 1e3}]]
+                figure pm_${loop}_${state}_deg [dict get $result margin_deg]
+                figure fc_${loop}_${state}_khz [expr {[dict get $result crossover_hz] / 1e3}]
+            }
+            lassign [worse_margin $margins] state margin
+            progress "$loop loop is worse in the $state state"
+            figure pm_${loop}_deg $margin
+        }
+        return
+    }
+
+    # Noise terms and their sum
+    foreach {name state output} {y_output y output az_inputs az inputs az_column az column} {
+        dict set spectra $name [read_table [file join $folder noise_${state}_$output.dat] 2]
+    }
+    set dt [expr {[lindex [measure::records_of $timing t_s_fall] 0 0] - [lindex [measure::records_of $timing t_r_fall] 0 0]}]
+    if {$dt <= 0.0} {
+        error "S falls before R in pass one"
+    }
+    progress [format "R to S in %.3f us" [expr {$dt * 1e6}]]
+    set terms [noise_terms $spectra $dt]
+    set lines {}
+    dict for {name value} $terms {
+        lappend lines "noise.$name $value"
+        figure ${name}_uv $value
+    }
+    write_file [file join $folder noise.dat] "[join $lines \n]\n"
+    set total [measure::noise_total_uv [measure::records_with_prefix [measure::read_records [file join $folder noise.dat]] noise.]]
+    figure vn_in_uv $total
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {smallsignal::main [lindex $argv 0]} message]} {
+        puts stderr "smallsignal: $message"
+        exit 1
+    }
+}

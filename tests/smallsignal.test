@@ -1,0 +1,300 @@
+# Loop and noise bench script tests
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts smallsignal.tcl]
+set cases [file join $root tests cases smallsignal]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc read_case {name} {
+    set channel [open [file join $::cases $name] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Negate the return ratio of a table
+proc inverted {rows} {
+    lmap row $rows {
+        lassign $row frequency real imaginary
+        list $frequency [expr {-$real}] [expr {-$imaginary}]
+    }
+}
+
+# Scale the return ratio of a table
+proc scaled {rows factor} {
+    lmap row $rows {
+        lassign $row frequency real imaginary
+        list $frequency [expr {$factor * $real}] [expr {$factor * $imaginary}]
+    }
+}
+
+# Phase margin of a two-pole loop: T0 1000, poles at 1 kHz and 1 MHz, so
+# the exact crossover is 786.15 kHz and the margin 51.90 deg
+test loop-known-crossover {crossover of the two-pole loop} -body {
+    set result [smallsignal::loop_margin [smallsignal::read_table [file join $cases loop_two_pole.dat] 3]]
+    near [dict get $result crossover_hz] 786151.0 2000.0
+} -result 1
+
+test loop-known-margin {margin of the two-pole loop} -body {
+    set result [smallsignal::loop_margin [smallsignal::read_table [file join $cases loop_two_pole.dat] 3]]
+    near [dict get $result margin_deg] 51.900 0.1
+} -result 1
+
+test loop-low-gain {low-frequency gain is reported} -body {
+    set result [smallsignal::loop_margin [smallsignal::read_table [file join $cases loop_two_pole.dat] 3]]
+    near [dict get $result low_gain] 1000.0 0.1
+} -result 1
+
+test loop-twice-gain {twice the gain moves the crossover and margin} -body {
+    set rows [smallsignal::read_table [file join $cases loop_two_pole.dat] 3]
+    set result [smallsignal::loop_margin [scaled $rows 2.0]]
+    list [expr {[dict get $result crossover_hz] > 1.2e6}] [expr {[dict get $result margin_deg] < 40.0}]
+} -result {1 1}
+
+test loop-order {rows in reverse order give the same margin} -body {
+    set rows [smallsignal::read_table [file join $cases loop_two_pole.dat] 3]
+    set forward [smallsignal::loop_margin $rows]
+    set reverse [smallsignal::loop_margin [lreverse $rows]]
+    near [dict get $forward margin_deg] [dict get $reverse margin_deg] 1e-9
+} -result 1
+
+test loop-sign {a return ratio of the wrong sign fails} -body {
+    smallsignal::loop_margin [inverted [smallsignal::read_table [file join $cases loop_two_pole.dat] 3]]
+} -returnCodes error -match glob -result "*feedback is not negative*"
+
+test loop-below-one {a loop with no gain fails} -body {
+    smallsignal::loop_margin [scaled [smallsignal::read_table [file join $cases loop_two_pole.dat] 3] 1e-4]
+} -returnCodes error -match glob -result "*below one*"
+
+test loop-no-crossing {a sweep that ends above unity gain fails} -body {
+    set rows [smallsignal::read_table [file join $cases loop_two_pole.dat] 3]
+    smallsignal::loop_margin [lrange $rows 0 200]
+} -returnCodes error -match glob -result "*never falls through one*"
+
+# Worse of the two states
+test worse-az-first {AZ then Y} -body {
+    smallsignal::worse_margin {az 62.5 y 71.0}
+} -result {az 62.5}
+
+test worse-y-first {Y then AZ} -body {
+    smallsignal::worse_margin {y 71.0 az 62.5}
+} -result {az 62.5}
+
+test worse-y-lower {Y the lower, in either order} -body {
+    list [smallsignal::worse_margin {az 80.0 y 58.0}] [smallsignal::worse_margin {y 58.0 az 80.0}]
+} -result {{y 58.0} {y 58.0}}
+
+test worse-none {no states fail} -body {
+    smallsignal::worse_margin {}
+} -returnCodes error -result "no margins to compare"
+
+# Pass-one records
+test held-good {a full record reads every node} -body {
+    set held [smallsignal::read_held [file join $cases held_good.dat]]
+    list [dict size $held] [dict get $held cmc] [dict get $held s]
+} -result {27 1.03478 1.8}
+
+test held-missing {a record without cmc fails} -body {
+    smallsignal::read_held [file join $cases held_missing.dat]
+} -returnCodes error -result "no 'cmc' record"
+
+test held-garbled {a value that is not a number fails} -body {
+    smallsignal::read_held [file join $cases held_garbled.dat]
+} -returnCodes error -match glob -result "*'0.87521x' is not a number"
+
+test held-truncated {a record cut short fails} -body {
+    smallsignal::read_held [file join $cases held_truncated.dat]
+} -returnCodes error -match glob -result "no '*' record"
+
+test held-absent {no record file fails} -body {
+    smallsignal::read_held [file join $cases held_absent.dat]
+} -returnCodes error -match glob -result "*is missing"
+
+test held-parameters {held values become parameters, Y adds its holds} -body {
+    set held [smallsignal::read_held [file join $cases held_good.dat]]
+    set az [smallsignal::hold_text $held az /project]
+    set y [smallsignal::hold_text $held y /project]
+    list [regexp -line {^\.param hold_cmc=1.03478$} $az] [string match *hold_nodes_y* $az] [string match *hold_nodes_y* $y]
+} -result {1 0 1}
+
+# Ripple over the window before a state
+proc window_records {lines} {
+    measure::read_records [makeFile [join $lines \n] window_case.dat]
+}
+
+test window-known {ripple and drift of one node} -body {
+    set ripples [smallsignal::window_ripples [window_records {"window.cmc 0.80 0.81 0.77 0.84"}] cmc]
+    lassign [lindex $ripples 0] node ripple drift
+    list $node [near $ripple 50.0 1e-9] [near $drift 20.0 1e-9]
+} -result {cmc 1 1}
+
+test window-drift {a steady drift has no ripple} -body {
+    set ripples [smallsignal::window_ripples [window_records {"window.col 0.4975 0.4925 0.49 0.50"}] col]
+    lassign [lindex $ripples 0] node ripple drift
+    list [near $ripple 0.0 1e-9] [near $drift -10.0 1e-9]
+} -result {1 1}
+
+test window-settling {a settling tail gives no negative ripple} -body {
+    set ripples [smallsignal::window_ripples [window_records {"window.fp 0.8010 0.8000 0.8000 0.8012"}] fp]
+    lindex $ripples 0 1
+} -result 0.0
+
+test window-worst-first {the worst node comes first, in either order} -body {
+    set quiet "window.outp 0.850 0.850 0.8499 0.8501"
+    set ringing "window.cmc 0.671 0.672 0.645 0.699"
+    set forward [smallsignal::window_ripples [window_records [list $quiet $ringing]] {outp cmc}]
+    set reverse [smallsignal::window_ripples [window_records [list $ringing $quiet]] {cmc outp}]
+    list [lindex $forward 0 0] [lindex $reverse 0 0] [near [lindex $forward 0 1] 52.0 1e-9] [near [lindex $forward 1 1] 0.2 1e-9]
+} -result {cmc cmc 1 1}
+
+test window-ringing {the AZ state of a ringing slow-mode run at tt} -body {
+    set path [file join $cases held_ringing.dat]
+    set held [smallsignal::read_held $path]
+    set ripples [smallsignal::window_ripples [measure::read_records $path] $smallsignal::checked_nodes]
+    lassign [lindex $ripples 0] node ripple drift
+    list [dict size $held] $node [near $ripple 32.489 0.001] [near $drift 2.686 0.001] [expr {[lindex $ripples end 1] < 0.01}]
+} -result {27 inn 1 1 1}
+
+test window-missing {a node without a window fails} -body {
+    smallsignal::window_ripples [window_records {"window.outp 0.85 0.85 0.85 0.85"}] {outp outn}
+} -returnCodes error -result "no 'window.outn' record"
+
+test window-short {a window with three values fails} -body {
+    smallsignal::window_ripples [window_records {"window.outp 0.85 0.85 0.85"}] outp
+} -returnCodes error -result "'window.outp' record has 3 values, expected 4"
+
+test window-inconsistent {means outside the range fail, as does a lowest value above the highest} -body {
+    set outside [catch {smallsignal::window_ripples [window_records {"window.inp 0.87 0.85 0.84 0.86"}] inp} first]
+    set inverted [catch {smallsignal::window_ripples [window_records {"window.inp 0.85 0.85 0.86 0.84"}] inp} second]
+    list $outside $first $inverted $second
+} -result {1 {window of inp has a mean outside its lowest and highest values} 1 {window of inp has a mean outside its lowest and highest values}}
+
+test window-garbled {a window value that is not a number fails} -body {
+    window_records {"window.inp 0.85 0.85x 0.84 0.86"}
+} -returnCodes error -match glob -result "*'0.85x' is not a number"
+
+test window-twice {a node with two windows fails} -body {
+    smallsignal::window_ripples [window_records {"window.inp 0.85 0.85 0.84 0.86" "window.inp 0.85 0.85 0.84 0.86"}] inp
+} -returnCodes error -result "window of inp is recorded 2 times"
+
+# Operating point against the transient
+proc op_values {name} {
+    set values {}
+    dict for {node rows} [measure::read_records [file join $::cases $name]] {
+        dict set values $node [lindex $rows 0 0]
+    }
+    return $values
+}
+
+test op-good {a matching operating point has no misses} -body {
+    set held [smallsignal::read_held [file join $cases held_good.dat]]
+    measure::operating_point_misses [smallsignal::operating_pairs $held [op_values op_good.dat] az] 2.0
+} -result {}
+
+test op-miss {cmc 3 mV off is a miss} -body {
+    set held [smallsignal::read_held [file join $cases held_good.dat]]
+    set misses [measure::operating_point_misses [smallsignal::operating_pairs $held [op_values op_miss.dat] az] 2.0]
+    list [llength $misses] [lindex $misses 0 0] [near [lindex $misses 0 1] 3.07 0.01]
+} -result {1 az_cmc 1}
+
+test op-missing-node {an operating point without a node fails} -body {
+    set held [smallsignal::read_held [file join $cases held_good.dat]]
+    set values [op_values op_good.dat]
+    dict unset values inn
+    smallsignal::operating_pairs $held $values y
+} -returnCodes error -result "y state: no operating point value for inn"
+
+# ngspice logs
+test log-clean {a clean log has no errors} -body {
+    smallsignal::log_errors [read_case log_clean.log]
+} -result {}
+
+test log-time-reversal {time reversal in the co-simulation is an error} -body {
+    llength [smallsignal::log_errors [read_case log_time_reversal.log]]
+} -result 1
+
+test log-failed-measure {a failed measure is an error} -body {
+    llength [smallsignal::log_errors [read_case log_failed_measure.log]]
+} -result 2
+
+test log-reused {a co-simulation restarted by a second analysis is an error} -body {
+    smallsignal::log_errors [read_case log_reused.log]
+} -result {{This VVP simulation has already run and can not be reused}}
+
+test log-timestep {a timestep failure is an error} -body {
+    llength [smallsignal::log_errors "doAnalyses: TRAN:  Timestep too small; time = 5.2e-05\nrun simulation(s) aborted"]
+} -result 2
+
+# Noise integration
+proc white {density f_low f_high} {
+    set rows {}
+    for {set k 0} {$k <= 200} {incr k} {
+        lappend rows [list [expr {$f_low * ($f_high / $f_low) ** ($k / 200.0)}] $density]
+    }
+    return $rows
+}
+
+test noise-white {10 nV/sqrt(Hz) over 1 MHz is 10 uV} -body {
+    near [smallsignal::integrated_uv [white 1e-8 1.0 1e6]] 10.0 0.001
+} -result 1
+
+test noise-flicker {a 1/f density integrates to its logarithm} -body {
+    set rows {}
+    for {set k 0} {$k <= 60} {incr k} {
+        set frequency [expr {10.0 ** ($k / 10.0)}]
+        lappend rows [list $frequency [expr {1e-6 / sqrt($frequency)}]]
+    }
+    near [smallsignal::integrated_uv $rows] [expr {sqrt(1e-12 * log(1e6)) * 1e6}] 1e-6
+} -result 1
+
+test noise-cds-white {two samples of white noise add as the square root of two} -body {
+    near [smallsignal::integrated_uv [white 1e-8 1e-3 1e9] 1e-6] [expr {sqrt(2.0) * 10.0 * sqrt(1000.0)}] 0.5
+} -result 1
+
+test noise-cds-slow {noise far below 1/dt cancels} -body {
+    expr {[smallsignal::integrated_uv [white 1e-8 1.0 100.0] 1e-6] < 0.01}
+} -result 1
+
+test noise-terms {the three terms come from their own spectra} -body {
+    set spectra [dict create y_output [white 1e-8 1.0 1e6] az_inputs [white 2e-8 1.0 1e6] az_column [white 1e-8 1e-3 1e9]]
+    set terms [smallsignal::noise_terms $spectra 1e-6]
+    list [near [dict get $terms y_output] 10.0 0.001] [near [dict get $terms az_held] 20.0 0.002] \
+        [near [dict get $terms column_samples] [expr {sqrt(2000.0) * 10.0}] 0.5]
+} -result {1 1 1}
+
+test noise-table-garbled {a spectrum with a word in it fails} -body {
+    set path [makeFile "1 1e-8\n10 nan\n" garbled_spectrum.dat]
+    smallsignal::read_table $path 2
+} -returnCodes error -match glob -result "*'nan' is not a number"
+
+# Deck building
+test probed-column {the core of the column is swapped for the probed one} -body {
+    set text "xbias vdd vss iref spd_buf col ibn ibp sawcol_bias\nxcore vdd vss col vcm outp outn r_buf s_buf y_buf az_buf c1_buf c2_buf ibn ibp sawcol_core\n"
+    smallsignal::probed_column $text
+} -match glob -result "*ibn ibp sawcol_core_probe*"
+
+test probed-column-absent {a column without the core fails} -body {
+    smallsignal::probed_column "xbias vdd vss iref spd_buf col ibn ibp sawcol_bias\n"
+} -returnCodes error -result "expected one xcore instance of sawcol_core, found 0"
+
+test expand-root {an include under the root is read in and the rest kept} -body {
+    set folder [makeDirectory expand_root]
+    file mkdir [file join $folder benches]
+    set channel [open [file join $folder benches part.spice] w]
+    puts $channel "vpart a 0 1\n.model m d_cosim sim_args=\[\"\$ROOT/build/x.vvp\"\]"
+    close $channel
+    set text [smallsignal::expand ".include \$ROOT/benches/part.spice\n.include \"/kit/models.spice\"" $folder]
+    list [string match "*vpart a 0 1*" $text] [string match "*$folder/build/x.vvp*" $text] [string match {*.include "/kit/models.spice"*} $text]
+} -result {1 1 1}
+
+test expand-missing {a missing include fails} -body {
+    smallsignal::expand ".include \$ROOT/benches/none.spice" [makeDirectory expand_missing]
+} -returnCodes error -match glob -result "*none.spice is missing"
+
+cleanupTests

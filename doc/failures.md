@@ -12,6 +12,8 @@ Each entry is a failure met while building sawcol, with its cause and the fix no
 
 **Junction area off by 10^12.** The bench's diode was given area=4e-12, but the kit's models run with scale 1e-6, so the junction had no capacitance. Fix: areas and perimeters in square micrometres and micrometres.
 
+**Slow dark rows read 350 mV.** The floating diffusion and the photodiode fell by 1 to 1.7 mV/us with no light. The cause was ngspice's gmin of 1 pS across every junction, which is 1.3 pA at 1.3 V into a node of a few femtofarads. Fix: every run sets gmin to 1e-15, after which the droop at the typical corner is 2 uV/us. At ff, 85 C the kit's own leakage still gives 0.3 mV/us on the floating diffusion, which is the pixel's dark signal and is measured on the column.
+
 ## Switches and switch-capacitor network
 
 **Offset spread from the autozero switch race.** With the offset capacitors' VCM switches driven by AZ itself, the charge they inject when opening reached INN and INP while the AZ shorts still conducted, and the switching-time mismatch made the two sides differ (sigma 412 uV). Fix: those two switches take a delayed AZ from inside `sawcol_sc`, so they open 9 to 25 ns after the shorts. Sigma fell to 70 uV.
@@ -32,9 +34,25 @@ Each entry is a failure met while building sawcol, with its cause and the fix no
 
 **Cascode bias did not track.** An L of 20 um on the cascode diode put its gate at 0.30 V at ss, 85 C, with the cascode in triode. Fix: W 0.42, L 5, and a wider PMOS cascode.
 
+**No solution at the ss corners.** The column stopped with a time step too small at ss, near the end of the spare row. The kit's nfet_01v8 at W 0.42 and L near 20 um has no DC solution under the ss parameters, even as a single device at zero bias, and two bias devices had that size. Fix: W 0.5, checked by sweeping every OTA device over Vgs and Vds at every corner.
+
+**PMOS cascode out of saturation at ff.** The output PMOS's source-gate voltage at ff (0.48 V) barely covered the folding source's and cascode's saturation voltages. Fix: the PMOS mirror family uses 0.75 um fingers, and the cascode diode is shorter.
+
+**Exact cmref replica broke the start-up row.** Cascoding the ibp diode made cmref an exact replica, but the column's common mode then fell 48 mV below VCM. The bias block delivers ibp about 6% above ibn, and the OTA's own +20 mV offset had been cancelling that. The ibp cascode was taken out, and the ratio is open in the bias block.
+
+## Simulation
+
+**Common mode rang at 6.5 MHz in slow mode.** Through every slow-mode Y the outputs swung 30 to 60 mV peak to peak at 6.5 to 8 MHz, the INL bench read 64 mV, and the small-signal benches found no DC state to hold. A held operating point kicked by 2 fC grew into the same ring with 5 ns steps, so it was the circuit, through the OTA's shared bias nodes vcp and vfn, which carry only 0.1 uA in slow mode. The return ratio at the OTA outputs did not show it, because that loop does not pass through the probes. Fix: 1 pF MIM decoupling on vcp (to vdd) and on vfn (to vss). Gear integration had hidden the ring at first, so every run keeps the trapezoidal rule.
+
+**Comparison in `let` wrote a file.** In ngspice, `let x = a > b` redirects output to a file named after b, so a check in the mode bench always read false. Fix: the `gt` operator.
+
 ## Sequencer and co-simulation
 
 **d_cosim lost phase edges.** The Icarus co-simulation cannot go back in time. Whenever ngspice cut or rejected a step after Icarus had run, the run printed "time reversal" and R came out 2.75 us instead of 3.0. A maximum step of 20 ns only made it rarer. Fix: the d_cosim model's delay is 200 ns and every column deck runs with a maximum step of 200 ns, so each output is scheduled ahead of the analog time and no step is ever truncated. The phases are all late by the same 200 ns, which no figure sees.
+
+**A lost phase edge at 8 MHz.** With a 200 ns delay and step, one smp fall and one S fall never appeared at the 8 MHz clock, whose period is 125 ns. Fix: the settle bench limits the step to 100 ns, and it checks the width of smp and that Y was held, so a lost edge voids its figures.
+
+**A second analysis after the transient is void.** An `op` after `tran` restarts d_cosim, and Icarus refuses to run its simulation again. `.if` cannot take the sequencer out either, because it stops ngspice from ordering the kit's parameters. Fix: the loop and noise benches run two ngspice passes from `scripts/smallsignal.tcl`, the second with the phases held by bench sources.
 
 **Kit buffer wired in the wrong order.** sky130_fd_sc_hd__buf_2 was wired as (A, X, ...) rather than A VGND VNB VPB VPWR X, which left its output at 0.49 V. Fix: the kit's port order.
 
