@@ -19,10 +19,6 @@ vfast fast_src 0 pwl(0 {vdd} 51.75u {vdd} 51.76u 0 280.75u 0 280.76u {vdd}
 vrst rst_n_src 0 pwl(0 0 20u 0 20.01u {vdd} 514u {vdd} 514.01u 0 516u 0 516.01u {vdd})
 vclken clk_en 0 {vdd}
 
-* Tighten reltol, because at the default the output error moves by a few
-* tenths of a mV with the time steps alone.
-.options reltol=1e-4
-
 .control
 set num_threads=1
 save v(outp) v(outn) v(col) v(r) v(s) v(smp) v(spd)

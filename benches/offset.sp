@@ -15,10 +15,6 @@ vrst rst_n_src 0 pwl(0 0 20u 0 20.01u {vdd})
 vfast fast_src 0 {vdd}
 vclken clk_en 0 {vdd}
 
-* Tighten reltol, because at the default the output error moves by a few
-* tenths of a mV with the time steps alone, which would add to the spread.
-.options reltol=1e-4
-
 .control
 set num_threads=1
 save v(outp) v(outn) v(col) v(r) v(s) v(smp)

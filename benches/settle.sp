@@ -26,10 +26,6 @@ vfast fast_src 0 {vdd}
 vclken clk_en 0 pwl(0 {vdd} 57.1u {vdd} 57.11u 0 65.15u 0 65.16u {vdd}
 + 85.16u {vdd} 85.17u 0)
 
-* Tighten reltol, because at the default the gap between the sampled and
-* final values moves by up to 0.25 mV with the time steps alone.
-.options reltol=1e-4
-
 .control
 set num_threads=1
 save v(outp) v(outn) v(col) v(r) v(s) v(smp) v(y)

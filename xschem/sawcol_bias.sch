@@ -59,13 +59,13 @@ C {devices/lab_pin.sym} 780 200 0 0 {name=l30 lab=iref}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l32 lab=vss}
 T {feeds the PMOS diode: 1 uA fast} 860 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -700 0 0 {name=MPD L=2 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -700 0 0 {name=MPD L=3 W=1.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -670 0 0 {name=l33 lab=pmir}
 C {devices/lab_pin.sym} 780 -700 0 0 {name=l34 lab=pmir}
 C {devices/lab_pin.sym} 820 -730 0 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 820 -700 0 0 {name=l36 lab=vdd}
-T {PMOS diode, L 2 for mirror accuracy} 860 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=MPOUT L=2 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {PMOS diode, a copy of the OTA ibp diode, so pmir sits at the ibp voltage and MPM matches MIBP} 860 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -700 0 0 {name=MPOUT L=3 W=1.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -670 0 0 {name=l37 lab=ibn}
 C {devices/lab_pin.sym} 1180 -700 0 0 {name=l38 lab=pmir}
 C {devices/lab_pin.sym} 1220 -730 0 0 {name=l39 lab=vdd}

@@ -20,7 +20,7 @@ T {ibp diode, Vov near 0.33 V at tt, 0.75 um fingers} 40 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -800 0 0 {name=MBP L=3 W=1.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -830 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -800 0 0 {name=l2 lab=ibp}
-C {devices/lab_pin.sym} 20 -770 0 0 {name=l3 lab=ibp}
+C {devices/lab_pin.sym} 20 -770 0 0 {name=l3 lab=ibpx}
 C {devices/lab_pin.sym} 20 -800 0 0 {name=l4 lab=vdd}
 
 T {folding source 1.5 uA plus MPS3, 0.75 um fingers as MBP} 240 -760 0 0 0.2 0.2 {}
@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 380 -800 0 0 {name=l10 lab=ibp}
 C {devices/lab_pin.sym} 420 -770 0 0 {name=l11 lab=fn}
 C {devices/lab_pin.sym} 420 -800 0 0 {name=l12 lab=vdd}
 
-T {replica of MOP at a tenth of its W/L} 640 -760 0 0 0.2 0.2 {}
+T {replica of MOP at a quarter of its W/L. L 1.5 raises its threshold above that of MOP, so the output runs near 20% of its fast current in slow mode} 640 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -800 0 0 {name=MAP1 L=1.5 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -830 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 580 -800 0 0 {name=l14 lab=xp}
@@ -64,14 +64,14 @@ C {devices/lab_pin.sym} 1180 -800 0 0 {name=l26 lab=ibp}
 C {devices/lab_pin.sym} 1220 -770 0 0 {name=l27 lab=cmref}
 C {devices/lab_pin.sym} 1220 -800 0 0 {name=l28 lab=vdd}
 
-T {class-AB output, 4 uA, strong inversion keeps ap low enough for the cascode at ff} 1440 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -800 0 0 {name=MOP1 L=0.5 W=0.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {class-AB output, 2.8 uA fast and 0.5 uA slow at tt. W 0.55 cuts the slow current and keeps ap low enough for the cascode at ff} 1440 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -800 0 0 {name=MOP1 L=0.5 W=0.55 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -830 0 0 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 1380 -800 0 0 {name=l30 lab=ap}
 C {devices/lab_pin.sym} 1420 -770 0 0 {name=l31 lab=outp}
 C {devices/lab_pin.sym} 1420 -800 0 0 {name=l32 lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -800 0 0 {name=MOP2 L=0.5 W=0.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -800 0 0 {name=MOP2 L=0.5 W=0.55 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -830 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 1580 -800 0 0 {name=l34 lab=an}
 C {devices/lab_pin.sym} 1620 -770 0 0 {name=l35 lab=outn}
@@ -286,3 +286,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 800 0 0 {name=CDFN model=cap_mim_m3_1 W=2
 C {devices/lab_pin.sym} 2400 770 0 0 {name=ldfn1 lab=vfn}
 C {devices/lab_pin.sym} 2400 830 0 0 {name=ldfn2 lab=vss}
 T {1 pF on the floating NMOS bias, for the same slow-mode ring} 2440 780 0 0 0.2 0.2 {}
+T {cascodes the ibp diode on vcp at the density of MPC, so MBP sees the drain voltage of MPS and the fold balances at cmc = cmref} 40 -1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -1200 0 0 {name=MBPC L=0.5 W=5.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -1230 0 0 {name=l312 lab=ibpx}
+C {devices/lab_pin.sym} -20 -1200 0 0 {name=l313 lab=vcp}
+C {devices/lab_pin.sym} 20 -1170 0 0 {name=l314 lab=ibp}
+C {devices/lab_pin.sym} 20 -1200 0 0 {name=l315 lab=vdd}
