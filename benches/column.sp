@@ -7,7 +7,7 @@ sawcol column, fast rows at about 0, 175 and 350 mV
 .include $ROOT/benches/include/column_bench.spice
 
 * Photocurrent of each row in nA (1 V stands for 1 nA), taken during TG
-.param light_row1=0 light_row2=0.27 light_row3=0.55
+.param light_row1=0 light_row2=0.36 light_row3=0.55
 vlight light_nA 0 pwl(0 0 22u 0 22.01u 0 40u 0 40.01u {light_row1}
 + 60u {light_row1} 60.01u {light_row2} 80u {light_row2} 80.01u {light_row3} 100u {light_row3})
 elight light 0 light_nA 0 1n

@@ -46,9 +46,9 @@ bench, test or run of this project that shows it. Bench names are those of
        when the operating point differs by more than 2 mV. The co-simulated
        sequencer cannot run a second analysis, so the held part is a second
        ngspice pass driven by ``scripts/smallsignal.tcl``.
-     - ``loop`` and ``noise``; the operating-point cases of
-       ``tests/smallsignal.test`` and ``post-opcheck-miss`` in
-       ``tests/measure.test``.
+     - ``loop`` and ``noise``; the cases ``op-miss``, ``window-ringing`` and
+       ``log-reused`` of ``tests/smallsignal.test``, and ``opcheck-limit``
+       of ``tests/measure.test``.
    * - D4
      - A speed change reached the bias at once but the timing only at the
        next row, and a 200 ns glitch during Y collapsed every current.
@@ -73,7 +73,8 @@ bench, test or run of this project that shows it. Bench names are those of
      - Serious
      - Output PMOS, floating PMOS and its stack are pfet_01v8_lvt with L of
        0.35 to 0.5 um.
-     - ``ota_op`` (sat_margin_mv) at ss_m10C_1v62; ``loop``, ``settle``
+     - Row ``ota_saturation`` (``ota_op``, sat_margin_mv) at every corner
+       in both modes; ``loop``, ``settle``
        and ``column`` there.
    * - D7
      - A 2 uA sink leaves a 350 mV row near 30 mV on the column when cold,

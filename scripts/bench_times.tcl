@@ -1,8 +1,4 @@
 # CPU time of each bench at the typical corner
-#
-# Usage: tclsh scripts/bench_times.tcl OUTPUT.tsv BENCH ...
-# Runs each bench once through `signoff sim` and writes its name and the CPU
-# seconds (user and system, children included) that the run took.
 
 if {[llength $argv] < 2} {
     puts stderr "usage: tclsh scripts/bench_times.tcl OUTPUT.tsv BENCH ..."

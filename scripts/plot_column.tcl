@@ -1,8 +1,4 @@
 # Column waveform plot
-#
-# Usage: tclsh scripts/plot_column.tcl RUN_FOLDER OUTPUT.png
-# Reads wave.dat, which the column bench writes with wrdata (time, then the
-# differential output, the column line and Y), and draws it with gnuplot.
 
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh scripts/plot_column.tcl RUN_FOLDER OUTPUT.png"

@@ -1,10 +1,4 @@
 # README tables from a sign-off run
-#
-# Usage: tclsh scripts/readme_tables.tcl results RUN_NAME TABLE.md
-#        tclsh scripts/readme_tables.tcl benches RUN_NAME TIMES.tsv
-# Replaces the block between the matching markers in README.md. TABLE.md is
-# the table that `signoff run` leaves in build/signoff/sawcol/spec/, and
-# TIMES.tsv holds a bench name and its CPU seconds on each line.
 
 proc read_file {path} {
     if {![file readable $path]} {

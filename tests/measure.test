@@ -103,26 +103,23 @@ test post-garbled {a garbled record file fails the post step} -body {
 } -result 1
 
 test post-missing {a missing record file fails the post step} -body {
-    lindex [post post_noise_good inl] 0
+    lindex [post post_settle_good inl] 0
 } -result 1
 
-test post-noise {noise terms are summed} -body {
-    lassign [post post_noise_good noise] status output
-    list $status [regexp {vn_in_uv = 50\M} $output]
-} -result {0 1}
+test post-unknown {an unknown mode fails the post step} -body {
+    lindex [post post_settle_good opcheck] 0
+} -result 1
 
-test post-opcheck-miss {an operating point off by 2.5 mV stops the run} -body {
-    lassign [post post_op_miss opcheck] status output
-    list $status [regexp {node inp differs} $output]
-} -result {1 1}
 
-test post-opcheck-good {an operating point within 2 mV passes} -body {
-    lindex [post post_op_good opcheck] 0
-} -result 0
+
 
 test post-settle {settling errors for both clocks} -body {
     lassign [post post_settle_good settle] status output
     list $status [regexp {error_mv = 0.2\M} $output] [regexp {error_100k_mv = 1\M} $output]
 } -result {0 1 1}
+
+test post-settle-short {a settle record without the 8 MHz pair fails} -body {
+    lindex [post post_settle_short settle] 0
+} -result 1
 
 cleanupTests

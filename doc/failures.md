@@ -38,11 +38,15 @@ Each entry is a failure met while building sawcol, with its cause and the fix no
 
 **PMOS cascode out of saturation at ff.** The output PMOS's source-gate voltage at ff (0.48 V) barely covered the folding source's and cascode's saturation voltages. Fix: the PMOS mirror family uses 0.75 um fingers, and the cascode diode is shorter.
 
-**Exact cmref replica broke the start-up row.** Cascoding the ibp diode made cmref an exact replica, but the column's common mode then fell 48 mV below VCM. The bias block delivers ibp about 6% above ibn, and the OTA's own +20 mV offset had been cancelling that. The ibp cascode was taken out, and the ratio is open in the bias block.
+**Start-up common mode 32 mV off at ff.** Two errors partly cancelled. The bias block's NMOS mirrors ran at different drain voltages (0.68 V at the PMOS diode, 1.06 V at ibp), so ibp was 5 to 9% above ibn, and the OTA's cmref replica saw 0.74 V across its diode against 0.34 V in the folding sources. Fixing either alone made the error worse (48 mV). Fix: the bias block's PMOS diode is a copy of the OTA's ibp diode, and a cascode on vcp gives that diode the folding sources' drain voltage. The worst start-up error is now 5.6 mV.
+
+**Slow-mode current over 3 uA.** The class-AB replicas (L 1.5 and 1.6) are longer than the output devices (L 0.5), and in weak inversion that sets a fixed exponential ratio, so slow mode ran the output stage at a fifth of its fast current instead of a tenth. A replica of the same length let the output PMOS's gate rise until the cascode above it left saturation at ff. Fix: the output PMOS is narrower (W 0.55), which raises its current density. The column draws 2.73 uA in slow mode at the typical corner.
 
 ## Simulation
 
 **Common mode rang at 6.5 MHz in slow mode.** Through every slow-mode Y the outputs swung 30 to 60 mV peak to peak at 6.5 to 8 MHz, the INL bench read 64 mV, and the small-signal benches found no DC state to hold. A held operating point kicked by 2 fC grew into the same ring with 5 ns steps, so it was the circuit, through the OTA's shared bias nodes vcp and vfn, which carry only 0.1 uA in slow mode. The return ratio at the OTA outputs did not show it, because that loop does not pass through the probes. Fix: 1 pF MIM decoupling on vcp (to vdd) and on vfn (to vss). Gear integration had hidden the ring at first, so every run keeps the trapezoidal rule.
+
+**One misjudged CMFB edge moved a row by 1.5 mV.** At ss, 85 C a single C2 edge kicked cmc by 19 mV where every other edge gave 8 mV, an error of the trapezoidal rule at the default reltol and a 200 ns step. The common mode was still settling when R fell, so C_R and C_S sampled different common modes and the mid-scale row read 2.03 mV. Fix: every run sets reltol to 1e-4, which gives 8 mV at every edge and 0.5 mV on that row.
 
 **Comparison in `let` wrote a file.** In ngspice, `let x = a > b` redirects output to a file named after b, so a check in the mode bench always read false. Fix: the `gt` operator.
 
