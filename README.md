@@ -46,6 +46,16 @@ Figures from a test. The sign-off command wrote this table, and scripts/readme_t
 | Fast mode: worst row error after a speed change mid-row either way, a 200 ns glitch on the speed pin during Y, and reset asserted during Y | at most 2 |  | mV |  |  |  | not measured |
 <!-- results end -->
 
+Every figure above comes from the schematic: the leaf blocks as netlisted by xschem, with junction areas from the PDK's symbols and the estimated wire loads of `spice/wires.spice`. The core is not drawn yet, so the settling row, which the specification judges on the extracted core, is met on the schematic only. Rows that miss are listed with their best figures in `signoff/pending`, together with the parts not built yet.
+
+## How the testbenches run the column
+
+Each column testbench is a plain ngspice deck that instantiates the pixel, the 1 pF column line, the column, 2 pF of ADC load per side, the references and the sequencer (`benches/include/column_bench.spice`). The sequencer RTL runs in d_cosim with Icarus on a digital clock, and its phases leave through dac_bridge outputs with 1 ns edges into the column's own kit buffers. Every figure is read at the falling edge of `smp`, the ADC's sampling phase, which falls one tick before Y. The swing is measured on the column line at the falling edges of R and S, so the readout is judged against what the pixel really delivered.
+
+Note that Icarus cannot go back in time, so a time step that ngspice cuts after the co-simulation has run loses phase edges. The d_cosim model therefore has a 200 ns output delay, and every column deck limits its time step to that delay, so no output is ever scheduled in the past. The phases all arrive 200 ns after their clock edge, which no figure sees.
+
+The loop and noise benches need an operating point, which the co-simulated sequencer cannot give after its transient. `scripts/smallsignal.tcl` runs them as two ngspice passes: the transient into the AZ and Y states, and then the column with its phases and floating nodes held at their transient values through paths that are open at the loop's frequencies. The second pass stops when its operating point differs from the transient by more than 2 mV, or when the transient was not at rest. The noise figure is an estimate from `.noise` in both states, integrated over frequency, because ngspice has no periodic noise analysis.
+
 ## Running it
 
 You need the tools of this machine's image: ngspice 45 with d_cosim, xschem, Icarus Verilog, tclsh with tcllib, the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which is installed apart from this project. `make deps` installs the one Debian package that the plots need (gnuplot-nox) where it is missing.
