@@ -33,17 +33,18 @@ proc results_body {run table} {
 }
 
 proc benches_body {run times} {
-    set lines [list "| Bench | CPU time (s) |" "|---|---|"]
+    set lines [list "| Bench | CPU time (s) | Exit status of signoff sim |" "|---|---|---|"]
     foreach line [split [string trim $times] \n] {
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+        if {[llength $line] != 3 || ![string is double -strict [lindex $line 1]]
+                || ![string is integer -strict [lindex $line 2]]} {
             error "bad bench time line '$line'"
         }
-        lappend lines [format "| %s | %.0f |" {*}$line]
+        lappend lines [format "| %s | %.0f | %d |" {*}$line]
     }
     if {[llength $lines] == 2} {
         error "no bench times"
     }
-    return "CPU time of one run at tt_27C_1v80, from $run.\n\n[join $lines \n]"
+    return "CPU time of one run at tt_27C_1v80, from $run. signoff sim exits with 1 when a row misses as well as when a bench fails; its printed rows say which.\n\n[join $lines \n]"
 }
 
 # Run only when called as a script, so the tests can source the procedures

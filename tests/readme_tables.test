@@ -27,13 +27,17 @@ test results-empty {a table with no rows is an error} -body {
     results_body "run A" "| a | b |\n|---|---|"
 } -returnCodes error -result {the sign-off table has no rows}
 
-test benches-rows {each bench gets its rounded CPU time} -body {
-    set body [benches_body "run A" "column 14.6\ninl 120.2"]
-    list [string match "*| column | 15 |*" $body] [string match "*| inl | 120 |*" $body]
+test benches-rows {each bench gets its rounded CPU time and its exit status} -body {
+    set body [benches_body "run A" "column 14.6 0\nnoise 120.2 1"]
+    list [string match "*| column | 15 | 0 |*" $body] [string match "*| noise | 120 | 1 |*" $body]
 } -result {1 1}
 
 test benches-garbled {a time that is not a number is an error} -body {
-    benches_body "run A" "column fast"
+    benches_body "run A" "column fast 0"
+} -returnCodes error -match glob -result {bad bench time line*}
+
+test benches-no-status {a line without its exit status is an error} -body {
+    benches_body "run A" "column 14.6"
 } -returnCodes error -match glob -result {bad bench time line*}
 
 test benches-empty {no bench times is an error} -body {

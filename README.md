@@ -81,6 +81,23 @@ While you work, run one bench at one corner:
 ## Benches
 
 <!-- benches begin -->
+CPU time of one run at tt_27C_1v80, from make bench-times on 2026-12-24. signoff sim exits with 1 when a row misses as well as when a bench fails; its printed rows say which.
+
+| Bench | CPU time (s) | Exit status of signoff sim |
+|---|---|---|
+| column | 16 | 0 |
+| settle | 20 | 0 |
+| inl | 55 | 0 |
+| offset | 428 | 0 |
+| noise | 33 | 1 |
+| loop | 32 | 0 |
+| idd | 21 | 0 |
+| startup | 30 | 0 |
+| modes | 30 | 0 |
+| switch | 2 | 0 |
+| ota_op | 2 | 0 |
+| ota_ac | 6 | 0 |
+| seq_bench | 4 | 0 |
 <!-- benches end -->
 
 ## Layout of the repository
