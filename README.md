@@ -19,31 +19,35 @@ The column is transistor level throughout. Leaf blocks are xschem schematics dra
 ## Results
 
 <!-- results begin -->
-Figures from a test. The sign-off command wrote this table, and scripts/readme_tables.tcl copied it here.
+Figures from .ci/run in a clean clone of commit 3286c68, 2026-12-24. The sign-off command wrote this table, and scripts/readme_tables.tcl copied it here.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Fast mode, whole column on transistors: \|Vout - (Vreset - Vsig)\| over the bench swings | at most 2 | 0.3519 | mV | tt_27C_1v80 | 0.3519 | 0.3519 | met on the schematic |
-| Fast mode, whole column on transistors, every corner: \|Vout - (Vreset - Vsig)\| | at most 2 |  | mV |  |  |  | not measured |
-| Fast mode, 350 mV swing, extracted core: output at the end of Y against its final value | at most 0.5 |  | mV |  |  |  | not measured |
-| Fast-mode settling at a 100 kHz row rate (stretch) | at most 0.5 |  | mV |  |  |  | not measured (stretch) |
-| Slow mode, transistors: INL from 1 mV to 350 mV swing | at most 1 |  | mV |  |  |  | not measured |
-| Fast mode, typical, before trim: residual output offset, mean plus and minus three sigma | at least -3, at most 3 |  | mV |  |  |  | not measured |
-| Both modes at 85 C: input-referred noise, estimated from .noise plus the sampled kT/C | at most 300 |  | uV |  |  |  | not measured |
-| Input-referred noise at 85 C (stretch) | at most 200 |  | uV |  |  |  | not measured (stretch) |
-| Both modes, 2 pF ADC load per side: differential loop phase margin, worse of the AZ and Y states | at least 55 |  | deg |  |  |  | not measured |
-| Both modes, 2 pF ADC load per side: common-mode loop phase margin, worse of the AZ and Y states | at least 55 |  | deg |  |  |  | not measured |
-| Fast mode: mean supply current over a row | at most 25 |  | uA |  |  |  | not measured |
-| Slow mode: mean supply current over a row | at most 3 |  | uA |  |  |  | not measured |
-| Supply ramp from 0 V: output common mode against VCM at the end of the third Y | at most 30 |  | mV |  |  |  | not measured |
+| Fast mode, whole column on transistors: \|Vout - (Vreset - Vsig)\| over the bench swings | at most 2 | 0.5509 | mV | tt_27C_1v80 | 0.5509 | 0.5509 | met on the schematic |
+| Fast mode, whole column on transistors, every corner: \|Vout - (Vreset - Vsig)\| | at most 2 | 0.5509 | mV | tt_27C_1v80 | 0.231 | 0.5509 | met on the schematic |
+| Fast mode, 350 mV swing, extracted core: output at the end of Y against its final value | at most 0.5 | 0.001 | mV | ss_85C_1v62 | 0 | 0.001 | met on the schematic |
+| Fast-mode settling at a 100 kHz row rate (stretch) | at most 0.5 | 0.001 | mV | tt_27C_1v80 | 0 | 0.001 | met on the schematic (stretch) |
+| Slow mode, transistors: INL from 1 mV to 350 mV swing | at most 1 | 0.36246 | mV | ss_85C_1v62 | 0.22253 | 0.36246 | met on the schematic |
+| Fast mode, typical, before trim: residual output offset, mean plus and minus three sigma | at least -3, at most 3 | -0.70699 | mV | tt_27C_1v80, 3sigma of 30 samples | -0.70699 | 0.54156 | met on the schematic |
+| Both modes at 85 C: input-referred noise, estimated from .noise plus the sampled kT/C | at most 300 | 1383.2 | uV | ff_85C_1v98 fast=1 temp=85 | 973.37 | 1383.2 | missed on the schematic |
+| Input-referred noise at 85 C (stretch) | at most 200 | 1383.2 | uV | ff_85C_1v98 fast=1 temp=85 | 973.37 | 1383.2 | missed on the schematic (stretch) |
+| Both modes, 2 pF ADC load per side: differential loop phase margin, worse of the AZ and Y states | at least 55 | 72.105 | deg | ss_m10C_1v62 fast=1 | 72.105 | 87.281 | met on the schematic |
+| Both modes, 2 pF ADC load per side: common-mode loop phase margin, worse of the AZ and Y states | at least 55 | 84.873 | deg | ff_85C_1v98 fast=1 | 84.873 | 86.468 | met on the schematic |
+| Fast mode: mean supply current over a row | at most 25 | 18.479 | uA | tt_27C_1v80 | 18.479 | 18.479 | met on the schematic |
+| Slow mode: mean supply current over a row | at most 3 | 2.7285 | uA | tt_27C_1v80 | 2.7285 | 2.7285 | met on the schematic |
+| Supply ramp from 0 V: output common mode against VCM at the end of the third Y | at most 30 | 5.6159 | mV | ss_m10C_1v62 | 1.768 | 5.6159 | met on the schematic |
 | Slow mode: model against transistors over a ramp of pixel levels | at most 1 |  | mV |  |  |  | not measured |
 | Sequencer self-checking bench: failed checks | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
 | Sequencer reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | Sequencer through the sky130_fd_sc_hd flow: worst setup slack | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer through the sky130_fd_sc_hd flow: worst hold slack | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer through the sky130_fd_sc_hd flow: routing violations | at most 0 |  |  |  |  |  | not measured |
-| Mid-level switch on-resistance over 0.7 to 1.1 V, every corner | at most 8 | 5.6481 | kOhm | ss_m10C_1v62 | 0.92905 | 5.6481 | met on the schematic |
-| Fast mode: worst row error after a speed change mid-row either way, a 200 ns glitch on the speed pin during Y, and reset asserted during Y | at most 2 |  | mV |  |  |  | not measured |
+| Mid-level switch on-resistance over 0.7 to 1.1 V, every corner | at most 8 | 5.648 | kOhm | ss_m10C_1v62 | 0.92905 | 5.648 | met on the schematic |
+| OTA alone in the AZ connection, both modes: smallest drain-source margin over saturation of the devices that must saturate | at least 0 | 13.77 | mV | ff_85C_1v98 fast=0 | 13.77 | 60.482 | met on the schematic |
+| OTA alone, both modes: differential DC gain, lowest of the centre and both ends of the 350 mV swing | at least 70 | 73.491 | dB | ff_85C_1v98 fast=1 | 73.491 | 87.168 | met on the schematic |
+| The ADC's sampling phase falls at least one tick minus edges before Y opens the feedback switches | at least 200 | 238.68 | ns | ff_85C_1v98 | 238.68 | 240.39 | met on the schematic |
+| CMFB refresh pulses between the R and S samples of a row, so both see the same held common mode | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
+| Fast mode: worst row error after a speed change mid-row either way, a 200 ns glitch on the speed pin during Y, and reset asserted during Y | at most 2 | 1.7229 | mV | ss_85C_1v62 | 0.4265 | 1.7229 | met on the schematic |
 <!-- results end -->
 
 Every figure above comes from the schematic: the leaf blocks as netlisted by xschem, with junction areas from the PDK's symbols and the estimated wire loads of `spice/wires.spice`. The core is not drawn yet, so the settling row, which the specification judges on the extracted core, is met on the schematic only. Rows that miss are listed with their best figures in `signoff/pending`, together with the parts not built yet.
