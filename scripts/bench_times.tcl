@@ -1,5 +1,7 @@
 # CPU time of each bench at the typical corner
 
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 if {[llength $argv] < 2} {
     puts stderr "usage: tclsh scripts/bench_times.tcl OUTPUT.tsv BENCH ..."
     exit 2
@@ -22,9 +24,7 @@ foreach bench [lrange $argv 1 end] {
         set status [lindex $code 2]
         puts "bench_times: $bench exited with status $status"
     }
-    set channel [open $times r]
-    set fields [split [string trim [lindex [split [string trim [read $channel]] \n] end]]]
-    close $channel
+    set fields [split [string trim [lindex [split [string trim [measure::read_file $times]] \n] end]]]
     if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 0]] || ![string is double -strict [lindex $fields 1]]} {
         puts stderr "bench_times: unreadable time for $bench: $fields"
         exit 1
@@ -32,7 +32,5 @@ foreach bench [lrange $argv 1 end] {
     lassign $fields user system
     lappend lines "$bench [format %.1f [expr {$user + $system}]] $status"
 }
-set channel [open $output w]
-puts $channel [join $lines \n]
-close $channel
+measure::write_file $output "[join $lines \n]\n"
 puts "bench_times: written $output"

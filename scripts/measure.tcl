@@ -2,16 +2,29 @@
 
 namespace eval measure {}
 
-# Read a bench record file. Each line is a name followed by one or more
-# numbers, and '#' starts a comment. Any other line is an error, so a
-# garbled or truncated file never yields a figure.
-proc measure::read_records {path} {
+# Whole-file read and write, shared by every script. A file that can't be
+# read is an error that names it.
+proc measure::read_file {path} {
     if {![file readable $path]} {
-        error "record file $path is missing"
+        error "$path is missing"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+proc measure::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Read a bench record file. Each line is a name followed by one or more
+# numbers, and '#' starts a comment. Any other line is an error, so a
+# garbled or truncated file never yields a figure.
+proc measure::read_records {path} {
+    set text [read_file $path]
 
     set records {}
     set number 0

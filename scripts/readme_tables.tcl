@@ -1,14 +1,6 @@
 # README tables from a sign-off run
 
-proc read_file {path} {
-    if {![file readable $path]} {
-        error "$path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 proc replace_block {text name body} {
     set begin "<!-- $name begin -->"
@@ -55,15 +47,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     lassign $argv kind run source
     if {[catch {
-        set readme [read_file README.md]
+        set readme [measure::read_file README.md]
         switch -- $kind {
-            results { set body [results_body $run [read_file $source]] }
-            benches { set body [benches_body $run [read_file $source]] }
+            results { set body [results_body $run [measure::read_file $source]] }
+            benches { set body [benches_body $run [measure::read_file $source]] }
             default { error "unknown table '$kind'" }
         }
-        set channel [open README.md w]
-        puts -nonewline $channel [replace_block $readme $kind $body]
-        close $channel
+        measure::write_file README.md [replace_block $readme $kind $body]
     } message]} {
         puts stderr "readme_tables: $message"
         exit 1

@@ -71,13 +71,7 @@ proc smallsignal::expand {text root {depth 0}} {
     foreach line [split $text \n] {
         if {[regexp {^\s*\.include\s+"?\$ROOT/([^"\s]+)"?\s*$} $line -> relative]} {
             set path [file join $root $relative]
-            if {![file readable $path]} {
-                error "included file $path is missing"
-            }
-            set channel [open $path r]
-            set included [read $channel]
-            close $channel
-            lappend lines "* $relative" [expand $included $root [expr {$depth + 1}]]
+            lappend lines "* $relative" [expand [measure::read_file $path] $root [expr {$depth + 1}]]
         } else {
             lappend lines [string map [list {$ROOT} $root] $line]
         }
@@ -113,9 +107,7 @@ proc smallsignal::probed_column {text} {
 # Build a deck from a template: its title, the corner's header and cells,
 # then the body with its placeholders filled in.
 proc smallsignal::deck {template root header netlist {placeholders {}}} {
-    set channel [open $template r]
-    set text [read $channel]
-    close $channel
+    set text [measure::read_file $template]
     set title [lindex [split $text \n] 0]
     set body [join [lrange [split $text \n] 1 end] \n]
     set body [expand [string map $placeholders $body] $root]
@@ -125,33 +117,17 @@ proc smallsignal::deck {template root header netlist {placeholders {}}} {
     return "$title\n.include \"$header\"\n.include \"$netlist\"\n$body\n.end\n"
 }
 
-proc smallsignal::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc smallsignal::read_file {path} {
-    if {![file readable $path]} {
-        error "[file tail $path] is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Run one deck in the run folder and fail on any error in its log
 proc smallsignal::simulate {name text folder} {
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
-    write_file $deck $text
+    measure::write_file $deck $text
     progress "running $name.sp"
     flush stdout
     set start [clock milliseconds]
     set failed [catch {exec -ignorestderr ngspice -b $deck >& $log} message]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    set output [read_file $log]
+    set output [measure::read_file $log]
     set errors [log_errors $output]
     if {$failed} {
         lappend errors "ngspice exited with an error ($message)"
@@ -235,7 +211,7 @@ proc smallsignal::operating_pairs {held operating state} {
 proc smallsignal::read_table {path {width 0}} {
     set rows {}
     set number 0
-    foreach line [split [read_file $path] \n] {
+    foreach line [split [measure::read_file $path] \n] {
         incr number
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] == 0} continue
@@ -436,9 +412,9 @@ proc smallsignal::main {mode} {
 
     # Pass two: each state held
     set template [file join $root benches [expr {$mode eq "loop" ? "loop_held.sp" : "noise_held.sp"}]]
-    write_file [file join $folder column_probed.spice] [probed_column [read_file [file join $root spice sawcol.spice]]]
+    measure::write_file [file join $folder column_probed.spice] [probed_column [measure::read_file [file join $root spice sawcol.spice]]]
     foreach state $states {
-        write_file [file join $folder hold_$state.spice] [hold_text [dict get $held $state] $state $root]
+        measure::write_file [file join $folder hold_$state.spice] [hold_text [dict get $held $state] $state $root]
         set placeholders [list @state@ $state @holds@ [file join $folder hold_$state.spice] @column@ [file join $folder column_probed.spice]]
         simulate ${mode}_$state [deck $template $root $header $netlist $placeholders] $folder
     }
@@ -454,7 +430,7 @@ proc smallsignal::main {mode} {
             lappend lines "op.[join $pair]"
         }
     }
-    write_file [file join $folder op.dat] "[join $lines \n]\n"
+    measure::write_file [file join $folder op.dat] "[join $lines \n]\n"
     set nodes [measure::records_with_prefix [measure::read_records [file join $folder op.dat]] op. 2]
     set misses [measure::operating_point_misses $nodes 2.0]
     foreach miss $misses {
@@ -498,7 +474,7 @@ proc smallsignal::main {mode} {
         lappend lines "noise.$name $value"
         figure ${name}_uv $value
     }
-    write_file [file join $folder noise.dat] "[join $lines \n]\n"
+    measure::write_file [file join $folder noise.dat] "[join $lines \n]\n"
     set total [measure::noise_total_uv [measure::records_with_prefix [measure::read_records [file join $folder noise.dat]] noise.]]
     figure vn_in_uv $total
 }

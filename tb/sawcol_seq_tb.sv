@@ -138,34 +138,20 @@ module sawcol_seq_tb;
                      us(at), name_of(rising), us(at - last_fall[other]), name_of(other)));
   endtask
 
+  // Phases that share a node, each pair named once in either order: a rise
+  // of either member is checked against the other.
+  function automatic bit shares_node(input int a, input int b);
+    int low, high;
+    low = a < b ? a : b;
+    high = a < b ? b : a;
+    return (low == RS && high == TG) || (low == TG && high == R) || (low == TG && high == S)
+        || (low == R && high == S) || (low == R && high == Y) || (low == S && high == Y)
+        || (low == Y && high == AZ) || (low == C1 && high == C2);
+  endfunction
+
   task automatic check_rise(input int index, input realtime at);
-    case (index)
-      RS: check_pair(RS, TG, at);
-      TG: begin
-        check_pair(TG, RS, at);
-        check_pair(TG, R, at);
-        check_pair(TG, S, at);
-      end
-      R: begin
-        check_pair(R, S, at);
-        check_pair(R, Y, at);
-        check_pair(R, TG, at);
-      end
-      S: begin
-        check_pair(S, R, at);
-        check_pair(S, Y, at);
-        check_pair(S, TG, at);
-      end
-      Y: begin
-        check_pair(Y, R, at);
-        check_pair(Y, S, at);
-        check_pair(Y, AZ, at);
-      end
-      AZ: check_pair(AZ, Y, at);
-      C1: check_pair(C1, C2, at);
-      C2: check_pair(C2, C1, at);
-      default: ;
-    endcase
+    for (int other = 0; other < SIGNALS; other++)
+      if (shares_node(index, other)) check_pair(index, other, at);
   endtask
 
   always @(posedge clk) begin : sample

@@ -61,3 +61,5 @@ Each entry is a failure met while building sawcol, with its cause and the fix no
 **Kit buffer wired in the wrong order.** sky130_fd_sc_hd__buf_2 was wired as (A, X, ...) rather than A VGND VNB VPB VPWR X, which left its output at 0.49 V. Fix: the kit's port order.
 
 **SystemVerilog keywords and casts.** Icarus rejected bench variables named `before` and `until`, and an enum in a ternary without a cast. Fix: other names, and if/else.
+
+**Icarus crashed on the pair table.** The sequencer testbench's list of phases that share a node was first written as a function that returned a bit mask for each pair from a `case`, built by shifting a local variable. A task looped over those masks. vvp then died with a segmentation fault before printing anything. The cause inside Icarus was not isolated. Fix: a plain function that says whether two phases share a node, with each pair named once. With this fix, the bench reads 0 failures on the sequencer. A copy of the sequencer with S overlapping R made it print "s rises while r is high" in a one-off run that is not kept as a test.
