@@ -19,7 +19,7 @@ The column is transistor level throughout. Leaf blocks are xschem schematics dra
 ## Results
 
 <!-- results begin -->
-Figures from .ci/run in a clean clone of commit 3286c68, 2026-12-24. The sign-off command wrote this table, and scripts/readme_tables.tcl copied it here.
+Figures from .ci/run in a clean clone of commit 706f16a, 2026-12-24. The sign-off command wrote this table, and scripts/readme_tables.tcl copied it here.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
