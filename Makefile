@@ -14,7 +14,7 @@ LAYOUT_PARTS := sc cmfb ota
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 APT_PACKAGES := gnuplot-nox
 
-.PHONY: all xschem rtl layout layout-parts layout-png deps signoff test check column readme crossings clean
+.PHONY: all xschem rtl layout layout-parts layout-png deps signoff test check column readme datasheet crossings clean
 all: xschem rtl layout
 
 xschem: $(NETLISTS)
@@ -88,6 +88,18 @@ readme:
 	tclsh scripts/readme_tables.tcl results "$(RUN)" $(BUILD)/signoff/sawcol/spec/table.md
 	tclsh scripts/run_times.tcl $(BUILD)/signoff/sawcol/spec $(BUILD)/run_times.tsv
 	tclsh scripts/readme_tables.tcl benches "$(RUN)" $(BUILD)/run_times.tsv
+
+# Datasheet tables and plots from the sign-off run under $(BUILD)/signoff,
+# which RUN names (make datasheet RUN="..."), and the phase diagram from the
+# sequencer RTL. Working files go to build/datasheet, because BUILD may name
+# a run that is only read.
+datasheet:
+	@test -n "$(RUN)" || { echo "name the run with RUN=..."; exit 1; }
+	tclsh scripts/datasheet_tables.tcl "$(RUN)" $(BUILD)/signoff
+	tclsh scripts/plot_inl.tcl $(BUILD)/signoff/sawcol/spec doc/inl_slow.png
+	tclsh scripts/plot_settling.tcl $(BUILD)/signoff/sawcol/spec doc/settling_fast.png
+	tclsh scripts/plot_noise.tcl $(BUILD)/signoff/sawcol/spec doc/noise_terms.png
+	tclsh scripts/plot_phases.tcl build/datasheet/phases doc/phases.png
 
 # Shortest bench of each block at the crossings of the specification's
 # ranges, outside CI. Each bench runs its corners one after another, because

@@ -1,0 +1,1 @@
+include = "signoff/sawcol_core.limits.toml"

@@ -16,6 +16,8 @@ sawcol is a column readout for a 4T-pixel fluorescence imager in SKY130 at 1.8 V
 
 The column is transistor level throughout. Leaf blocks are xschem schematics drawn from the PDK's symbols, the levels above them are SPICE, and the phase sequencer is synthesisable SystemVerilog that runs inside every column testbench through ngspice's d_cosim with Icarus Verilog.
 
+The [datasheet](doc/datasheet.md) is the user guide for placing the column: its pins, operating conditions, phases, electrical characteristics, curves and what an array of columns will need.
+
 ## Results
 
 <!-- results begin -->
@@ -90,6 +92,10 @@ The test command builds everything from source, runs `signoff run` on every conf
 
 The results table above and the bench table below are copied from a sign-off run by `make readme RUN="name of the run"`, which reads `build/signoff/sawcol/` (give `BUILD=` to read another tree's).
 
+The datasheet's tables and plots are made in the same way from a sign-off run's folder, with its phase diagram from the sequencer RTL in Icarus:
+
+    make datasheet RUN="name of the run"
+
 While you work, run one bench at one corner:
 
     signoff sim signoff/sawcol.toml column --corner tt_27C_1v80
@@ -141,7 +147,7 @@ Runs of each bench in signoff/sawcol.toml in the clean-clone .ci/run of commit 9
 | `crossings/` | corners of the crossings, run outside CI |
 | `rtl/`, `tb/` | phase sequencer and its self-checking testbench |
 | `benches/` | ngspice testbenches, and their shared surroundings in `benches/include/` |
-| `scripts/` | Tcl measurements, the sequencer bench driver and the plot |
+| `scripts/` | Tcl measurements, the sequencer bench driver, the plots and the datasheet tables |
 | `tests/` | tcltest suites, with their inputs in `tests/cases/` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review, design failures, plots |
+| `doc/` | datasheet, design review, design failures, plots |

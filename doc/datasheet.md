@@ -1,0 +1,256 @@
+# sawcol datasheet
+
+sawcol is the column readout of a 4T-pixel fluorescence imager in SKY130 at 1.8 V. It is a fully differential, offset-compensated switched-capacitor correlated double sampler. It samples the pixel's reset level on C_R during phase R and its signal level on C_S during phase S, holds the OTA's offset on two offset capacitors, and during phase Y drives Vreset - Vsig as a differential voltage around vcm straight into a column ADC. The signal gain is one. One speed pin scales every bias current by ten, between a 50 kHz row rate (fast mode) and a 2.5 kHz row rate (slow mode).
+
+```
+   pixel ----------------- col --------------------+---------------------------+
+   (TG RST SF SEL)                                 |        sawcol_core        |
+      ^ rs tg                 bias ----- sink -----+    sc: C_R C_S C_FP C_FN  |--- outp
+      |                  (iref, spd) -- ibn ibp -->|    ota: folded cascode    |--- outn
+   sawcol_seq -- r s y az c1 c2 spd smp            |         + class AB        |
+   (clk rst_n fast)       kit buffers ------------>|    cmfb: switched-cap     |<-- vcm
+                                                   +---------------------------+
+```
+
+The column (`sawcol`) contains the bias block, the drawn core and one sky130_fd_sc_hd__buf_1 on each phase input. The bias block mirrors iref into the column's current sink and into two bias currents (ibn, ibp), and each block of the core makes its own gate voltages from diode devices. The core holds the folded-cascode OTA with its class-AB output stage, the switched-capacitor CMFB, and the switch-capacitor network with C_R, C_S, C_FP and C_FN. The phase sequencer (`sawcol_seq`) is synthesisable SystemVerilog. One sequencer drives every column of an array.
+
+During AZ the OTA is a unity-gain buffer and the offset capacitors store its offset. During Y the left plates of C_R and C_S are shorted and the offset capacitors close the feedback, so the output is the difference of the two samples with the offset removed. Capacitor mismatch moves the gain and never the offset. The shorted left plates float at the mean of the two samples, so the column's own level (about 0.1 to 1.2 V over the corners) never reaches the OTA, whose inputs stay near vcm.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | analog supply and ground |
+| col | analog in | pixel column line |
+| outp, outn | analog out | differential output to the ADC, common mode at vcm |
+| vcm | analog in | common-mode reference from the ADC |
+| iref | analog in | reference current, sourced from vdd into the pin |
+| r, s, y, az | digital in | sample, readout and autozero phases from the sequencer |
+| c1, c2 | digital in | CMFB refresh phases from the sequencer |
+| spd | digital in | registered speed from the sequencer, high in fast mode |
+
+The sequencer has these pins:
+
+| Pin | Direction | Description |
+|---|---|---|
+| clk | in | 4 MHz clock, one tick a period |
+| rst_n | in | synchronous reset, active low |
+| fast | in | speed pin, high for fast mode, synchronised by two flip-flops |
+| rs, tg | out | pixel reset and transfer, to the row drivers |
+| r, s, y, az, c1, c2, spd | out | to every column |
+| smp | out | sampling phase of the ADC, which samples at its falling edge |
+
+## Operating conditions
+
+| Parameter | Value | Unit |
+|---|---|---|
+| Supply (vdd) | 1.62 to 1.98, typical 1.8 | V |
+| Temperature | -10 to 85, typical 27 | C |
+| vcm | 0.9 | V |
+| iref | 250 | nA |
+| Clock | 4 (8 for a 100 kHz row) | MHz |
+| Row rate | 50 fast, 2.5 slow | kHz |
+| Full-scale swing, Vreset - Vsig | 350 | mV |
+| ADC load | 2 per side | pF |
+| Column line | 1 | pF |
+
+The testbenches drive vcm through 200 Ohm with 5 pF to ground, model the column line as 0.5 pF, 500 Ohm and 0.5 pF, and feed the sequencer's phases to the column with 1 ns edges. The column sink in the bias block carries about 1 uA in fast mode and a tenth of that in slow mode. At full scale each output swings from about 0.725 to 1.075 V.
+
+## Modes and phases
+
+One tick is a period of clk. In fast mode the sequencer advances one tick a clock, and in slow mode one tick every 20 clocks, so every duration in slow mode is 20 times longer. A row is 80 ticks, which is 20 us in fast mode and 400 us in slow mode. Y lasts 5 us in fast mode and 100 us in slow mode.
+
+![Phases of one row in fast mode, from the sequencer RTL in Icarus](phases.png)
+
+The diagram is drawn from a trace of `rtl/sawcol_seq.sv` in Icarus Verilog by `scripts/plot_phases.tcl`. A phase drawn high over ticks 10 to 21 rises at the start of tick 10 and falls at the start of tick 22.
+
+| Phase | Ticks | Fast mode (us) | Drives |
+|---|---|---|---|
+| RS | 1 to 8 | 0.25 to 2.25 | pixel reset |
+| R | 10 to 21 | 2.5 to 5.5 | column onto C_R |
+| TG | 23 to 30 | 5.75 to 7.75 | pixel transfer |
+| S | 32 to 43 | 8.0 to 11.0 | column onto C_S |
+| AZ | 67 to 44 of the next row | 16.75 to 11.25 | autozero |
+| Y | 46 to 65 | 11.5 to 16.5 | left plates shorted, feedback closed |
+| smp | 46 to 64 | 11.5 to 16.25 | ADC sampling phase |
+| C1, C2 | three ticks in every eight, outside ticks 19 to 66 | | CMFB refresh |
+
+Every pair of phases that shares a node has at least one tick between them. C1 and C2 stay low from tick 19 to 66, so the R and S samples see the same held common mode.
+
+The ADC must take its sample at the falling edge of smp. smp falls at the start of tick 65, one tick before Y opens the feedback at the start of tick 66, so the ADC samples the settled output and never the step when Y opens. The adc_sample_lead row below gives the lead measured on the column.
+
+The speed takes effect through spd, which the sequencer changes only at tick 0, ten ticks before R. A speed change therefore moves the bias and the timing together at the next row start, and a glitch on the fast pin never reaches the bias. Reset is synchronous: Y falls first, AZ rises one tick later, every column phase then stays low, and C1 and C2 keep alternating, so the common mode converges before the first row. After rst_n is released the sequencer waits two clocks, so the first row runs at the synchronised speed. Hold reset for 20 us after the supply settles, as the testbenches do, and discard the first row after reset.
+
+## Electrical characteristics
+
+<!-- characteristics begin -->
+Figures from the clean-clone .ci/run of commit ebb142a on 2026-12-24, copied from the sign-off tables by scripts/datasheet_tables.tcl.
+
+| Characteristic | Limit | Worst | Range | Unit | Where | Source | Status |
+|---|---|---|---|---|---|---|---|
+| Fast mode, whole column on transistors: \|Vout - (Vreset - Vsig)\| over the bench swings | at most 2 | 0.282 |  | mV | tt_27C_1v80 | extracted core | met |
+| Fast mode, whole column on transistors, every corner: \|Vout - (Vreset - Vsig)\| | at most 2 | 0.3465 | 0.1841 to 0.3465 | mV | ss_m10C_1v62 | extracted core | met |
+| Fast mode, 350 mV swing, extracted core: output at the end of Y against its final value | at most 0.5 | 0 |  | mV | tt_27C_1v80 | extracted core | met |
+| Fast-mode settling at a 100 kHz row rate (stretch) | at most 0.5 | 0.002 | 0 to 0.002 | mV | ss_85C_1v62 | extracted core | met (stretch) |
+| Slow mode, transistors: INL from 1 mV to 350 mV swing | at most 1 | 0.085869 | 0.028952 to 0.085869 | mV | ff_85C_1v98 | extracted core | met |
+| Fast mode, typical, before trim: residual output offset, mean plus and minus three sigma | at least -3, at most 3 | 0.34994 | -0.15567 to 0.34994 | mV | tt_27C_1v80, mean and 3 sigma of 30 samples | extracted core | met |
+| Both modes at 85 C: input-referred noise, estimated from .noise plus the sampled kT/C | at most 300 | 700.38 | 581.03 to 700.38 | uV | ff_85C_1v98 fast=0 temp=85 | extracted core | missed |
+| Input-referred noise at 85 C (stretch) | at most 200 | 700.38 | 581.03 to 700.38 | uV | ff_85C_1v98 fast=0 temp=85 | extracted core | missed (stretch) |
+| Both modes, 2 pF ADC load per side: differential loop phase margin, worse of the AZ and Y states | at least 55 | 69.342 | 69.342 to 83.187 | deg | ss_m10C_1v62 fast=1 | extracted core | met |
+| Both modes, 2 pF ADC load per side: common-mode loop phase margin, worse of the AZ and Y states | at least 55 | 62.747 | 62.747 to 79.701 | deg | ff_85C_1v98 fast=1 | extracted core | met |
+| Fast mode: mean supply current over a row | at most 25 | 19.987 |  | uA | tt_27C_1v80 | extracted core | met |
+| Slow mode: mean supply current over a row | at most 3 | 2.5363 |  | uA | tt_27C_1v80 | extracted core | met |
+| Supply ramp from 0 V: output common mode against VCM at the end of the third Y | at most 30 | 20.017 | 9.8537 to 20.017 | mV | ss_m10C_1v62 | extracted core | met |
+| Slow mode: model against transistors over a ramp of pixel levels | at most 1 | not measured |  | mV |  | model against the extracted column | not measured |
+| Sequencer self-checking bench: failed checks | at most 0 | 0 |  |  | tt_27C_1v80 | RTL in Icarus | met |
+| Sequencer reset test in Icarus: outputs unknown after reset | at most 0 | not measured |  |  |  | RTL in Icarus | not measured |
+| Sequencer through the sky130_fd_sc_hd flow: worst setup slack | at least 0 | not measured |  | ns |  | routed netlist | not measured |
+| Sequencer through the sky130_fd_sc_hd flow: worst hold slack | at least 0 | not measured |  | ns |  | routed netlist | not measured |
+| Sequencer through the sky130_fd_sc_hd flow: routing violations | at most 0 | not measured |  |  |  | routed netlist | not measured |
+| Mid-level switch on-resistance over 0.7 to 1.1 V, every corner | at most 8 | 5.648 | 0.92905 to 5.648 | kOhm | ss_m10C_1v62 | schematic | met |
+| OTA alone in the AZ connection, both modes: smallest drain-source margin over saturation of the devices that must saturate | at least 0 | 15.035 | 15.035 to 55.873 | mV | ff_85C_1v98 fast=0 | schematic | met |
+| OTA alone, both modes: differential DC gain, lowest of the centre and both ends of the 350 mV swing | at least 70 | 75.504 | 75.504 to 85.745 | dB | ff_85C_1v98 fast=1 | schematic | met |
+| The ADC's sampling phase falls at least one tick minus edges before Y opens the feedback switches | at least 200 | 238.68 | 238.68 to 240.39 | ns | ff_85C_1v98 | extracted core | met |
+| CMFB refresh pulses between the R and S samples of a row, so both see the same held common mode | at most 0 | 0 |  |  | tt_27C_1v80 | extracted core | met |
+| Fast mode: worst row error after a speed change mid-row either way, a 200 ns glitch on the speed pin during Y, and reset asserted during Y | at most 2 | 0.6074 | 0.3469 to 0.6074 | mV | ff_85C_1v98 | extracted core | met |
+| Output common mode against vcm in the first sampled row after each speed change, glitch and reset of the modes bench, largest magnitude | at most 30 | 21.178 | 12.585 to 21.178 | mV | ss_m10C_1v62 | extracted core | met |
+| OTA alone at ff, 85 C and 1.62 V, both modes: differential DC gain, lowest of the centre and both ends of the 350 mV swing | at least 70 | 71.255 | 71.255 to 72.747 | dB | ff_85C_1v98 fast=1 vdd=1.62 | schematic | met |
+| Fast mode at ff, 85 C and 1.62 V: worst row error after a speed change either way, a glitch on the speed pin and reset during Y | at most 2 | 0.5174 |  | mV | ff_85C_1v98 vdd=1.62 | extracted core | met |
+| Settling bench: lowest swing of its measured rows | at least 350 | 354.69 | 354.69 to 363.8 | mV | ff_85C_1v98 | extracted core | met |
+| Settling bench: highest swing of its measured rows | at most 380 | 366.85 | 355.05 to 366.85 | mV | ss_85C_1v62 | extracted core | met |
+| INL bench: lowest swing, a dark slow row, within 1 mV of zero | at least -1, at most 1 | 10.456 | -0.127 to 10.456 | mV | ss_85C_1v62 | extracted core | missed |
+| INL bench: highest swing | at least 350, at most 380 | 352.29 | 352.29 to 364.33 | mV | ff_85C_1v98 | extracted core | met |
+| Supply ramp from 0 V in either mode: output common mode against VCM at the end of the third Y, worse of the two starts | at most 30 | 20.017 | 9.1279 to 20.017 | mV | ss_m10C_1v62 fast=1 | extracted core | met |
+| Either mode: output error of the first normal row after a row lit at ten times full scale | at most 2 | 1.4445 | 0.1727 to 1.4445 | mV | ff_85C_1v98 fast=0 | extracted core | met |
+| Either mode: output common mode against VCM when the ADC samples a row lit at ten times full scale | at most 30 | 20.293 | 9.1167 to 20.293 | mV | ss_m10C_1v62 fast=1 | extracted core | met |
+| Core alone: Fast mode, 350 mV swing, extracted core: output at the end of Y against its final value | at most 0.5 | 0.001 | 0 to 0.001 | mV | ss_85C_1v62 | extracted core | met |
+<!-- characteristics end -->
+
+The sign-off command labels every row of the column "met on the schematic" or "missed on the schematic", whatever its testbench simulates. The Source column gives where each figure really comes from:
+
+| Source | Meaning |
+|---|---|
+| extracted core | `sawcol_core` as drawn in Magic and extracted with capacitance only, together with the pixel, the bias block and the kit buffers from their schematics (column, settle, inl, offset, idd, startup, modes, overexposure, noise and loop) |
+| schematic | a leaf block alone on its xschem schematic (ota_op, ota_ac and switch) |
+| model | the real-number model against the extracted column |
+| RTL in Icarus | the sequencer's SystemVerilog in Icarus Verilog (seq_bench, seq_reset) |
+| routed netlist | the sequencer through the sky130_fd_sc_hd flow (seq_flow) |
+
+Every limit is the specification's, or that of a row of the project's own that guards what the specification's rows assume (the switch, the OTA alone, the mode changes, the testbenches' swings and overexposure). Worst is the worst figure over the corners, modes and settings that a row names, and Where gives the run that made it. The offset row is the only row with mismatch. Its two figures are the mean minus and plus three sigma over 30 samples with fixed seeds at the typical corner. The noise rows are estimates from `.noise` in the AZ and Y states plus the sampled kT/C, because ngspice has no periodic noise analysis. The corners are tt_27C_1v80, ss_m10C_1v62 and ss_85C_1v62 (resistors and capacitors high), and ff_85C_1v98 (resistors and capacitors low).
+
+## Typical curves
+
+The curves come from the same run as the table, except the phase diagram, which comes from the RTL.
+
+### Transfer and INL in slow mode
+
+![Transfer and INL in slow mode at every corner](inl_slow.png)
+
+The inl testbench reads eight slow rows from the dark level to full scale at every corner. The upper plot is the differential output against the swing measured on the column line, and the lower plot is each point's distance from the line through the end points. The first point of the 85 C corners lies near 10 mV, because the dark row is not dark there (see Dark level).
+
+### Settling in fast mode
+
+![Differential output during Y in fast mode](settling_fast.png)
+
+The column testbench runs fast rows at every corner. The plot shows the Y phase of its row whose output lies nearest 350 mV, with that row's output at the end of Y in the legend. The lower plot is the distance from the output at the end of Y, on a log scale. Every corner comes within 10 uV of the end of Y in about 2 us of the 5 us phase. The settle rows hold the output at the end of Y against its final value, read after a Y stretched by stopping the clock.
+
+### Noise
+
+![Noise terms at 85 C, each corner and mode](noise_terms.png)
+
+The noise estimate adds three terms in power: the OTA's noise in Y (`y_output`), the noise held on the inputs when AZ opens (`az_held`), and the difference of the column's two samples (`column_samples`). Each term is weighted by the instants at which the readout stores it and reads it again, as the [Noise estimate](noise.md) page explains under Terms. Every run is at 85 C, so the two ss corners give the same figures. The column term leads in fast mode. At the typical corner it comes mostly from the bias tree's reference device, with the pixel's source follower and the column sink next, because their noise reaches the column line and the OTA's output common mode and does not cancel between the R and S samples, 5.5 us apart. In slow mode the OTA's own terms (y_output and az_held) are larger than in fast mode. The estimate misses the specification's 300 uV in both modes (see Open items).
+
+### SNR against swing
+
+The specification asks the real-number model for SNR against signal for a 137 Hz input sampled at 2.5 kHz, at swings from 1 mV to 350 mV. The sweep gates nothing. The model is not built yet, so the sweep has not been run and no figure is given here.
+
+### Layout
+
+![sawcol_core as drawn](core_layout.png)
+
+The core is drawn in Magic with the PDK's device generators. C_R, C_S, C_FP and C_FN are four MIM units each in a common-centroid array inside a ring of dummy units, no unit of C_R sits beside one of C_S, and a vcm shield keeps C_R's plate trunk off the other plates. The input pair, the common-mode pair and the class-AB output devices are interdigitated, and the two halves of every differential path are routed alike.
+
+## Area and supply current
+
+<!-- figures begin -->
+From the clean-clone .ci/run of commit ebb142a on 2026-12-24, copied by scripts/datasheet_tables.tcl.
+
+| Figure | Value | Unit |
+|---|---|---|
+| Area of the drawn core | 56,461 | um2 |
+| Column supply current, fast mode, typical corner | 19.99 | uA |
+| Column supply current, slow mode, typical corner | 2.54 | uA |
+<!-- figures end -->
+
+The column's current counts everything that it draws from vdd, with iref, the column sink and the phase buffers included. It is measured over a whole row at the typical corner only, as the specification sets it.
+
+The sequencer runs from the digital supply and one sequencer serves the whole array, so its current is given apart from the column's:
+
+| Figure | Fast mode | Slow mode | Unit |
+|---|---|---|---|
+| Sequencer supply current, gate-level run | not simulated yet | not simulated yet | uA |
+
+## Dark level
+
+<!-- dark begin -->
+Lowest swing of the inl bench at each corner, from the clean-clone .ci/run of commit ebb142a on 2026-12-24, copied by scripts/datasheet_tables.tcl.
+
+| Corner | Process | Supply (V) | Temperature (C) | Dark slow row (mV) |
+|---|---|---|---|---|
+| ss_m10C_1v62 | ss | 1.62 | -10 | -0.05 |
+| tt_27C_1v80 | tt | 1.8 | 27 | -0.13 |
+| ss_85C_1v62 | ss | 1.62 | 85 | 10.46 |
+| ff_85C_1v98 | ff | 1.98 | 85 | 8.89 |
+<!-- dark end -->
+
+The dark slow row reads within a fraction of a millivolt at -10 C and 27 C, but near 10 mV at both 85 C corners. The floating diffusion's own junction leaks about 0.22 pA at 85 C whatever its voltage, and over the 110 us between the falls of R and S of a slow row that is about 10 mV at a conversion gain near 70 uV/e-. Fast rows have a twentieth of that window. The leakage is a property of the pixel's diffusion and not of the readout, and at 85 C the INL row covers the range from that level up rather than from 1 mV. The row that holds it (inl_swing_low) misses, and it is listed under Open items.
+
+## Overexposure and mode changes
+
+A row lit at ten times full scale drives the photodiode and the floating diffusion to ground. The column recovers within one row. The overexposure rows give the error of the first normal row after such a row and the output common mode while the ADC samples the overexposed row, in both modes at every corner. Note that the testbench takes the overexposed row from a second pixel on the column and the rows around it from its own pixel, as in an array, where the next row is another pixel.
+
+The modes rows judge the worst row after a speed change mid-row either way, after a 200 ns glitch on the speed pin during Y, and after reset asserted during Y. The first sampled row after each event is also held for its output common mode against vcm.
+
+## Open items
+
+These rows and parts are still listed as open in the project's pending list.
+
+| Item | Reason |
+|---|---|
+| noise | The estimate is more than twice the specification's 300 uV at 85 C after three recorded attempts on the OTA's common-mode control, compensation and output stage, because the OTA's NMOS sinks and PMOS cascodes add noise above the loop's crossover outside the path that Cc compensates, and the bias reference reaches the column term through the sink. |
+| noise_stretch | The stretch goal of 200 uV is missed for the same reason, and it gates nothing. |
+| inl_swing_low | The dark slow row reads about 10 mV at 85 C against 1 mV, because of the floating diffusion's leakage (see Dark level). A shorter slow-mode window from R to S would meet it but leaves the column and the OTA little time to settle at a tenth of their fast currents, and it has not been tried. |
+| model | The real-number SystemVerilog model, its block runs and its agreement row are not written yet. |
+| seq_reset | The sequencer's reset test in Icarus is not written yet. |
+| seq_setup, seq_hold, seq_route | The sequencer has not been through the sky130_fd_sc_hd flow yet. |
+| sequencer_current | The sequencer's supply current from a gate-level run is not simulated yet. |
+| fault_circuit_model | No planted circuit fault that moves a figure of the model exists yet. |
+| fault_logic | No planted logic fault exists yet. |
+
+The SNR section and the sequencer's current above are incomplete for the same reasons.
+
+## Using the column in an array
+
+An array places one column under every pixel column and shares the references, the bias and the sequencer. Only a single column has been simulated. Nothing below has been run, and each point is a requirement that an array must meet and show.
+
+**Bias distribution.** The bias block delivers currents, and each block of the core makes its own gate voltages from its own diode devices. An array can therefore carry one bias line per current from a shared mirror tree to every column, and each column's gate voltages then follow its own ground rather than the tree's. A current line is a high-impedance node, so route it shielded and away from the phase lines. The column-to-column spread of those currents moves each column's bandwidth, settling and noise but not its offset, which the autozero removes. Repeat the mirror's output devices for each column rather than using m=, so that every column takes its own mismatch draw.
+
+**Bias noise and filtering.** The noise estimate shows that the bias tree's reference device leads the column term in fast mode (see Noise). In an array the noise of a shared bias line is common to every column sampled in the same row, so it appears as row noise, which is far more visible in an image than the same power spread at random. Filter every shared bias line well below the row rate, with the capacitance at each column's diode or at the tree's output, so that what remains is common to the R and S samples of a row and cancels. A filter that slow also settles slowly after power-up and after a speed change, when every current steps by ten. Allow spare rows after each speed change, or hold AZ with C1 and C2 running, until the lines have settled. Neither the filters nor their settling have been simulated.
+
+**Common-mode reference.** Every column switches its offset capacitors and its CMFB refresh capacitors onto vcm at the same phase edges. The kicks of all columns add on the vcm line, and vcm must recover within a tick, before the phase that follows. The testbench's vcm source (200 Ohm with 5 pF for one column) does not represent an array. Drive vcm from a buffer sized for the array's total switched capacitance, and decouple it locally along the row of columns.
+
+**Sequencer and phase distribution.** One sequencer drives every column. Its outputs need a buffer tree to reach all the columns, and each column keeps its own kit buffer on every phase. Skew along the tree must stay well inside the one-tick gap between phases that share a node (250 ns in fast mode). The ADC's sampling phase smp must still fall before Y opens at the farthest column, so route smp and Y along the same path. The sequencer's own current is given once for the array, apart from the columns' current.
+
+**ADC load.** Every figure above is taken with 2 pF per side. A column SAR ADC presents its sampling capacitance during Y and may kick charge back when it switches to conversion. With a larger load, or a load that switches before the fall of smp, the loop, settle and function rows must be run again, because the phase margin and the settling depend on it.
+
+**Supply.** A column draws about 20 uA in fast mode, so an array of a thousand columns draws about 20 mA from vdd, most of it steady, with current steps at every phase edge of every column at once. The farthest column must still see at least 1.62 V, and the supply and ground lines must be sized for the drop along the row of columns. Rejection of supply noise has not been simulated. The column line's capacitance also grows with the number of rows, and the R and S samples have 12 ticks each to settle on it.
+
+**Layout.** The drawn core is not yet pitch-matched to a pixel column. An array needs the core folded to the pixel pitch, with the same common-centroid capacitors and paired routing, and checked again by the sign-off configuration of the core.
+
+## Regenerating this datasheet
+
+The tables and plots are generated from a sign-off run's folder and from the sequencer RTL. Name the run, and give the build tree that holds it under `signoff/` when it is not `build`:
+
+    make datasheet RUN="name of the run" BUILD=build
+
+`scripts/datasheet_tables.tcl` writes the tables between their markers from the run's `spec/table.md`, `spec/values.csv` and the core's `report.json`. `scripts/plot_inl.tcl`, `scripts/plot_settling.tcl` and `scripts/plot_noise.tcl` draw the curves from the inl, column and noise testbenches' run folders, and `scripts/plot_phases.tcl` simulates the sequencer in Icarus for the phase diagram. Every script fails when an input is missing or cannot be read.
