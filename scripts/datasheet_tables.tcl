@@ -76,8 +76,8 @@ proc datasheet::rows_of {table specs prefix} {
         } elseif {[dict get $row Least] ne [dict get $row Greatest]} {
             set range "[dict get $row Least] to [dict get $row Greatest]"
         }
-        lappend lines [format "| %s%s | %s | %s | %s | %s | %s | %s | %s |" \
-            $prefix [dict get $row Row] [dict get $row Limit] $worst $range \
+        lappend lines [format "| %s%s | %s | %s | %s | %s | %s | %s | %s | %s |" \
+            $prefix [dict get $spec name] [dict get $row Row] [dict get $row Limit] $worst $range \
             [dict get $row Unit] $where [source_of [dict get $spec figure]] \
             [status_of [dict get $row Status]]]
         lappend listed [dict get $spec name]
@@ -87,8 +87,8 @@ proc datasheet::rows_of {table specs prefix} {
     foreach spec $specs {
         if {[dict get $spec name] in $listed} continue
         set unit [expr {[dict exists $spec unit] ? [dict get $spec unit] : ""}]
-        lappend lines [format "| %s%s | %s | not measured |  | %s |  | %s | not measured |" \
-            $prefix [string map {| \\|} [dict get $spec about]] [limit_words $spec] \
+        lappend lines [format "| %s%s | %s | %s | not measured |  | %s |  | %s | not measured |" \
+            $prefix [dict get $spec name] [string map {| \\|} [dict get $spec about]] [limit_words $spec] \
             $unit [source_of [dict get $spec figure]]]
     }
     return $lines
@@ -112,10 +112,10 @@ proc datasheet::limit_words {spec} {
 
 proc datasheet::characteristics_body {run column_table column_specs core_table core_specs} {
     set lines [list \
-        "| Characteristic | Limit | Worst | Range | Unit | Where | Source | Status |" \
-        "|---|---|---|---|---|---|---|---|"]
+        "| Row | Characteristic | Limit | Worst | Range | Unit | Where | Source | Status |" \
+        "|---|---|---|---|---|---|---|---|---|"]
     lappend lines {*}[rows_of $column_table $column_specs ""]
-    lappend lines {*}[rows_of $core_table $core_specs "Core alone: "]
+    lappend lines {*}[rows_of $core_table $core_specs "core: "]
     return "Figures from $run, copied from the sign-off tables by scripts/datasheet_tables.tcl.\n\n[join $lines \n]"
 }
 

@@ -36,23 +36,23 @@ proc line_of {text pattern} {
 test good-row {a met row keeps its limit, worst and range and gets its source} -setup {
     set folder [scratch_run]
 } -body {
-    line_of [generate $folder] "| Whole column*"
+    line_of [generate $folder] "| function | Whole column*"
 } -cleanup {
     removeDirectory datasheet_case
-} -result {| Whole column: \|Vout - (Vreset - Vsig)\| | at most 2 | 0.41 | 0.12 to 0.41 | mV | ss_m10C_1v62 | extracted core | met |}
+} -result {| function | Whole column: \|Vout - (Vreset - Vsig)\| | at most 2 | 0.41 | 0.12 to 0.41 | mV | ss_m10C_1v62 | extracted core | met |}
 
 test good-statistic {the offset row names its mismatch statistic} -setup {
     set folder [scratch_run]
 } -body {
-    line_of [generate $folder] "| Residual output offset*"
+    line_of [generate $folder] "| offset | Residual*"
 } -cleanup {
     removeDirectory datasheet_case
-} -result {| Residual output offset | at least -3, at most 3 | 0.35 | -0.16 to 0.35 | mV | tt_27C_1v80, mean and 3 sigma of 30 samples | extracted core | met |}
+} -result {| offset | Residual output offset | at least -3, at most 3 | 0.35 | -0.16 to 0.35 | mV | tt_27C_1v80, mean and 3 sigma of 30 samples | extracted core | met |}
 
 test good-stretch-miss {a missed stretch row stays missed and marked stretch} -setup {
     set folder [scratch_run]
 } -body {
-    lindex [split [line_of [generate $folder] "| Settling at 100 kHz*"] |] end-1
+    lindex [split [line_of [generate $folder] "| settle_100k | Settling*"] |] end-1
 } -cleanup {
     removeDirectory datasheet_case
 } -result { missed (stretch) }
@@ -60,34 +60,34 @@ test good-stretch-miss {a missed stretch row stays missed and marked stretch} -s
 test good-schematic-source {a leaf bench's row comes from the schematic} -setup {
     set folder [scratch_run]
 } -body {
-    line_of [generate $folder] "| Switch on-resistance*"
+    line_of [generate $folder] "| switch | Switch*"
 } -cleanup {
     removeDirectory datasheet_case
-} -result {| Switch on-resistance | at most 8 | 5.6 |  | kOhm | ss_m10C_1v62 | schematic | met |}
+} -result {| switch | Switch on-resistance | at most 8 | 5.6 |  | kOhm | ss_m10C_1v62 | schematic | met |}
 
 test no-figure {a row without a figure comes out as not measured} -setup {
     set folder [scratch_run]
 } -body {
-    line_of [generate $folder] "| Model against*"
+    line_of [generate $folder] "| model | Model*"
 } -cleanup {
     removeDirectory datasheet_case
-} -result {| Model against transistors | at most 1 | not measured |  | mV |  | model against the extracted column | not measured |}
+} -result {| model | Model against transistors | at most 1 | not measured |  | mV |  | model against the extracted column | not measured |}
 
 test row-newer-than-run {a configured row missing from the run's table is not measured} -setup {
     set folder [scratch_run]
 } -body {
-    line_of [generate $folder] "| Routing violations*"
+    line_of [generate $folder] "| seq_route | Routing*"
 } -cleanup {
     removeDirectory datasheet_case
-} -result {| Routing violations | at most 0 | not measured |  |  |  | routed netlist | not measured |}
+} -result {| seq_route | Routing violations | at most 0 | not measured |  |  |  | routed netlist | not measured |}
 
 test core-row {the core's own row is listed apart} -setup {
     set folder [scratch_run]
 } -body {
-    line_of [generate $folder] "| Core alone: *"
+    line_of [generate $folder] "| core: *"
 } -cleanup {
     removeDirectory datasheet_case
-} -result {| Core alone: Core settling | at most 0.5 | 0.001 | 0 to 0.001 | mV | ss_85C_1v62 | extracted core | met |}
+} -result {| core: settle | Core settling | at most 0.5 | 0.001 | 0 to 0.001 | mV | ss_85C_1v62 | extracted core | met |}
 
 test run-named {the table names the run and replaces the old one} -setup {
     set folder [scratch_run]

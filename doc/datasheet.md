@@ -86,44 +86,44 @@ The speed takes effect through spd, which the sequencer changes only at tick 0, 
 <!-- characteristics begin -->
 Figures from the clean-clone .ci/run of commit ebb142a on 2026-12-24, copied from the sign-off tables by scripts/datasheet_tables.tcl.
 
-| Characteristic | Limit | Worst | Range | Unit | Where | Source | Status |
-|---|---|---|---|---|---|---|---|
-| Fast mode, whole column on transistors: \|Vout - (Vreset - Vsig)\| over the bench swings | at most 2 | 0.282 |  | mV | tt_27C_1v80 | extracted core | met |
-| Fast mode, whole column on transistors, every corner: \|Vout - (Vreset - Vsig)\| | at most 2 | 0.3465 | 0.1841 to 0.3465 | mV | ss_m10C_1v62 | extracted core | met |
-| Fast mode, 350 mV swing, extracted core: output at the end of Y against its final value | at most 0.5 | 0 |  | mV | tt_27C_1v80 | extracted core | met |
-| Fast-mode settling at a 100 kHz row rate (stretch) | at most 0.5 | 0.002 | 0 to 0.002 | mV | ss_85C_1v62 | extracted core | met (stretch) |
-| Slow mode, transistors: INL from 1 mV to 350 mV swing | at most 1 | 0.085869 | 0.028952 to 0.085869 | mV | ff_85C_1v98 | extracted core | met |
-| Fast mode, typical, before trim: residual output offset, mean plus and minus three sigma | at least -3, at most 3 | 0.34994 | -0.15567 to 0.34994 | mV | tt_27C_1v80, mean and 3 sigma of 30 samples | extracted core | met |
-| Both modes at 85 C: input-referred noise, estimated from .noise plus the sampled kT/C | at most 300 | 700.38 | 581.03 to 700.38 | uV | ff_85C_1v98 fast=0 temp=85 | extracted core | missed |
-| Input-referred noise at 85 C (stretch) | at most 200 | 700.38 | 581.03 to 700.38 | uV | ff_85C_1v98 fast=0 temp=85 | extracted core | missed (stretch) |
-| Both modes, 2 pF ADC load per side: differential loop phase margin, worse of the AZ and Y states | at least 55 | 69.342 | 69.342 to 83.187 | deg | ss_m10C_1v62 fast=1 | extracted core | met |
-| Both modes, 2 pF ADC load per side: common-mode loop phase margin, worse of the AZ and Y states | at least 55 | 62.747 | 62.747 to 79.701 | deg | ff_85C_1v98 fast=1 | extracted core | met |
-| Fast mode: mean supply current over a row | at most 25 | 19.987 |  | uA | tt_27C_1v80 | extracted core | met |
-| Slow mode: mean supply current over a row | at most 3 | 2.5363 |  | uA | tt_27C_1v80 | extracted core | met |
-| Supply ramp from 0 V: output common mode against VCM at the end of the third Y | at most 30 | 20.017 | 9.8537 to 20.017 | mV | ss_m10C_1v62 | extracted core | met |
-| Slow mode: model against transistors over a ramp of pixel levels | at most 1 | not measured |  | mV |  | model against the extracted column | not measured |
-| Sequencer self-checking bench: failed checks | at most 0 | 0 |  |  | tt_27C_1v80 | RTL in Icarus | met |
-| Sequencer reset test in Icarus: outputs unknown after reset | at most 0 | not measured |  |  |  | RTL in Icarus | not measured |
-| Sequencer through the sky130_fd_sc_hd flow: worst setup slack | at least 0 | not measured |  | ns |  | routed netlist | not measured |
-| Sequencer through the sky130_fd_sc_hd flow: worst hold slack | at least 0 | not measured |  | ns |  | routed netlist | not measured |
-| Sequencer through the sky130_fd_sc_hd flow: routing violations | at most 0 | not measured |  |  |  | routed netlist | not measured |
-| Mid-level switch on-resistance over 0.7 to 1.1 V, every corner | at most 8 | 5.648 | 0.92905 to 5.648 | kOhm | ss_m10C_1v62 | schematic | met |
-| OTA alone in the AZ connection, both modes: smallest drain-source margin over saturation of the devices that must saturate | at least 0 | 15.035 | 15.035 to 55.873 | mV | ff_85C_1v98 fast=0 | schematic | met |
-| OTA alone, both modes: differential DC gain, lowest of the centre and both ends of the 350 mV swing | at least 70 | 75.504 | 75.504 to 85.745 | dB | ff_85C_1v98 fast=1 | schematic | met |
-| The ADC's sampling phase falls at least one tick minus edges before Y opens the feedback switches | at least 200 | 238.68 | 238.68 to 240.39 | ns | ff_85C_1v98 | extracted core | met |
-| CMFB refresh pulses between the R and S samples of a row, so both see the same held common mode | at most 0 | 0 |  |  | tt_27C_1v80 | extracted core | met |
-| Fast mode: worst row error after a speed change mid-row either way, a 200 ns glitch on the speed pin during Y, and reset asserted during Y | at most 2 | 0.6074 | 0.3469 to 0.6074 | mV | ff_85C_1v98 | extracted core | met |
-| Output common mode against vcm in the first sampled row after each speed change, glitch and reset of the modes bench, largest magnitude | at most 30 | 21.178 | 12.585 to 21.178 | mV | ss_m10C_1v62 | extracted core | met |
-| OTA alone at ff, 85 C and 1.62 V, both modes: differential DC gain, lowest of the centre and both ends of the 350 mV swing | at least 70 | 71.255 | 71.255 to 72.747 | dB | ff_85C_1v98 fast=1 vdd=1.62 | schematic | met |
-| Fast mode at ff, 85 C and 1.62 V: worst row error after a speed change either way, a glitch on the speed pin and reset during Y | at most 2 | 0.5174 |  | mV | ff_85C_1v98 vdd=1.62 | extracted core | met |
-| Settling bench: lowest swing of its measured rows | at least 350 | 354.69 | 354.69 to 363.8 | mV | ff_85C_1v98 | extracted core | met |
-| Settling bench: highest swing of its measured rows | at most 380 | 366.85 | 355.05 to 366.85 | mV | ss_85C_1v62 | extracted core | met |
-| INL bench: lowest swing, a dark slow row, within 1 mV of zero | at least -1, at most 1 | 10.456 | -0.127 to 10.456 | mV | ss_85C_1v62 | extracted core | missed |
-| INL bench: highest swing | at least 350, at most 380 | 352.29 | 352.29 to 364.33 | mV | ff_85C_1v98 | extracted core | met |
-| Supply ramp from 0 V in either mode: output common mode against VCM at the end of the third Y, worse of the two starts | at most 30 | 20.017 | 9.1279 to 20.017 | mV | ss_m10C_1v62 fast=1 | extracted core | met |
-| Either mode: output error of the first normal row after a row lit at ten times full scale | at most 2 | 1.4445 | 0.1727 to 1.4445 | mV | ff_85C_1v98 fast=0 | extracted core | met |
-| Either mode: output common mode against VCM when the ADC samples a row lit at ten times full scale | at most 30 | 20.293 | 9.1167 to 20.293 | mV | ss_m10C_1v62 fast=1 | extracted core | met |
-| Core alone: Fast mode, 350 mV swing, extracted core: output at the end of Y against its final value | at most 0.5 | 0.001 | 0 to 0.001 | mV | ss_85C_1v62 | extracted core | met |
+| Row | Characteristic | Limit | Worst | Range | Unit | Where | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| function_tt | Fast mode, whole column on transistors: \|Vout - (Vreset - Vsig)\| over the bench swings | at most 2 | 0.282 |  | mV | tt_27C_1v80 | extracted core | met |
+| function | Fast mode, whole column on transistors, every corner: \|Vout - (Vreset - Vsig)\| | at most 2 | 0.3465 | 0.1841 to 0.3465 | mV | ss_m10C_1v62 | extracted core | met |
+| settle | Fast mode, 350 mV swing, extracted core: output at the end of Y against its final value | at most 0.5 | 0 |  | mV | tt_27C_1v80 | extracted core | met |
+| settle_100k | Fast-mode settling at a 100 kHz row rate (stretch) | at most 0.5 | 0.002 | 0 to 0.002 | mV | ss_85C_1v62 | extracted core | met (stretch) |
+| inl | Slow mode, transistors: INL from 1 mV to 350 mV swing | at most 1 | 0.085869 | 0.028952 to 0.085869 | mV | ff_85C_1v98 | extracted core | met |
+| offset | Fast mode, typical, before trim: residual output offset, mean plus and minus three sigma | at least -3, at most 3 | 0.34994 | -0.15567 to 0.34994 | mV | tt_27C_1v80, mean and 3 sigma of 30 samples | extracted core | met |
+| noise | Both modes at 85 C: input-referred noise, estimated from .noise plus the sampled kT/C | at most 300 | 700.38 | 581.03 to 700.38 | uV | ff_85C_1v98 fast=0 temp=85 | extracted core | missed |
+| noise_stretch | Input-referred noise at 85 C (stretch) | at most 200 | 700.38 | 581.03 to 700.38 | uV | ff_85C_1v98 fast=0 temp=85 | extracted core | missed (stretch) |
+| pm_diff | Both modes, 2 pF ADC load per side: differential loop phase margin, worse of the AZ and Y states | at least 55 | 69.342 | 69.342 to 83.187 | deg | ss_m10C_1v62 fast=1 | extracted core | met |
+| pm_cm | Both modes, 2 pF ADC load per side: common-mode loop phase margin, worse of the AZ and Y states | at least 55 | 62.747 | 62.747 to 79.701 | deg | ff_85C_1v98 fast=1 | extracted core | met |
+| idd_fast | Fast mode: mean supply current over a row | at most 25 | 19.987 |  | uA | tt_27C_1v80 | extracted core | met |
+| idd_slow | Slow mode: mean supply current over a row | at most 3 | 2.5363 |  | uA | tt_27C_1v80 | extracted core | met |
+| startup | Supply ramp from 0 V: output common mode against VCM at the end of the third Y | at most 30 | 20.017 | 9.8537 to 20.017 | mV | ss_m10C_1v62 | extracted core | met |
+| model | Slow mode: model against transistors over a ramp of pixel levels | at most 1 | not measured |  | mV |  | model against the extracted column | not measured |
+| seq_bench | Sequencer self-checking bench: failed checks | at most 0 | 0 |  |  | tt_27C_1v80 | RTL in Icarus | met |
+| seq_reset | Sequencer reset test in Icarus: outputs unknown after reset | at most 0 | not measured |  |  |  | RTL in Icarus | not measured |
+| seq_setup | Sequencer through the sky130_fd_sc_hd flow: worst setup slack | at least 0 | not measured |  | ns |  | routed netlist | not measured |
+| seq_hold | Sequencer through the sky130_fd_sc_hd flow: worst hold slack | at least 0 | not measured |  | ns |  | routed netlist | not measured |
+| seq_route | Sequencer through the sky130_fd_sc_hd flow: routing violations | at most 0 | not measured |  |  |  | routed netlist | not measured |
+| switch | Mid-level switch on-resistance over 0.7 to 1.1 V, every corner | at most 8 | 5.648 | 0.92905 to 5.648 | kOhm | ss_m10C_1v62 | schematic | met |
+| ota_saturation | OTA alone in the AZ connection, both modes: smallest drain-source margin over saturation of the devices that must saturate | at least 0 | 15.035 | 15.035 to 55.873 | mV | ff_85C_1v98 fast=0 | schematic | met |
+| ota_gain | OTA alone, both modes: differential DC gain, lowest of the centre and both ends of the 350 mV swing | at least 70 | 75.504 | 75.504 to 85.745 | dB | ff_85C_1v98 fast=1 | schematic | met |
+| adc_sample_lead | The ADC's sampling phase falls at least one tick minus edges before Y opens the feedback switches | at least 200 | 238.68 | 238.68 to 240.39 | ns | ff_85C_1v98 | extracted core | met |
+| cmfb_hold | CMFB refresh pulses between the R and S samples of a row, so both see the same held common mode | at most 0 | 0 |  |  | tt_27C_1v80 | extracted core | met |
+| modes | Fast mode: worst row error after a speed change mid-row either way, a 200 ns glitch on the speed pin during Y, and reset asserted during Y | at most 2 | 0.6074 | 0.3469 to 0.6074 | mV | ff_85C_1v98 | extracted core | met |
+| modes_cm | Output common mode against vcm in the first sampled row after each speed change, glitch and reset of the modes bench, largest magnitude | at most 30 | 21.178 | 12.585 to 21.178 | mV | ss_m10C_1v62 | extracted core | met |
+| ota_gain_low_supply | OTA alone at ff, 85 C and 1.62 V, both modes: differential DC gain, lowest of the centre and both ends of the 350 mV swing | at least 70 | 71.255 | 71.255 to 72.747 | dB | ff_85C_1v98 fast=1 vdd=1.62 | schematic | met |
+| modes_low_supply | Fast mode at ff, 85 C and 1.62 V: worst row error after a speed change either way, a glitch on the speed pin and reset during Y | at most 2 | 0.5174 |  | mV | ff_85C_1v98 vdd=1.62 | extracted core | met |
+| settle_swing_low | Settling bench: lowest swing of its measured rows | at least 350 | 354.69 | 354.69 to 363.8 | mV | ff_85C_1v98 | extracted core | met |
+| settle_swing_high | Settling bench: highest swing of its measured rows | at most 380 | 366.85 | 355.05 to 366.85 | mV | ss_85C_1v62 | extracted core | met |
+| inl_swing_low | INL bench: lowest swing, a dark slow row, within 1 mV of zero | at least -1, at most 1 | 10.456 | -0.127 to 10.456 | mV | ss_85C_1v62 | extracted core | missed |
+| inl_swing_high | INL bench: highest swing | at least 350, at most 380 | 352.29 | 352.29 to 364.33 | mV | ff_85C_1v98 | extracted core | met |
+| startup_modes | Supply ramp from 0 V in either mode: output common mode against VCM at the end of the third Y, worse of the two starts | at most 30 | 20.017 | 9.1279 to 20.017 | mV | ss_m10C_1v62 fast=1 | extracted core | met |
+| overexposure_recovery | Either mode: output error of the first normal row after a row lit at ten times full scale | at most 2 | 1.4445 | 0.1727 to 1.4445 | mV | ff_85C_1v98 fast=0 | extracted core | met |
+| overexposure_cm | Either mode: output common mode against VCM when the ADC samples a row lit at ten times full scale | at most 30 | 20.293 | 9.1167 to 20.293 | mV | ss_m10C_1v62 fast=1 | extracted core | met |
+| core: settle | Fast mode, 350 mV swing, extracted core: output at the end of Y against its final value | at most 0.5 | 0.001 | 0 to 0.001 | mV | ss_85C_1v62 | extracted core | met |
 <!-- characteristics end -->
 
 The sign-off command labels every row of the column "met on the schematic" or "missed on the schematic", whatever its testbench simulates. The Source column gives where each figure really comes from:
@@ -136,7 +136,7 @@ The sign-off command labels every row of the column "met on the schematic" or "m
 | RTL in Icarus | the sequencer's SystemVerilog in Icarus Verilog (seq_bench, seq_reset) |
 | routed netlist | the sequencer through the sky130_fd_sc_hd flow (seq_flow) |
 
-Every limit is the specification's, or that of a row of the project's own that guards what the specification's rows assume (the switch, the OTA alone, the mode changes, the testbenches' swings and overexposure). Worst is the worst figure over the corners, modes and settings that a row names, and Where gives the run that made it. The offset row is the only row with mismatch. Its two figures are the mean minus and plus three sigma over 30 samples with fixed seeds at the typical corner. The noise rows are estimates from `.noise` in the AZ and Y states plus the sampled kT/C, because ngspice has no periodic noise analysis. The corners are tt_27C_1v80, ss_m10C_1v62 and ss_85C_1v62 (resistors and capacitors high), and ff_85C_1v98 (resistors and capacitors low).
+Every limit is the specification's, or that of a row of the project's own that guards what the specification's rows assume (the switch, the OTA alone, the mode changes, the testbenches' swings and overexposure). Worst is the worst figure over the corners, modes and settings that a row names, and Where gives the run that made it. The row named core: settle comes from the core's own sign-off configuration, which also checks the drawn core for DRC errors and against its schematic by LVS. The offset row is the only row with mismatch. Its two figures are the mean minus and plus three sigma over 30 samples with fixed seeds at the typical corner. The noise rows are estimates from `.noise` in the AZ and Y states plus the sampled kT/C, because ngspice has no periodic noise analysis. The corners are tt_27C_1v80, ss_m10C_1v62 and ss_85C_1v62 (resistors and capacitors high), and ff_85C_1v98 (resistors and capacitors low).
 
 ## Typical curves
 
