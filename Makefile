@@ -14,7 +14,7 @@ LAYOUT_PARTS := sc cmfb ota
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 APT_PACKAGES := gnuplot-nox
 
-.PHONY: all xschem rtl layout layout-parts layout-png deps signoff test check column readme crossings clean
+.PHONY: all xschem rtl layout layout-parts layout-png deps signoff test check column readme crossings snr clean
 all: xschem rtl layout
 
 xschem: $(NETLISTS)
@@ -105,6 +105,15 @@ $(BUILD)/crossings/%.log: all
 	  signoff sim crossings/crossings.toml $* --corner $$corner >> $@ 2>&1; \
 	  echo "exit status $$?" >> $@; \
 	done
+
+# SNR of the model against swing, outside CI. The model bench runs first at
+# the typical corner for the parameters. signoff sim exits 1 when a row
+# misses, as the model's noise row does, so its status is not used; the
+# sweep fails by itself when that run did not finish.
+SNR_RUN := $(BUILD)/signoff/snr
+snr: all
+	-signoff sim signoff/sawcol.toml model --corner tt_27C_1v80 --out $(SNR_RUN)
+	tclsh scripts/model_snr.tcl $(SNR_RUN)/spec/model/tt_27C_1v80 doc/snr.md doc/snr.png
 
 clean:
 	rm -rf $(BUILD)

@@ -288,8 +288,8 @@ proc model::compile {root folder} {
 
 # Run the model over column levels and return its rows
 proc model::run {image folder name parameters_path levels {options {}}} {
-    set levels_path [file join $folder ${name}_levels.dat]
-    set out_path [file join $folder ${name}_rows.dat]
+    set levels_path [file join $folder model_${name}_levels.dat]
+    set out_path [file join $folder model_${name}_rows.dat]
     write_levels $levels_path $levels
     file delete $out_path
     progress "running the model: $name, [llength $levels] rows"
@@ -393,7 +393,7 @@ proc model::main {} {
     set parameters [dict merge $capacitors $ota]
     set held_rows [read_rows [file join $folder rows.dat]]
     set parameters [dict merge $parameters [offsets $parameters $held_rows 0.9]]
-    file rename -force [file join $folder rows.dat] [file join $folder held_rows.dat]
+    file rename -force [file join $folder rows.dat] [file join $folder column_held.dat]
 
     # Noise estimate in slow mode, from the project's noise bench
     set noise_folder [file join $folder noise]
@@ -428,7 +428,7 @@ proc model::main {} {
     # Wait for the column
     finish_deck $ramp $folder
     set column_rows [read_rows [file join $folder rows.dat]]
-    file rename -force [file join $folder rows.dat] [file join $folder ramp_rows.dat]
+    file rename -force [file join $folder rows.dat] [file join $folder column_ramp.dat]
 
     # Run the model silent over the ramp, then a row held and a row at full
     # scale. The transistors make no noise in a transient, so the model
