@@ -100,7 +100,7 @@ proc snr::write_table {path results folder commit} {
     foreach result $results {
         lappend lines [format "| %g | %.1f |" {*}$result]
     }
-    lappend lines "" "![SNR against swing](snr.png)" ""
+    lappend lines "" {![SNR against swing](snr.png)} ""
     measure::write_file $path [join $lines \n]
 }
 
