@@ -275,12 +275,27 @@ proc model::noise_uv {rows gain} {
     return [expr {sqrt($sum / ([llength $outputs] - 1)) / $gain * 1e6}]
 }
 
-# Compile the model with its testbench and the sequencer's RTL
+# Compile the model with its testbench and the sequencer's RTL. The kit's
+# functional cell models are given as libraries, so that the RTL can
+# instantiate kit cells such as the clock gate. Icarus takes a module from
+# them only where no source defines it.
 proc model::compile {root folder} {
     set image [file join $folder sawcol_model.vvp]
     set sources [concat [list [file join $root model sawcol_model.sv] [file join $root model sawcol_model_tb.sv]] \
         [lsort [glob -directory [file join $root rtl] *.sv]]]
-    if {[catch {exec iverilog -g2012 -s sawcol_model_tb -o $image {*}$sources 2>@1} message]} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
+    set libraries {}
+    foreach name {primitives.v sky130_fd_sc_hd.v} {
+        set path [file join $cells $name]
+        if {![file readable $path]} {
+            error "the kit's cell models $path are missing"
+        }
+        lappend libraries -l $path
+    }
+    if {[catch {exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s sawcol_model_tb -o $image {*}$sources {*}$libraries 2>@1} message]} {
         error "the model does not compile: $message"
     }
     return $image
@@ -340,7 +355,7 @@ proc model::simulate {name text folder} {
 
 proc model::environment {} {
     set values {}
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "$name is not set"
         }
@@ -401,18 +416,10 @@ proc model::main {} {
     set noise_header [file join $folder header_slow.spice]
     measure::write_file $noise_header "[measure::read_file $header]\n.param fast=0\n"
     progress "running the noise bench in slow mode"
-    set saved [array get ::env]
-    set ::env(SIGNOFF_DIR) $noise_folder
-    set ::env(SIGNOFF_HEADER) $noise_header
-    set ::env(SIGNOFF_FAST) 0
-    if {![info exists ::env(SIGNOFF_TEMP)]} {
-        set ::env(SIGNOFF_TEMP) 27
-    }
     cd $root
-    set failed [catch {exec tclsh [file join $root scripts smallsignal.tcl] noise 2>@1} output]
+    set failed [catch {exec env SIGNOFF_DIR=$noise_folder SIGNOFF_HEADER=$noise_header SIGNOFF_FAST=0 \
+        tclsh [file join $root scripts smallsignal.tcl] noise 2>@1} output]
     cd $folder
-    array unset ::env
-    array set ::env $saved
     measure::write_file [file join $noise_folder noise_bench.log] $output
     if {$failed} {
         error "the noise bench failed, see [file join $noise_folder noise_bench.log]"

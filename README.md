@@ -60,7 +60,7 @@ Figures from signoff/sawcol.toml in the clean-clone .ci/run of commit 930e9cd on
 | Either mode: output common mode against VCM when the ADC samples a row lit at ten times full scale | at most 30 | 20.293 | mV | ss_m10C_1v62 fast=1 | 9.1167 | 20.293 | met on the schematic |
 <!-- results end -->
 
-The column benches (column, settle, inl, offset, idd, startup, modes, overexposure) simulate the extracted core: `sawcol_core` as drawn in Magic and extracted by the sign-off command with capacitance only, together with the pixel, the bias and the kit buffers from their schematics. The sign-off table marks their rows "met on the schematic" all the same. Each run's folder holds the netlists it used, and there `sawcol_core.spice` is the one extracted by Magic while the pixel, the bias and the buffers are schematics. The switch, ota_op and ota_ac benches judge leaf blocks on their schematics. The loop and noise benches run the extracted core as well. The noise bench reaches the core's inner nodes under their extracted names, and the loop bench writes the extraction again with its probes between the OTA's output devices and Cc on one side and the rest of the core on the other. Because the extraction renumbers its devices, the noise estimate's tables by device come from a run with `--schematic`. No figure comes from the real-number model yet, because it is not written. Rows that miss are listed with their best figures in `signoff/pending`, together with the parts not built yet.
+The column benches (column, settle, inl, offset, idd, startup, modes, overexposure) simulate the extracted core: `sawcol_core` as drawn in Magic and extracted by the sign-off command with capacitance only, together with the pixel, the bias and the kit buffers from their schematics. The sign-off table marks their rows "met on the schematic" all the same. Each run's folder holds the netlists it used, and there `sawcol_core.spice` is the one extracted by Magic while the pixel, the bias and the buffers are schematics. The switch, ota_op and ota_ac benches judge leaf blocks on their schematics. The loop and noise benches run the extracted core as well. The noise bench reaches the core's inner nodes under their extracted names, and the loop bench writes the extraction again with its probes between the OTA's output devices and Cc on one side and the rest of the core on the other. Because the extraction renumbers its devices, the noise estimate's tables by device come from a run with `--schematic`. The model bench's gain, offset and noise rows are figures of the real-number model, described below. Rows that miss are listed with their best figures in `signoff/pending`, together with the parts not built yet.
 
 ## How the testbenches run the column
 
@@ -69,6 +69,16 @@ Each column testbench is a plain ngspice deck that instantiates the pixel, the 1
 Note that Icarus cannot go back in time, so a time step that ngspice cuts after the co-simulation has run loses phase edges. The d_cosim model therefore has a 200 ns output delay, and every column deck limits its time step to that delay, so no output is ever scheduled in the past. The phases all arrive 200 ns after their clock edge, which no figure sees.
 
 The loop and noise benches need an operating point, which the co-simulated sequencer cannot give after its transient. `scripts/smallsignal.tcl` runs them as two ngspice passes: the transient into the AZ and Y states, and then the column with its phases and floating nodes held at their transient values through paths that are open at the loop's frequencies. The second pass stops when its operating point differs from the transient by more than 2 mV, or when the transient was not at rest. The noise figure is an estimate from `.noise` in both states, integrated over frequency, because ngspice has no periodic noise analysis.
+
+## Model of the column
+
+`model/sawcol_model.sv` is a real-number SystemVerilog model of the column, written as its equations: the charge-conservation gain 2 C_R C_S / (C_F (C_R + C_S)), the OTA's residue 2 (Vos - Vout) / A, slewing and single-pole settling in Y, the switches' injection as an offset, the output common mode around vcm, and seeded noise held with the R, S and AZ samples. The sequencer RTL drives it in Icarus, through `model/sawcol_model_tb.sv`, and the column line is a real input.
+
+The model bench (`scripts/model_bench.tcl`) takes every parameter from block runs at the corner that it is given. The capacitors come from the AC current of the switch-capacitor network, the OTA's gain, bandwidth, slew rate and offset from the OTA alone, the injection and common mode from the column with its line held for both samples, and the noise terms from the noise bench in slow mode. It then runs the column on transistors over slow rows from the dark level to 365 mV, gives the model the same column levels at R and S, and prints `agree_mv`, the worst difference of differential output. The model runs without noise for that comparison, because the transistors make none in a transient. The bench takes about two minutes at the typical corner, with at most two ngspice runs at once.
+
+In the run of commit 4700e88 (`make snr`) the model agreed with the transistors within 0.34 mV, and its own gain error at full scale was -0.04 mV and its offset 0.12 mV. Its noise was 642 uV, because it carries the transistors' noise estimate in slow mode, which misses its row (see `signoff/pending`). `make snr` runs the bench at the typical corner and then the model with a 137 Hz sine at 2.5 kHz from 1 to 350 mV of swing, and writes `doc/snr.md` and `doc/snr.png`. That sweep gates nothing.
+
+The planted fault `cap_unit_left_out` leaves one unit of C_S out of the schematic, and the model's gain row must fail. On a patched copy the gain error read -50.0 mV.
 
 ## Running it
 
@@ -140,6 +150,7 @@ Runs of each bench in signoff/sawcol.toml in the clean-clone .ci/run of commit 9
 | `layout/` | Magic script of the drawn core, its parts' configuration and the picture script |
 | `crossings/` | corners of the crossings, run outside CI |
 | `rtl/`, `tb/` | phase sequencer and its self-checking testbench |
+| `model/` | real-number model of the column and its testbench |
 | `benches/` | ngspice testbenches, and their shared surroundings in `benches/include/` |
 | `scripts/` | Tcl measurements, the sequencer bench driver and the plot |
 | `tests/` | tcltest suites, with their inputs in `tests/cases/` |

@@ -140,3 +140,9 @@ The best figure on the schematic is 610 to 754 uV, so noise work stops here. Wha
 **No held operating point on the extracted core at ss, -10 C in slow mode.** The loop bench's held AZ state failed every operating-point method under the sign-off command's own ngspice settings (ngbehavior=hsa), which the same deck run by hand without them did not show. The held decks started only the checked nodes from the transient, and the extraction's other inner nets from ngspice's own guess. Fix: on the extracted core, pass one records every inner net of the core at both states, and the held decks start each of them there with `.nodeset`. The state then converges without stepping, within 2 mV of the transient at all 34 checked nodes.
 
 **Recovery from an overexposed row 2.8 mV on the extracted core.** At ff, 85 C in slow mode the first normal row after an overexposed one read 2.79 mV against 2 mV (0.48 mV on the schematic). When S closes, ls jumps from wherever the last row's Y left it to the column, and 4.4 fF of wiring between ls and lr carried a share of that jump onto C_R's held sample. After an overexposed row the jump is far from its usual size, so the share no longer cancels. With that one capacitor removed from the extracted netlist the row read 0.75 mV. Fix: the array's pattern puts no R unit beside an S unit, and a vcm shield runs between each row's plates and its lr trunk. The coupling fell to 1.6 fF and the row read 1.44 mV. The layout fault's patch follows the new pattern.
+
+## Model
+
+**Model rows read the AZ output.** The first model runs gave the right output on some rows and the OTA's offset on others. The testbench and the model both acted on the fall of smp, and Icarus ran them in either order, so on some rows the testbench read the output before the model had taken its sample. Fix: the testbench reads the outputs 1 ps after smp falls.
+
+**Slew rate read from the edge's feedthrough.** The OTA's block run first took the steepest slope of its output after a 350 mV input step and read 1.8 V/us at 85 C, where the slowest part of the step ran near 0.06 V/us. The input step couples through the capacitors onto the output within nanoseconds, and the output's quick recovery from that kick was the steepest slope. Fix: the slew rate is the mean slope between 20 and 60 percent of the step, on the rising and falling edge, and the slower of the two is used.
