@@ -76,9 +76,9 @@ The loop and noise benches need an operating point, which the co-simulated seque
 
 The model bench (`scripts/model_bench.tcl`) takes every parameter from block runs at the corner that it is given. The capacitors come from the AC current of the switch-capacitor network, the OTA's gain, bandwidth, slew rate and offset from the OTA alone, the injection and common mode from the column with its line held for both samples, and the noise terms from the noise bench in slow mode. It then runs the column on transistors over slow rows from the dark level to 365 mV, gives the model the same column levels at R and S, and prints `agree_mv`, the worst difference of differential output. The model runs without noise for that comparison, because the transistors make none in a transient. The bench takes about two minutes at the typical corner, with at most two ngspice runs at once.
 
-In the run of commit 4700e88 (`make snr`) the model agreed with the transistors within 0.34 mV, and its own gain error at full scale was -0.04 mV and its offset 0.12 mV. Its noise was 642 uV, because it carries the transistors' noise estimate in slow mode, which misses its row (see `signoff/pending`). `make snr` runs the bench at the typical corner and then the model with a 137 Hz sine at 2.5 kHz from 1 to 350 mV of swing, and writes `doc/snr.md` and `doc/snr.png`. That sweep gates nothing.
+In the run of `make snr` at commit f0064d0 the model agreed with the transistors within 0.34 mV, and its own gain error at full scale was -0.04 mV and its offset 0.12 mV. Its noise was 642 uV, because it carries the transistors' noise estimate in slow mode, which misses its row (see `signoff/pending`). `make snr` runs the bench at the typical corner and then the model with a 137 Hz sine at 2.5 kHz from 1 to 350 mV of swing, and writes `doc/snr.md` and `doc/snr.png`. That sweep gates nothing.
 
-The planted fault `cap_unit_left_out` leaves one unit of C_S out of the schematic, and the model's gain row must fail. On a patched copy the gain error read -50.0 mV.
+The planted fault `cap_unit_left_out` leaves one unit of C_S out of the schematic, and the model's gain row must fail. On a copy patched at commit f0064d0, `signoff sim signoff/sawcol.toml model --corner tt_27C_1v80` read a gain error of -50.0 mV and a C_S of 746 fF.
 
 ## Running it
 
