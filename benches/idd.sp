@@ -6,8 +6,9 @@ sawcol column supply current, one fast row and one slow row
 .include $ROOT/benches/include/sequencer.spice
 .include $ROOT/benches/include/column_bench.spice
 
-* Photocurrent in nA for mid-scale rows, a twentieth in slow rows
-vlight light_nA 0 pwl(0 0 40u 0 40.01u 0.25 60u 0.25 60.01u 0.0125)
+* Photocurrent in nA for mid-scale rows. TG is high for 2 us in either
+* mode, so both modes take the same light.
+vlight light_nA 0 pwl(0 0 40u 0 40.01u 0.25)
 elight light 0 light_nA 0 1n
 
 * Reset for 20 us, then fast rows 1 and 2. The speed pin falls inside row 2,

@@ -12,7 +12,7 @@ sawcol column linearity, slow rows from the dark level to 350 to 380 mV
 * after a bright one carries some of its charge (up to a third of a row's
 * swing at ff, 85 C). For the same reason rows 3 and 4 are lit alike, and
 * rows 4 and 5 calibrate. Rows 6 to 11 then step down from 365 to 50 mV.
-.param calibration_light=0.022n calibration_start=1220u calibration_end=1620u
+.param calibration_light=0.44n calibration_start=1220u calibration_end=1620u
 .param calibration2_start=1620u calibration2_end=2020u calibration2_target=0.365
 .param light_from=820u
 vtarget target 0 pwl(0 0.365 2420u 0.365 2420.01u 0.29 2820u 0.29 2820.01u 0.23

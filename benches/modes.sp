@@ -6,8 +6,8 @@ sawcol column mode changes, speed pin glitch and reset during Y
 .include $ROOT/benches/include/sequencer.spice
 .include $ROOT/benches/include/column_bench.spice
 
-* Mid-scale photocurrent in nA, a twentieth during the slow row 3
-vlight light_nA 0 pwl(0 0 40u 0 40.01u 0.25 60u 0.25 60.01u 0.0125 460u 0.0125 460.01u 0.25)
+* Mid-scale photocurrent in nA, the same in both modes
+vlight light_nA 0 pwl(0 0 40u 0 40.01u 0.25)
 elight light 0 light_nA 0 1n
 
 * Speed pin: fast to slow at tick 44 of row 2, slow to fast at tick 44 of

@@ -10,11 +10,9 @@ sawcol column recovery from an overexposed row, in either mode
 * scale, and row 2 from a second pixel on the column, lit for ten times full
 * scale. In an array the row after an overexposed one is another pixel, with
 * its own floating diffusion. Light is in nA, and its charge arrives while
-* TG is high, 2 us in fast mode and 40 us in slow, so the slow light is
-* twenty times weaker.
+* TG is high, 2 us in either mode.
 .param fast=1
-.param light_scale={fast + (1 - fast) / 20}
-.param light_normal={0.08 * light_scale} light_over={4.1 * light_scale}
+.param light_normal=0.08 light_over=4.1
 .param row_time={20u + (1 - fast) * 380u}
 vlight light_nA 0 {light_normal}
 elight light 0 light_nA 0 1n

@@ -6,9 +6,8 @@ sawcol small-signal benches, pass one: column transient into the AZ and Y states
 .include $ROOT/benches/include/sequencer.spice
 .include $ROOT/benches/include/column_bench.spice
 
-* Row 1 at about 175 mV, after the spare row. TG is high 20 times longer in
-* slow mode, so the photocurrent is 20 times lower there.
-vlight light 0 {0.25n * (0.05 + 0.95 * fast)}
+* Row 1 at about 175 mV, after the spare row
+vlight light 0 0.25n
 vrst rst_n_src 0 pwl(0 0 20u 0 20.01u {vdd})
 vfast fast_src 0 {fast*vdd}
 vclken clk_en 0 {vdd}

@@ -196,9 +196,11 @@ bench, test or run of this project that shows it. Bench names are those of
      - The photodiode is an area junction of the kit with a stated dark
        current, TG and RST share one floating diffusion, and each bench
        sets its light from calibration rows at its own corner and stops
-       with an error when a swing leaves its range. The dark slow row
-       still reads 8.9 to 10.5 mV at 85 C, the diffusion's own leakage
-       over the 110 us from R to S, so ``inl_swing_low`` is pending there.
+       with an error when a swing leaves its range. In slow mode the
+       sequencer runs the ticks from the fall of R to the fall of S at one
+       and two clocks, so the diffusion leaks for 8.5 us rather than
+       110 us between the samples, and the column sink takes 0.3 uA there
+       so the line settles inside the shorter S.
      - Rows ``settle_swing_low``, ``settle_swing_high`` (bench
        ``settle``), ``inl_swing_low`` and ``inl_swing_high`` (bench
        ``inl``, which also prints the dark level of a slow row,

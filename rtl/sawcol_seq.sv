@@ -31,7 +31,8 @@ module sawcol_seq (
 
   state_t state;
   logic [6:0] tick;
-  logic [4:0] prescale;
+  logic [8:0] prescale;
+  logic [8:0] tick_clocks;
   logic fast_meta, fast_sync;
   logic resumed;
 
@@ -47,8 +48,16 @@ module sawcol_seq (
     fast_sync <= fast_meta;
   end
 
-  // Advance one tick per clock in fast mode, per 20 clocks in slow mode
-  assign step = spd || prescale == 5'(SLOW_CLOCKS - 1);
+  // Advance one tick per clock in fast mode, per 20 clocks in slow mode.
+  // In slow mode the ticks from the fall of R to the fall of S take one
+  // clock (gaps and TG) and two clocks (S), so the floating diffusion leaks
+  // for 8.5 us rather than 110 us between the samples, and tick 9 takes up
+  // the clocks saved so the row stays 1600 clocks long.
+  assign tick_clocks = (tick >= 7'd22 && tick <= 7'd31) ? 9'd1
+                     : (tick >= 7'd32 && tick <= 7'd43) ? 9'd2
+                     : (tick == 7'd9) ? 9'(SLOW_CLOCKS + 10 * (SLOW_CLOCKS - 1) + 12 * (SLOW_CLOCKS - 2))
+                     : 9'(SLOW_CLOCKS);
+  assign step = spd || prescale == tick_clocks - 9'd1;
   assign next_tick = (tick == 7'(ROW_TICKS - 1)) ? 7'd0 : tick + 7'd1;
   assign row_start = next_tick == 7'd0;
 
@@ -83,7 +92,7 @@ module sawcol_seq (
           c1  <= refresh && c1_next && !resumed;
           c2  <= refresh && c2_next;
         end else begin
-          prescale <= prescale + 5'd1;
+          prescale <= prescale + 9'd1;
         end
       end
 
@@ -101,7 +110,7 @@ module sawcol_seq (
           else
             state <= HOLD;
         end else begin
-          prescale <= prescale + 5'd1;
+          prescale <= prescale + 9'd1;
         end
       end
 
@@ -118,7 +127,7 @@ module sawcol_seq (
           c1 <= c1_next;
           c2 <= c2_next;
         end else begin
-          prescale <= prescale + 5'd1;
+          prescale <= prescale + 9'd1;
         end
       end
 

@@ -92,14 +92,12 @@ module sawcol_seq_tb;
   int edge_count [SIGNALS];
   logic [SIGNALS-1:0] sampled = 'x;
   realtime last_fall [SIGNALS];
-  realtime fall_gap [SIGNALS];
   bit power_up_done = 1'b0;
 
   initial begin
     for (int i = 0; i < SIGNALS; i++) begin
       edge_count[i] = 0;
       last_fall[i] = -1.0e9;
-      fall_gap[i] = 0.0;
     end
   end
 
@@ -129,11 +127,13 @@ module sawcol_seq_tb;
     return 1'b0;
   endfunction
 
-  // Check a rising phase against every phase that shares a node with it
+  // Check a rising phase against every phase that shares a node with it.
+  // The shortest tick is one clock, in fast mode and in the slow sampling
+  // window, and check_row holds every edge to its own tick.
   task automatic check_pair(input int rising, input int other, input realtime at);
     if (sampled[other] === 1'b1)
       fail($sformatf("%0.3f us: %s rises while %s is high", us(at), name_of(rising), name_of(other)));
-    else if (at - last_fall[other] < fall_gap[other] - EPS)
+    else if (at - last_fall[other] < period - EPS)
       fail($sformatf("%0.3f us: %s rises %0.3f us after %s fell, under one tick",
                      us(at), name_of(rising), us(at - last_fall[other]), name_of(other)));
   endtask
@@ -175,7 +175,6 @@ module sawcol_seq_tb;
         end
         if (now[i] === 1'b0) begin
           last_fall[i] = at;
-          fall_gap[i] = tick;
         end
       end
     end
@@ -216,16 +215,39 @@ module sawcol_seq_tb;
     endcase
   endfunction
 
+  // Clocks in tick k of a slow row. The sampling window from the fall of R
+  // to the fall of S runs at one and two clocks a tick, and tick 9 takes up
+  // the rest, so a slow row stays 1600 clocks long.
+  function automatic int slow_clocks(input int k);
+    if (k >= 22 && k <= 31) return 1;
+    if (k >= 32 && k <= 43) return 2;
+    if (k == 9) return SLOW_CLOCKS + 10 * (SLOW_CLOCKS - 1) + 12 * (SLOW_CLOCKS - 2);
+    return SLOW_CLOCKS;
+  endfunction
+
+  // Start of tick k from the row start, and the length of tick k
+  function automatic realtime tick_start(input int k, input logic speed);
+    int clocks;
+    if (speed) return k * period;
+    clocks = 0;
+    for (int j = 0; j < k; j++) clocks += slow_clocks(j);
+    return clocks * period;
+  endfunction
+
+  function automatic realtime tick_length(input int k, input logic speed);
+    return speed ? period : slow_clocks(k) * period;
+  endfunction
+
   realtime row_start [MAX_ROWS];
   int row_count = 0;
 
   // Check one row's phases against the table, tick by tick and edge by edge
-  task automatic check_row(input realtime start, input realtime tick, input bit first);
+  task automatic check_row(input realtime start, input logic speed, input bit first);
     logic expected, previous, actual;
     int wanted;
     bit reported;
     realtime stop;
-    stop = start + ROW_TICKS * tick;
+    stop = start + tick_start(ROW_TICKS, speed);
 
     for (int index = 0; index < SPD; index++) begin
       reported = 1'b0;
@@ -233,7 +255,7 @@ module sawcol_seq_tb;
       previous = first ? (index == AZ) : level(index, ROW_TICKS - 1, 1'b0);
       for (int k = 0; k < ROW_TICKS && !reported; k++) begin
         expected = level(index, k, first);
-        actual = value_at(index, start + (k + 0.5) * tick);
+        actual = value_at(index, start + tick_start(k, speed) + 0.5 * tick_length(k, speed));
         if (actual !== expected) begin
           if ((index == C1 || index == C2) && k >= 19 && k <= 66)
             fail($sformatf("row at %0.3f us: %s high in tick %0d, inside ticks 19 to 66",
@@ -244,7 +266,7 @@ module sawcol_seq_tb;
           reported = 1'b1;
         end else if (expected !== previous) begin
           wanted++;
-          if (!edge_at(index, start + k * tick, expected)) begin
+          if (!edge_at(index, start + tick_start(k, speed), expected)) begin
             fail($sformatf("row at %0.3f us: %s does not switch at the start of tick %0d",
                            us(start), name_of(index), k));
             reported = 1'b1;
@@ -283,7 +305,7 @@ module sawcol_seq_tb;
 
       if (edges_between(SPD, start + EPS, start + ROW_TICKS * tick - EPS) != 0)
         fail($sformatf("row at %0.3f us: spd changes inside the row", us(start)));
-      check_row(start, tick, first);
+      check_row(start, speed, first);
       first = 1'b0;
       start += ROW_TICKS * tick;
       rows++;

@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 620 970 0 0 {name=l149 lab=col}
 C {devices/lab_pin.sym} 580 1000 0 0 {name=l150 lab=iref}
 C {devices/lab_pin.sym} 620 1030 0 0 {name=l151 lab=vss}
 C {devices/lab_pin.sym} 620 1000 0 0 {name=l152 lab=vss}
-T {column sink: 1 uA fast, 0.1 uA slow, four instances so its spread is that of four units} 0 920 0 0 0.2 0.2 {}
+T {column sink: 1 uA fast, 0.1 uA slow before the slow units below join it, four instances so its spread is that of four units} 0 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MIBP1 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=l153 lab=ibp}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l154 lab=iref}
@@ -156,3 +156,50 @@ C {devices/lab_pin.sym} 1180 -700 0 0 {name=l38 lab=pmir}
 C {devices/lab_pin.sym} 1220 -730 0 0 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 1220 -700 0 0 {name=l40 lab=vdd}
 T {OTA NMOS reference: 1 uA fast} 1260 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=MSINKSW L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 970 0 0 {name=l301 lab=col}
+C {devices/lab_pin.sym} 980 1000 0 0 {name=l302 lab=spdb}
+C {devices/lab_pin.sym} 1020 1030 0 0 {name=l303 lab=sinkslow}
+C {devices/lab_pin.sym} 1020 1000 0 0 {name=l304 lab=vss}
+T {switch: the eight units below join the sink in slow mode only} 1060 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MSINKS1 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2170 0 0 {name=l305 lab=sinkslow}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l306 lab=iref}
+C {devices/lab_pin.sym} 20 2230 0 0 {name=l307 lab=vss}
+C {devices/lab_pin.sym} 20 2200 0 0 {name=l308 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2200 0 0 {name=MSINKS2 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 2170 0 0 {name=l309 lab=sinkslow}
+C {devices/lab_pin.sym} 180 2200 0 0 {name=l310 lab=iref}
+C {devices/lab_pin.sym} 220 2230 0 0 {name=l311 lab=vss}
+C {devices/lab_pin.sym} 220 2200 0 0 {name=l312 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2200 0 0 {name=MSINKS3 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2170 0 0 {name=l313 lab=sinkslow}
+C {devices/lab_pin.sym} 380 2200 0 0 {name=l314 lab=iref}
+C {devices/lab_pin.sym} 420 2230 0 0 {name=l315 lab=vss}
+C {devices/lab_pin.sym} 420 2200 0 0 {name=l316 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2200 0 0 {name=MSINKS4 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2170 0 0 {name=l317 lab=sinkslow}
+C {devices/lab_pin.sym} 580 2200 0 0 {name=l318 lab=iref}
+C {devices/lab_pin.sym} 620 2230 0 0 {name=l319 lab=vss}
+C {devices/lab_pin.sym} 620 2200 0 0 {name=l320 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2200 0 0 {name=MSINKS5 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 2170 0 0 {name=l321 lab=sinkslow}
+C {devices/lab_pin.sym} 780 2200 0 0 {name=l322 lab=iref}
+C {devices/lab_pin.sym} 820 2230 0 0 {name=l323 lab=vss}
+C {devices/lab_pin.sym} 820 2200 0 0 {name=l324 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2200 0 0 {name=MSINKS6 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2170 0 0 {name=l325 lab=sinkslow}
+C {devices/lab_pin.sym} 980 2200 0 0 {name=l326 lab=iref}
+C {devices/lab_pin.sym} 1020 2230 0 0 {name=l327 lab=vss}
+C {devices/lab_pin.sym} 1020 2200 0 0 {name=l328 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2200 0 0 {name=MSINKS7 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2170 0 0 {name=l329 lab=sinkslow}
+C {devices/lab_pin.sym} 1180 2200 0 0 {name=l330 lab=iref}
+C {devices/lab_pin.sym} 1220 2230 0 0 {name=l331 lab=vss}
+C {devices/lab_pin.sym} 1220 2200 0 0 {name=l332 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2200 0 0 {name=MSINKS8 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 2170 0 0 {name=l333 lab=sinkslow}
+C {devices/lab_pin.sym} 1380 2200 0 0 {name=l334 lab=iref}
+C {devices/lab_pin.sym} 1420 2230 0 0 {name=l335 lab=vss}
+C {devices/lab_pin.sym} 1420 2200 0 0 {name=l336 lab=vss}
+T {slow sink: eight more units, 0.3 uA in all, so the column settles in the shortened slow sampling window} 0 2120 0 0 0.2 0.2 {}

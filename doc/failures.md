@@ -24,7 +24,7 @@ Each entry is a failure met while building sawcol, with its cause and the fix no
 
 **Column bench rows above their aims.** The column bench aims its three fast rows at 350, 175 and 0 mV from two calibration rows, but at the typical corner they reach 425, 197 and 23 mV (run of commit 261ac87). The first calibration row follows a dark row and the second a lit one, and a lit row carries part of its charge into the next, so the second step overshoots and the last row is not dark. Not fixed. The function row is judged over the swings that the bench reaches, and the settle and INL benches, which hold the swing rows, calibrate after a lit row.
 
-**Dark slow rows read 9 to 11 mV at 85 C.** The inl bench reads its dark row at -0.36 mV at the typical corner and -0.06 mV at ss, -10 C, but 10.5 mV at ss, 85 C and 8.9 mV at ff, 85 C, against the row's limit of 1 mV. The floating diffusion leaks 0.22 pA to the well at 85 C, at ss and ff alike, and over the 110 us from the fall of R to the fall of S of a slow row that is about 10 mV at a conversion gain near 70 uV/e-. With that current fed back into the diffusion in a copy of the ff, 85 C deck, the dark row read -1.2 mV. Three changes to the pixel were weighed on an operating point of the pixel alone at ss, 85 C, with the diffusion held by a source, and none can meet the row:
+**Dark slow rows read 9 to 11 mV at 85 C.** Before the sampling window was shortened, the inl bench reads its dark row at -0.36 mV at the typical corner and -0.06 mV at ss, -10 C, but 10.5 mV at ss, 85 C and 8.9 mV at ff, 85 C, against the row's limit of 1 mV. The floating diffusion leaks 0.22 pA to the well at 85 C, at ss and ff alike, and over the 110 us from the fall of R to the fall of S of a slow row that is about 10 mV at a conversion gain near 70 uV/e-. With that current fed back into the diffusion in a copy of the ff, 85 C deck, the dark row read -1.2 mV. Three changes to the pixel were weighed on an operating point of the pixel alone at ss, 85 C, with the diffusion held by a source, and none can meet the row:
 
 | Attempt | Result |
 |---|---|
@@ -32,7 +32,15 @@ Each entry is a failure met while building sawcol, with its cause and the fix no
 | Lower diffusion voltage | The leak is the junction's saturation current, 0.2192 pA at 0.9 V and 0.2200 pA at 1.3 V. |
 | Larger diffusion capacitance | A tenth of the droop needs about ten times the capacitance, which takes the conversion gain to about 7 uV/e- and needs a well of 50 ke- for full scale. That pixel would be weaker for a fluorescence imager, so it was estimated and not built. |
 
-What remains is the time between the two samples. A slow row stretches TG and S twenty times like every other phase. With R and S about 5.5 us apart, the leak would add about 0.5 mV to the -1.2 mV that the row reads without it. That is a change to the sequencer, so the row stays unmet at 85 C with its best figures of 10.5 mV (ss) and 8.9 mV (ff).
+What remains is the time between the two samples, so the sequencer now shortens it in slow mode. Three versions were run on the inl bench with the slow light scaled to the shorter TG:
+
+| Window from the fall of R to the fall of S | Column sink in slow mode | Dark slow row | Why not kept |
+|---|---|---|---|
+| 22 us (ticks 22 to 43 of one us each) | 0.1 uA | 1.92 mV at ss, 85 C | over the 1 mV limit |
+| 11 us (half a us each) | 0.1 uA | 0.35, -0.46 and -0.63 mV at ss 85 C, ss -10 C and ff 85 C | the column was still falling 11.8 mV/us at the end of a full-scale S at ss, -10 C, because 0.1 uA slews the line and C_S too slowly, so the sample was not the pixel's level |
+| 11 us | 0.3 uA | 1.02 mV at ss, 85 C | over the limit by 0.02 mV |
+
+The sequencer now runs the gap after R, TG and the gap before S at one clock a tick (2.5 us) and S at two clocks a tick (6 us), so the samples are 8.5 us apart, and tick 9, between RS and R, takes up the clocks saved, so the row stays 400 us long. The column sink adds eight units through a switch in slow mode, 0.3 uA in all, which slews a full-scale row within the first half of S. The dark slow row then read 0.79 mV at ss, 85 C, 0.54 mV at ff, 85 C, -0.03 mV at ss, -10 C and -0.03 mV at the typical corner, with INL of 0.11 mV at most, and at the end of a full-scale S the column moved 0.17 mV/us at ss, -10 C and 0.52 mV/us at ss, 85 C, where 0.1 mV/us of that is the diffusion's own droop (each run `signoff sim signoff/sawcol.toml inl` at one corner). The slow supply current rose from 2.54 to 2.75 uA at the typical corner.
 
 ## Switches and switch-capacitor network
 

@@ -10,7 +10,7 @@ The specification's noise row (at most 300 uV rms, input-referred, both modes at
 | `az_held` | v(inp, inn) in the AZ state | fall of AZ | fall of smp | 2 sin²(π f Δt) |
 | `column_samples` | v(col, inp) in the AZ state | fall of R | fall of S | 4 sin²(π f Δt) |
 
-Δt is taken from the transient of the run itself. In fast mode it is 5.0 us from AZ to smp and 5.5 us from R to S, and in slow mode 100 us and 110 us.
+Δt is taken from the transient of the run itself. In fast mode it is 5.0 us from AZ to smp and 5.5 us from R to S, and in slow mode 100 us and 8.5 us.
 
 The column term is the difference of two samples of one stationary noise, so its weight is the usual 4 sin²(π f Δt), which cancels what the two samples share and doubles the power far above 1/Δt. The OTA's own noise is held on C_F when AZ opens and appears again at the ADC's sample, and its two spectra are nearly equal. Each of them therefore takes half of the difference weight. That is exact when the two are equal, it removes the low-frequency noise that the offset storage cancels, and far above 1/Δt it leaves each term at its plain integral. Every weight is averaged over each segment of the sweep (20 points a decade from 1 Hz to 1 GHz), so it stays right where the sweep is coarser than 1/Δt. The three terms add in power to `vn_in_uv`.
 
