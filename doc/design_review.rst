@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was read by reviewers who had only the requirements and the plan,
-and again later for a second set of cases. Each finding below gives the case
+and again later for a second set of cases. The change that shortened the
+slow sampling window was read the same way, by a reviewer who had no part in
+it (W1 to W4). Each finding below gives the case
 that failed, how serious it is, the fix that the design now carries, and the
 bench, test or run of this project that shows it. Bench names are those of
 ``signoff/sawcol.toml``.
@@ -264,3 +266,38 @@ bench, test or run of this project that shows it. Bench names are those of
      - Rows ``ota_gain_low_supply`` and ``modes_low_supply`` at
        ff_85C_1v98 with ``at = {vdd = 1.62}``; the crossings' record in
        ``doc/crossings.md`` (``make crossings``).
+   * - W1
+     - With the samples 8.5 us apart in slow mode, the column term of the
+       noise estimate at ss, 85 C rose from 413 to 463 uV and the total
+       from 673 to 705 uV, because the difference weight now peaks near
+       59 kHz, where the column's noise is larger.
+     - Minor
+     - None in the circuit. The noise row already misses, and its pending
+       reason carries the figures of the latest clean-clone run.
+     - ``noise`` in slow mode at every corner, and the pending item
+       ``sawcol:spec:noise``.
+   * - W2
+     - The prescaler grew from 5 to 9 bits to count the held tick 9
+       (426 clocks), about 0.4 uA more at 4 MHz by the Liberty energies,
+       and the slow column current rose from 2.54 to 2.75 uA with the
+       slow sink branch.
+     - Minor
+     - The sequencer's current is given apart from the column's, from a
+       gate-level run of the gated netlist.
+     - ``make seq-current``; row ``idd_slow``.
+   * - W3
+     - The self-checking bench never asserted reset inside the short
+       slow ticks or the held tick 9. A sweep of reset at every clock
+       across ticks 9 to 43 of a slow row found no fault.
+     - Minor
+     - Reset cases in those ticks were added to the reset test.
+     - ``seq_reset``.
+   * - W4
+     - The failure note read the column's slope at the end of a bright S
+       as the line still settling. Most of it is the floating diffusion,
+       which keeps falling as the bench photodiode's last charge crosses
+       the closed TG, in fast mode too.
+     - Minor
+     - The note was corrected. INL is judged against the column line, so
+       no row sees the tail.
+     - The failure note on dark slow rows.

@@ -40,7 +40,7 @@ What remains is the time between the two samples, so the sequencer now shortens 
 | 11 us (half a us each) | 0.1 uA | 0.35, -0.46 and -0.63 mV at ss 85 C, ss -10 C and ff 85 C | the column was still falling 11.8 mV/us at the end of a full-scale S at ss, -10 C, because 0.1 uA slews the line and C_S too slowly, so the sample was not the pixel's level |
 | 11 us | 0.3 uA | 1.02 mV at ss, 85 C | over the limit by 0.02 mV |
 
-The sequencer now runs the gap after R, TG and the gap before S at one clock a tick (2.5 us) and S at two clocks a tick (6 us), so the samples are 8.5 us apart, and tick 9, between RS and R, takes up the clocks saved, so the row stays 400 us long. The column sink adds eight units through a switch in slow mode, 0.3 uA in all, which slews a full-scale row within the first half of S. The dark slow row then read 0.79 mV at ss, 85 C, 0.54 mV at ff, 85 C, -0.03 mV at ss, -10 C and -0.03 mV at the typical corner, with INL of 0.11 mV at most, and at the end of a full-scale S the column moved 0.17 mV/us at ss, -10 C and 0.52 mV/us at ss, 85 C, where 0.1 mV/us of that is the diffusion's own droop (each run `signoff sim signoff/sawcol.toml inl` at one corner). The slow supply current rose from 2.54 to 2.75 uA at the typical corner.
+The sequencer now runs the gap after R, TG and the gap before S at one clock a tick (2.5 us) and S at two clocks a tick (6 us), so the samples are 8.5 us apart, and tick 9, between RS and R, takes up the clocks saved, so the row stays 400 us long. The column sink adds eight units through a switch in slow mode, 0.3 uA in all, which slews a full-scale row within the first half of S. The dark slow row then read 0.79 mV at ss, 85 C, 0.54 mV at ff, 85 C, -0.03 mV at ss, -10 C and -0.03 mV at the typical corner, with INL of 0.11 mV at most, and at the end of a full-scale S the column moved 0.17 mV/us at ss, -10 C and 0.52 mV/us at ss, 85 C (each run `signoff sim signoff/sawcol.toml inl` at one corner). A run that saved the floating diffusion too showed that most of that slope is the diffusion itself, which keeps falling after a bright row as the bench photodiode's last charge crosses the closed TG (0.65 of 0.88 mV/us at ss, 85 C), and not the column line settling. Fast rows have the same tail. The slow supply current rose from 2.54 to 2.75 uA at the typical corner.
 
 ## Switches and switch-capacitor network
 
