@@ -11,7 +11,7 @@ sawcol model comparison: slow rows over a ramp of pixel levels
 * The rows of the INL bench: row 2 dark after a dark spare row, rows 3 and
 * 4 lit alike, rows 4 and 5 calibrating, and rows 6 to 11 stepping down
 * from 365 to 50 mV
-.param calibration_light=0.022n calibration_start=1220u calibration_end=1620u
+.param calibration_light=0.44n calibration_start=1220u calibration_end=1620u
 .param calibration2_start=1620u calibration2_end=2020u calibration2_target=0.365
 .param light_from=820u
 vtarget target 0 pwl(0 0.365 2420u 0.365 2420.01u 0.29 2820u 0.29 2820.01u 0.23
