@@ -54,26 +54,26 @@ The sequencer has these pins:
 | ADC load | 2 per side | pF |
 | Column line | 1 | pF |
 
-The testbenches drive vcm through 200 Ohm with 5 pF to ground, model the column line as 0.5 pF, 500 Ohm and 0.5 pF, and feed the sequencer's phases to the column with 1 ns edges. The column sink in the bias block carries about 1 uA in fast mode and a tenth of that in slow mode. At full scale each output swings from about 0.725 to 1.075 V.
+The testbenches drive vcm through 200 Ohm with 5 pF to ground, model the column line as 0.5 pF, 500 Ohm and 0.5 pF, and feed the sequencer's phases to the column with 1 ns edges. The column sink in the bias block carries about 1 uA in fast mode and 0.3 uA in slow mode, where eight more units join the tenth that the speed switch leaves, so the column line settles inside the shorter slow S phase. At full scale each output swings from about 0.725 to 1.075 V.
 
 ## Modes and phases
 
-One tick is a period of clk. In fast mode the sequencer advances one tick a clock, and in slow mode one tick every 20 clocks, so every duration in slow mode is 20 times longer. A row is 80 ticks, which is 20 us in fast mode and 400 us in slow mode. Y lasts 5 us in fast mode and 100 us in slow mode.
+One tick is a period of clk. In fast mode the sequencer advances one tick a clock. In slow mode a tick is 20 clocks, except from the fall of R to the fall of S: the gap after R, TG and the gap before S (ticks 22 to 31) take one clock each and S (ticks 32 to 43) takes two clocks a tick. Tick 9, between RS and R, takes up the 406 clocks saved, so a row is 80 ticks and 1600 clocks in either mode, 20 us in fast mode and 400 us in slow mode. Y lasts 5 us in fast mode and 100 us in slow mode. The short window keeps the R and S samples of a slow row 8.5 us apart, so the floating diffusion's leakage at 85 C adds under 1 mV to a dark slow row (see Dark level).
 
 ![Phases of one row in fast mode, from the sequencer RTL in Icarus](phases.png)
 
 The diagram is drawn from a trace of `rtl/sawcol_seq.sv` in Icarus Verilog by `scripts/plot_phases.tcl`. A phase drawn high over ticks 10 to 21 rises at the start of tick 10 and falls at the start of tick 22.
 
-| Phase | Ticks | Fast mode (us) | Drives |
-|---|---|---|---|
-| RS | 1 to 8 | 0.25 to 2.25 | pixel reset |
-| R | 10 to 21 | 2.5 to 5.5 | column onto C_R |
-| TG | 23 to 30 | 5.75 to 7.75 | pixel transfer |
-| S | 32 to 43 | 8.0 to 11.0 | column onto C_S |
-| AZ | 67 to 44 of the next row | 16.75 to 11.25 | autozero |
-| Y | 46 to 65 | 11.5 to 16.5 | left plates shorted, feedback closed |
-| smp | 46 to 64 | 11.5 to 16.25 | ADC sampling phase |
-| C1, C2 | three ticks in every eight, outside ticks 19 to 66 | | CMFB refresh |
+| Phase | Ticks | Fast mode (us) | Slow mode (us) | Drives |
+|---|---|---|---|---|
+| RS | 1 to 8 | 0.25 to 2.25 | 5 to 45 | pixel reset |
+| R | 10 to 21 | 2.5 to 5.5 | 151.5 to 211.5 | column onto C_R |
+| TG | 23 to 30 | 5.75 to 7.75 | 211.75 to 213.75 | pixel transfer |
+| S | 32 to 43 | 8.0 to 11.0 | 214 to 220 | column onto C_S |
+| AZ | 67 to 44 of the next row | 16.75 to 11.25 | 335 to 225 | autozero |
+| Y | 46 to 65 | 11.5 to 16.5 | 230 to 330 | left plates shorted, feedback closed |
+| smp | 46 to 64 | 11.5 to 16.25 | 230 to 325 | ADC sampling phase |
+| C1, C2 | three ticks in every eight, outside ticks 19 to 66 | | | CMFB refresh |
 
 Every pair of phases that shares a node has at least one tick between them. C1 and C2 stay low from tick 19 to 66, so the R and S samples see the same held common mode.
 
