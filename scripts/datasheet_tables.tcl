@@ -23,14 +23,7 @@ namespace eval datasheet {
 }
 
 proc datasheet::replace_block {text name body} {
-    set begin "<!-- $name begin -->"
-    set end "<!-- $name end -->"
-    set first [string first $begin $text]
-    set last [string first $end $text]
-    if {$first < 0 || $last < $first} {
-        error "the datasheet has no $name markers"
-    }
-    return "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n$body\n[string range $text $last end]"
+    return [measure::replace_block $text $name $body "the datasheet"]
 }
 
 proc datasheet::source_of {figure} {

@@ -65,26 +65,45 @@ proc measure::records_of {records name {width 1}} {
     return $rows
 }
 
-# End-point INL in mV of output against input, both in volts. The line runs
-# through the points with the smallest and largest input.
-proc measure::inl_endpoint_mv {points} {
-    if {[llength $points] < 3} {
-        error "INL needs three points or more, got [llength $points]"
-    }
+# Deviation of each point from the line through the points with the
+# smallest and largest input, as input and deviation, sorted by input
+proc measure::endpoint_deviations {points} {
     set sorted [lsort -real -index 0 $points]
     lassign [lindex $sorted 0] x0 y0
     lassign [lindex $sorted end] x1 y1
     if {$x1 - $x0 <= 0.0} {
-        error "INL points span no input range"
+        error "the points span no input range"
     }
     set slope [expr {($y1 - $y0) / ($x1 - $x0)}]
-    set worst 0.0
-    foreach point $sorted {
+    return [lmap point $sorted {
         lassign $point x y
-        set deviation [expr {abs($y - ($y0 + $slope * ($x - $x0)))}]
+        list $x [expr {$y - $y0 - $slope * ($x - $x0)}]
+    }]
+}
+
+# End-point INL in mV of output against input, both in volts
+proc measure::inl_endpoint_mv {points} {
+    if {[llength $points] < 3} {
+        error "INL needs three points or more, got [llength $points]"
+    }
+    set worst 0.0
+    foreach point [endpoint_deviations $points] {
+        set deviation [expr {abs([lindex $point 1])}]
         if {$deviation > $worst} { set worst $deviation }
     }
     return [expr {$worst * 1000.0}]
+}
+
+# Replace the lines between a document's begin and end markers of one name
+proc measure::replace_block {text name body document} {
+    set begin "<!-- $name begin -->"
+    set end "<!-- $name end -->"
+    set first [string first $begin $text]
+    set last [string first $end $text]
+    if {$first < 0 || $last < $first} {
+        error "$document has no $name markers"
+    }
+    return "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n$body\n[string range $text $last end]"
 }
 
 # Root-sum-square of noise terms, each a list of name and microvolts.

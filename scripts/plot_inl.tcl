@@ -16,16 +16,9 @@ proc plot_inl::points {folder} {
 
 # Swing and deviation from the end-point line, both in mV
 proc plot_inl::deviations {points} {
-    set sorted [lsort -real -index 0 $points]
-    lassign [lindex $sorted 0] x0 y0
-    lassign [lindex $sorted end] x1 y1
-    if {$x1 - $x0 <= 0.0} {
-        error "the points span no swing"
-    }
-    set slope [expr {($y1 - $y0) / ($x1 - $x0)}]
-    return [lmap point $sorted {
-        lassign $point x y
-        list [expr {$x * 1e3}] [expr {($y - $y0 - $slope * ($x - $x0)) * 1e3}]
+    return [lmap point [measure::endpoint_deviations $points] {
+        lassign $point x deviation
+        list [expr {$x * 1e3}] [expr {$deviation * 1e3}]
     }]
 }
 

@@ -3,14 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 proc replace_block {text name body} {
-    set begin "<!-- $name begin -->"
-    set end "<!-- $name end -->"
-    set first [string first $begin $text]
-    set last [string first $end $text]
-    if {$first < 0 || $last < $first} {
-        error "README.md has no $name markers"
-    }
-    return "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n$body\n[string range $text $last end]"
+    return [measure::replace_block $text $name $body README.md]
 }
 
 proc results_body {run table} {
