@@ -282,16 +282,18 @@ bench, test or run of this project that shows it. Bench names are those of
        and the slow column current rose from 2.54 to 2.75 uA with the
        slow sink branch.
      - Minor
-     - The sequencer's current is given apart from the column's, from a
-       gate-level run of the gated netlist.
-     - ``make seq-current``; row ``idd_slow``.
+     - The sequencer's current is given apart from the column's. The
+       gate-level run that gives it is not built yet.
+     - Row ``idd_slow`` for the column; pending item
+       ``sequencer_current`` for the sequencer.
    * - W3
      - The self-checking bench never asserted reset inside the short
        slow ticks or the held tick 9. A sweep of reset at every clock
        across ticks 9 to 43 of a slow row found no fault.
      - Minor
-     - Reset cases in those ticks were added to the reset test.
-     - ``seq_reset``.
+     - None yet. The reset test is not built, and cases with reset in
+       ticks 9 and 22 to 43 of a slow row must be part of it.
+     - Not covered yet; ``seq_reset`` is pending.
    * - W4
      - The failure note read the column's slope at the end of a bright S
        as the line still settling. Most of it is the floating diffusion,

@@ -21,24 +21,24 @@ The [datasheet](doc/datasheet.md) is the user guide for placing the column: its 
 ## Results
 
 <!-- results begin -->
-Figures from signoff/sawcol.toml in the clean-clone .ci/run of commit 930e9cd on 2026-12-24. The sign-off command wrote this table, and scripts/readme_tables.tcl copied it here.
+Figures from the clean-clone .ci/run of commit a0ebbeb on 2026-12-24. The sign-off command wrote this table, and scripts/readme_tables.tcl copied it here.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Fast mode, whole column on transistors: \|Vout - (Vreset - Vsig)\| over the bench swings | at most 2 | 0.282 | mV | tt_27C_1v80 | 0.282 | 0.282 | met on the schematic |
-| Fast mode, whole column on transistors, every corner: \|Vout - (Vreset - Vsig)\| | at most 2 | 0.3465 | mV | ss_m10C_1v62 | 0.1841 | 0.3465 | met on the schematic |
+| Fast mode, whole column on transistors: \|Vout - (Vreset - Vsig)\| over the bench swings | at most 2 | 0.2784 | mV | tt_27C_1v80 | 0.2784 | 0.2784 | met on the schematic |
+| Fast mode, whole column on transistors, every corner: \|Vout - (Vreset - Vsig)\| | at most 2 | 0.3587 | mV | ss_m10C_1v62 | 0.1847 | 0.3587 | met on the schematic |
 | Fast mode, 350 mV swing, extracted core: output at the end of Y against its final value | at most 0.5 | 0 | mV | tt_27C_1v80 | 0 | 0 | met on the schematic |
-| Fast-mode settling at a 100 kHz row rate (stretch) | at most 0.5 | 0.002 | mV | ss_85C_1v62 | 0 | 0.002 | met on the schematic (stretch) |
-| Slow mode, transistors: INL from 1 mV to 350 mV swing | at most 1 | 0.085869 | mV | ff_85C_1v98 | 0.028952 | 0.085869 | met on the schematic |
-| Fast mode, typical, before trim: residual output offset, mean plus and minus three sigma | at least -3, at most 3 | 0.34994 | mV | tt_27C_1v80, 3sigma of 30 samples | -0.15567 | 0.34994 | met on the schematic |
-| Both modes at 85 C: input-referred noise, estimated from .noise plus the sampled kT/C | at most 300 | 700.38 | uV | ff_85C_1v98 fast=0 temp=85 | 581.03 | 700.38 | missed on the schematic |
-| Input-referred noise at 85 C (stretch) | at most 200 | 700.38 | uV | ff_85C_1v98 fast=0 temp=85 | 581.03 | 700.38 | missed on the schematic (stretch) |
-| Both modes, 2 pF ADC load per side: differential loop phase margin, worse of the AZ and Y states | at least 55 | 69.342 | deg | ss_m10C_1v62 fast=1 | 69.342 | 83.187 | met on the schematic |
-| Both modes, 2 pF ADC load per side: common-mode loop phase margin, worse of the AZ and Y states | at least 55 | 62.747 | deg | ff_85C_1v98 fast=1 | 62.747 | 79.701 | met on the schematic |
-| Fast mode: mean supply current over a row | at most 25 | 19.987 | uA | tt_27C_1v80 | 19.987 | 19.987 | met on the schematic |
-| Slow mode: mean supply current over a row | at most 3 | 2.5363 | uA | tt_27C_1v80 | 2.5363 | 2.5363 | met on the schematic |
-| Supply ramp from 0 V: output common mode against VCM at the end of the third Y | at most 30 | 20.017 | mV | ss_m10C_1v62 | 9.8537 | 20.017 | met on the schematic |
-| Slow mode: model against transistors over a ramp of pixel levels | at most 1 |  | mV |  |  |  | not measured |
+| Fast-mode settling at a 100 kHz row rate (stretch) | at most 0.5 | 0.001 | mV | tt_27C_1v80 | 0 | 0.001 | met on the schematic (stretch) |
+| Slow mode, transistors: INL from 1 mV to 350 mV swing | at most 1 | 0.10812 | mV | ss_m10C_1v62 | 0.062782 | 0.10812 | met on the schematic |
+| Fast mode, typical, before trim: residual output offset, mean plus and minus three sigma | at least -3, at most 3 | 0.28392 | mV | tt_27C_1v80, 3sigma of 30 samples | -0.16526 | 0.28392 | met on the schematic |
+| Both modes at 85 C: input-referred noise, estimated from .noise plus the sampled kT/C | at most 300 | 737.45 | uV | ff_85C_1v98 fast=0 temp=85 | 576.5 | 737.45 | missed on the schematic |
+| Input-referred noise at 85 C (stretch) | at most 200 | 737.45 | uV | ff_85C_1v98 fast=0 temp=85 | 576.5 | 737.45 | missed on the schematic (stretch) |
+| Both modes, 2 pF ADC load per side: differential loop phase margin, worse of the AZ and Y states | at least 55 | 69.343 | deg | ss_m10C_1v62 fast=1 | 69.343 | 83.073 | met on the schematic |
+| Both modes, 2 pF ADC load per side: common-mode loop phase margin, worse of the AZ and Y states | at least 55 | 62.748 | deg | ff_85C_1v98 fast=1 | 62.748 | 79.64 | met on the schematic |
+| Fast mode: mean supply current over a row | at most 25 | 20.001 | uA | tt_27C_1v80 | 20.001 | 20.001 | met on the schematic |
+| Slow mode: mean supply current over a row | at most 3 | 2.7492 | uA | tt_27C_1v80 | 2.7492 | 2.7492 | met on the schematic |
+| Supply ramp from 0 V: output common mode against VCM at the end of the third Y | at most 30 | 19.979 | mV | ss_m10C_1v62 | 9.8431 | 19.979 | met on the schematic |
+| Slow mode: model against transistors over a ramp of pixel levels | at most 1 | 0.42901 | mV | tt_27C_1v80 | 0.42901 | 0.42901 | met on the schematic |
 | Sequencer self-checking bench: failed checks | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
 | Sequencer reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | Sequencer through the sky130_fd_sc_hd flow: worst setup slack | at least 0 |  | ns |  |  |  | not measured |
@@ -49,24 +49,27 @@ Figures from signoff/sawcol.toml in the clean-clone .ci/run of commit 930e9cd on
 | OTA alone, both modes: differential DC gain, lowest of the centre and both ends of the 350 mV swing | at least 70 | 75.504 | dB | ff_85C_1v98 fast=1 | 75.504 | 85.745 | met on the schematic |
 | The ADC's sampling phase falls at least one tick minus edges before Y opens the feedback switches | at least 200 | 238.68 | ns | ff_85C_1v98 | 238.68 | 240.39 | met on the schematic |
 | CMFB refresh pulses between the R and S samples of a row, so both see the same held common mode | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
-| Fast mode: worst row error after a speed change mid-row either way, a 200 ns glitch on the speed pin during Y, and reset asserted during Y | at most 2 | 0.6074 | mV | ff_85C_1v98 | 0.3469 | 0.6074 | met on the schematic |
-| Output common mode against vcm in the first sampled row after each speed change, glitch and reset of the modes bench, largest magnitude | at most 30 | 21.178 | mV | ss_m10C_1v62 | 12.585 | 21.178 | met on the schematic |
+| Fast mode: worst row error after a speed change mid-row either way, a 200 ns glitch on the speed pin during Y, and reset asserted during Y | at most 2 | 0.3786 | mV | tt_27C_1v80 | 0.2369 | 0.3786 | met on the schematic |
+| Output common mode against vcm in the first sampled row after each speed change, glitch and reset of the modes bench, largest magnitude | at most 30 | 21.162 | mV | ss_m10C_1v62 | 12.577 | 21.162 | met on the schematic |
 | OTA alone at ff, 85 C and 1.62 V, both modes: differential DC gain, lowest of the centre and both ends of the 350 mV swing | at least 70 | 71.255 | dB | ff_85C_1v98 fast=1 vdd=1.62 | 71.255 | 72.747 | met on the schematic |
-| Fast mode at ff, 85 C and 1.62 V: worst row error after a speed change either way, a glitch on the speed pin and reset during Y | at most 2 | 0.5174 | mV | ff_85C_1v98 vdd=1.62 | 0.5174 | 0.5174 | met on the schematic |
-| Settling bench: lowest swing of its measured rows | at least 350 | 354.69 | mV | ff_85C_1v98 | 354.69 | 363.8 | met on the schematic |
-| Settling bench: highest swing of its measured rows | at most 380 | 366.85 | mV | ss_85C_1v62 | 355.05 | 366.85 | met on the schematic |
-| INL bench: lowest swing, a dark slow row, within 1 mV of zero | at least -1, at most 1 | 10.456 | mV | ss_85C_1v62 | -0.127 | 10.456 | missed on the schematic |
-| INL bench: highest swing | at least 350, at most 380 | 352.29 | mV | ff_85C_1v98 | 352.29 | 364.33 | met on the schematic |
-| Supply ramp from 0 V in either mode: output common mode against VCM at the end of the third Y, worse of the two starts | at most 30 | 20.017 | mV | ss_m10C_1v62 fast=1 | 9.1279 | 20.017 | met on the schematic |
-| Either mode: output error of the first normal row after a row lit at ten times full scale | at most 2 | 1.4445 | mV | ff_85C_1v98 fast=0 | 0.1727 | 1.4445 | met on the schematic |
-| Either mode: output common mode against VCM when the ADC samples a row lit at ten times full scale | at most 30 | 20.293 | mV | ss_m10C_1v62 fast=1 | 9.1167 | 20.293 | met on the schematic |
+| Fast mode at ff, 85 C and 1.62 V: worst row error after a speed change either way, a glitch on the speed pin and reset during Y | at most 2 | 0.373 | mV | ff_85C_1v98 vdd=1.62 | 0.373 | 0.373 | met on the schematic |
+| Settling bench: lowest swing of its measured rows | at least 350 | 357.57 | mV | ff_85C_1v98 | 357.57 | 363.69 | met on the schematic |
+| Settling bench: highest swing of its measured rows | at most 380 | 367.13 | mV | ss_85C_1v62 | 357.63 | 367.13 | met on the schematic |
+| INL bench: lowest swing, a dark slow row, within 1 mV of zero | at least -1, at most 1 | 0.7892 | mV | ss_85C_1v62 | -0.0312 | 0.7892 | met on the schematic |
+| INL bench: highest swing | at least 350, at most 380 | 353.11 | mV | ff_85C_1v98 | 353.11 | 361.01 | met on the schematic |
+| Supply ramp from 0 V in either mode: output common mode against VCM at the end of the third Y, worse of the two starts | at most 30 | 19.979 | mV | ss_m10C_1v62 fast=1 | 8.6625 | 19.979 | met on the schematic |
+| Either mode: output error of the first normal row after a row lit at ten times full scale | at most 2 | 0.8915 | mV | ff_85C_1v98 fast=0 | 0.1775 | 0.8915 | met on the schematic |
+| Either mode: output common mode against VCM when the ADC samples a row lit at ten times full scale | at most 30 | 20.333 | mV | ss_m10C_1v62 fast=1 | 8.7721 | 20.333 | met on the schematic |
+| Model, slow mode: gain error at full scale, (gain - 1) x 350 mV | at least -2, at most 2 | -0.041487 | mV | tt_27C_1v80 | -0.041487 | -0.041487 | met on the schematic |
+| Model, slow mode: output offset, the OTA's residue and the switches' injection | at least -3, at most 3 | 0.111 | mV | tt_27C_1v80 | 0.111 | 0.111 | met on the schematic |
+| Model, slow mode: input-referred noise of its rows, from the noise estimate at the same corner | at most 300 | 670.35 | uV | tt_27C_1v80 | 670.35 | 670.35 | missed on the schematic |
 <!-- results end -->
 
 The column benches (column, settle, inl, offset, idd, startup, modes, overexposure) simulate the extracted core: `sawcol_core` as drawn in Magic and extracted by the sign-off command with capacitance only, together with the pixel, the bias and the kit buffers from their schematics. The sign-off table marks their rows "met on the schematic" all the same. Each run's folder holds the netlists it used, and there `sawcol_core.spice` is the one extracted by Magic while the pixel, the bias and the buffers are schematics. The switch, ota_op and ota_ac benches judge leaf blocks on their schematics. The loop and noise benches run the extracted core as well. The noise bench reaches the core's inner nodes under their extracted names, and the loop bench writes the extraction again with its probes between the OTA's output devices and Cc on one side and the rest of the core on the other. Because the extraction renumbers its devices, the noise estimate's tables by device come from a run with `--schematic`. The model bench's gain, offset and noise rows are figures of the real-number model, described below. Rows that miss are listed with their best figures in `signoff/pending`, together with the parts not built yet.
 
 ## How the testbenches run the column
 
-Each column testbench is a plain ngspice deck that instantiates the pixel, the 1 pF column line, the column, 2 pF of ADC load per side, the references and the sequencer (`benches/include/column_bench.spice`). The sequencer RTL runs in d_cosim with Icarus on a digital clock, and its phases leave through dac_bridge outputs with 1 ns edges into the column's own kit buffers. Every figure is read at the falling edge of `smp`, the ADC's sampling phase, which falls one tick before Y. The swing is measured on the column line 2 ns before the falling edges of R and S, ahead of the kicks of their own switches, so the readout is judged against what the pixel really delivered.
+Each column testbench is a plain ngspice deck that instantiates the pixel, the 1 pF column line, the column, 2 pF of ADC load per side, the references and the sequencer (`benches/include/column_bench.spice`). The sequencer RTL runs in d_cosim with Icarus on a digital clock, and its phases leave through dac_bridge outputs with 1 ns edges into the column's own kit buffers. Every figure is read at the falling edge of `smp`, the ADC's sampling phase, which falls one tick before Y. The swing is measured on the column line 2 ns before the falling edges of R and S, ahead of the kicks of their own switches, so the readout is judged against what the pixel really delivered. In slow mode the sequencer runs the ticks from the fall of R to the fall of S at one and two clocks, so the two samples are 8.5 us apart and the floating diffusion's leakage at 85 C adds under 1 mV to a dark row. TG then lasts 2 us in both modes, and the testbenches use the same light in both.
 
 Note that Icarus cannot go back in time, so a time step that ngspice cuts after the co-simulation has run loses phase edges. The d_cosim model therefore has a 200 ns output delay, and every column deck limits its time step to that delay, so no output is ever scheduled in the past. The phases all arrive 200 ns after their clock edge, which no figure sees.
 
@@ -78,9 +81,9 @@ The loop and noise benches need an operating point, which the co-simulated seque
 
 The model bench (`scripts/model_bench.tcl`) takes every parameter from block runs at the corner that it is given. The capacitors come from the AC current of the switch-capacitor network, the OTA's gain, bandwidth, slew rate and offset from the OTA alone, the injection and common mode from the column with its line held for both samples, and the noise terms from the noise bench in slow mode. It then runs the column on transistors over slow rows from the dark level to 365 mV, gives the model the same column levels at R and S, and prints `agree_mv`, the worst difference of differential output. The model runs without noise for that comparison, because the transistors make none in a transient. The bench takes about two minutes at the typical corner, with at most two ngspice runs at once.
 
-In the run of `make snr` at commit f0064d0 the model agreed with the transistors within 0.34 mV, and its own gain error at full scale was -0.04 mV and its offset 0.12 mV. Its noise was 642 uV, because it carries the transistors' noise estimate in slow mode, which misses its row (see `signoff/pending`). `make snr` runs the bench at the typical corner and then the model with a 137 Hz sine at 2.5 kHz from 1 to 350 mV of swing, and writes `doc/snr.md` and `doc/snr.png`. That sweep gates nothing.
+In the clean-clone .ci/run of commit a0ebbeb the model agreed with the extracted column within 0.43 mV, and its own gain error at full scale was -0.04 mV and its offset 0.11 mV. Its noise was 670 uV, because it carries the transistors' noise estimate in slow mode, which misses its row (see `signoff/pending`). `make snr` runs the bench at the typical corner and then the model with a 137 Hz sine at 2.5 kHz from 1 to 350 mV of swing, and writes `doc/snr.md` and `doc/snr.png`. That sweep gates nothing.
 
-The planted fault `cap_unit_left_out` leaves one unit of C_S out of the schematic, and the model's gain row must fail. On a copy patched at commit f0064d0, `signoff sim signoff/sawcol.toml model --corner tt_27C_1v80` read a gain error of -50.0 mV and a C_S of 746 fF.
+The planted fault `cap_unit_left_out` leaves one unit of C_S out of the schematic, and the model's gain row must fail. On a copy patched at commit f0064d0, `signoff sim signoff/sawcol.toml model --corner tt_27C_1v80` read a gain error of -50.0 mV and a C_S of 746 fF, and the sign-off run of commit a0ebbeb caught the fault.
 
 ## Running it
 
@@ -116,7 +119,7 @@ While you work, run one bench at one corner:
 
 `layout/sawcol_core.tcl` draws `sawcol_core` in Magic with the PDK's own device generators and short hand-placed wires, and every port is labelled on metal in the top cell. C_R, C_S, C_FP and C_FN are four MIM units each, placed in a common-centroid array inside a ring of dummy units with both plates on vss. No unit of C_R sits beside one of C_S, and a vcm shield keeps C_R's plate trunk off the other plates, because C_S's plate jumps when S closes while C_R holds its sample. The input pair, the common-mode pair and the class-AB output devices are interdigitated, and the two halves of every differential path are routed alike, on paired tracks. `make layout` writes `build/layout/sawcol_core.gds`, and `make layout-png` redraws the picture above through KLayout.
 
-`signoff/sawcol_core.toml` checks the drawn core alone: DRC with the PDK's rules, LVS against `spice/sawcol_core.spice` and its leaf netlists, and the settle row on the extracted core. `signoff/sawcol.toml` lists the same cell, so every column bench runs the extracted core. The layout fault `cap_unit_swapped` (a C_S unit drawn where a C_R unit belongs) must fail LVS. In the clean-clone .ci/run of commit 930e9cd, `signoff/sawcol_core.toml` ended in SIGNOFF PASS: no DRC error from Magic or KLayout, an LVS match, the settle row at 0.001 mV or less at every corner on the extracted core, the layout fault caught, and an area of 56,461 um2.
+`signoff/sawcol_core.toml` checks the drawn core alone: DRC with the PDK's rules, LVS against `spice/sawcol_core.spice` and its leaf netlists, and the settle row on the extracted core. `signoff/sawcol.toml` lists the same cell, so every column bench runs the extracted core. The layout fault `cap_unit_swapped` (a C_S unit drawn where a C_R unit belongs) must fail LVS. In the clean-clone .ci/run of commit a0ebbeb, `signoff/sawcol_core.toml` ended in SIGNOFF PASS: no DRC error from Magic or KLayout, an LVS match, the settle row at 0.001 mV or less at every corner on the extracted core, the layout fault caught, and an area of 56,461 um2.
 
 `layout/parts.toml` checks the switch-capacitor network, the CMFB and the OTA as cells of their own, which helps when LVS of the whole core fails. Build them with `make layout-parts` and run `signoff run layout/parts.toml` by hand.
 
@@ -127,24 +130,25 @@ The locked corners leave out some combinations of the specification's ranges (fa
 ## Benches
 
 <!-- benches begin -->
-Runs of each bench in signoff/sawcol.toml in the clean-clone .ci/run of commit 930e9cd on 2026-12-24, at every corner, sample and setting, with the wall time between each run's deck and the end of its log. The runs shared the machine's cores, so a time is longer than the same run alone.
+Runs of each bench in the clean-clone .ci/run of commit a0ebbeb on 2026-12-24, at every corner, sample and setting, with the wall time between each run's deck and the end of its log. The runs shared the machine's cores, so a time is longer than the same run alone.
 
 | Bench | Runs | Wall time of its runs (s) |
 |---|---|---|
-| column | 4 | 118 |
-| idd | 1 | 22 |
-| inl | 4 | 237 |
-| loop | 8 | 128 |
-| modes | 5 | 183 |
-| noise | 8 | 182 |
-| offset | 30 | 463 |
-| ota_ac | 10 | 26 |
-| ota_op | 8 | 1 |
-| overexposure | 8 | 164 |
-| seq_bench | 1 | 2 |
-| settle | 4 | 126 |
-| startup | 12 | 685 |
-| switch | 4 | 1 |
+| column | 4 | 121 |
+| idd | 1 | 32 |
+| inl | 4 | 318 |
+| loop | 8 | 161 |
+| model | 1 | 99 |
+| modes | 5 | 241 |
+| noise | 8 | 211 |
+| offset | 30 | 566 |
+| ota_ac | 10 | 29 |
+| ota_op | 8 | 4 |
+| overexposure | 8 | 176 |
+| seq_bench | 1 | 4 |
+| settle | 4 | 134 |
+| startup | 12 | 877 |
+| switch | 4 | 2 |
 <!-- benches end -->
 
 ## Layout of the repository

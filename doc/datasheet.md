@@ -84,24 +84,24 @@ The speed takes effect through spd, which the sequencer changes only at tick 0, 
 ## Electrical characteristics
 
 <!-- characteristics begin -->
-Figures from the clean-clone .ci/run of commit ebb142a on 2026-12-24, copied from the sign-off tables by scripts/datasheet_tables.tcl.
+Figures from the clean-clone .ci/run of commit a0ebbeb on 2026-12-24, copied from the sign-off tables by scripts/datasheet_tables.tcl.
 
 | Row | Characteristic | Limit | Worst | Range | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | Fast mode, whole column on transistors: \|Vout - (Vreset - Vsig)\| over the bench swings | at most 2 | 0.282 |  | mV | tt_27C_1v80 | extracted core | met |
-| function | Fast mode, whole column on transistors, every corner: \|Vout - (Vreset - Vsig)\| | at most 2 | 0.3465 | 0.1841 to 0.3465 | mV | ss_m10C_1v62 | extracted core | met |
+| function_tt | Fast mode, whole column on transistors: \|Vout - (Vreset - Vsig)\| over the bench swings | at most 2 | 0.2784 |  | mV | tt_27C_1v80 | extracted core | met |
+| function | Fast mode, whole column on transistors, every corner: \|Vout - (Vreset - Vsig)\| | at most 2 | 0.3587 | 0.1847 to 0.3587 | mV | ss_m10C_1v62 | extracted core | met |
 | settle | Fast mode, 350 mV swing, extracted core: output at the end of Y against its final value | at most 0.5 | 0 |  | mV | tt_27C_1v80 | extracted core | met |
-| settle_100k | Fast-mode settling at a 100 kHz row rate (stretch) | at most 0.5 | 0.002 | 0 to 0.002 | mV | ss_85C_1v62 | extracted core | met (stretch) |
-| inl | Slow mode, transistors: INL from 1 mV to 350 mV swing | at most 1 | 0.085869 | 0.028952 to 0.085869 | mV | ff_85C_1v98 | extracted core | met |
-| offset | Fast mode, typical, before trim: residual output offset, mean plus and minus three sigma | at least -3, at most 3 | 0.34994 | -0.15567 to 0.34994 | mV | tt_27C_1v80, mean and 3 sigma of 30 samples | extracted core | met |
-| noise | Both modes at 85 C: input-referred noise, estimated from .noise plus the sampled kT/C | at most 300 | 700.38 | 581.03 to 700.38 | uV | ff_85C_1v98 fast=0 temp=85 | extracted core | missed |
-| noise_stretch | Input-referred noise at 85 C (stretch) | at most 200 | 700.38 | 581.03 to 700.38 | uV | ff_85C_1v98 fast=0 temp=85 | extracted core | missed (stretch) |
-| pm_diff | Both modes, 2 pF ADC load per side: differential loop phase margin, worse of the AZ and Y states | at least 55 | 69.342 | 69.342 to 83.187 | deg | ss_m10C_1v62 fast=1 | extracted core | met |
-| pm_cm | Both modes, 2 pF ADC load per side: common-mode loop phase margin, worse of the AZ and Y states | at least 55 | 62.747 | 62.747 to 79.701 | deg | ff_85C_1v98 fast=1 | extracted core | met |
-| idd_fast | Fast mode: mean supply current over a row | at most 25 | 19.987 |  | uA | tt_27C_1v80 | extracted core | met |
-| idd_slow | Slow mode: mean supply current over a row | at most 3 | 2.5363 |  | uA | tt_27C_1v80 | extracted core | met |
-| startup | Supply ramp from 0 V: output common mode against VCM at the end of the third Y | at most 30 | 20.017 | 9.8537 to 20.017 | mV | ss_m10C_1v62 | extracted core | met |
-| model | Slow mode: model against transistors over a ramp of pixel levels | at most 1 | not measured |  | mV |  | model against the extracted column | not measured |
+| settle_100k | Fast-mode settling at a 100 kHz row rate (stretch) | at most 0.5 | 0.001 | 0 to 0.001 | mV | tt_27C_1v80 | extracted core | met (stretch) |
+| inl | Slow mode, transistors: INL from 1 mV to 350 mV swing | at most 1 | 0.10812 | 0.062782 to 0.10812 | mV | ss_m10C_1v62 | extracted core | met |
+| offset | Fast mode, typical, before trim: residual output offset, mean plus and minus three sigma | at least -3, at most 3 | 0.28392 | -0.16526 to 0.28392 | mV | tt_27C_1v80, mean and 3 sigma of 30 samples | extracted core | met |
+| noise | Both modes at 85 C: input-referred noise, estimated from .noise plus the sampled kT/C | at most 300 | 737.45 | 576.5 to 737.45 | uV | ff_85C_1v98 fast=0 temp=85 | extracted core | missed |
+| noise_stretch | Input-referred noise at 85 C (stretch) | at most 200 | 737.45 | 576.5 to 737.45 | uV | ff_85C_1v98 fast=0 temp=85 | extracted core | missed (stretch) |
+| pm_diff | Both modes, 2 pF ADC load per side: differential loop phase margin, worse of the AZ and Y states | at least 55 | 69.343 | 69.343 to 83.073 | deg | ss_m10C_1v62 fast=1 | extracted core | met |
+| pm_cm | Both modes, 2 pF ADC load per side: common-mode loop phase margin, worse of the AZ and Y states | at least 55 | 62.748 | 62.748 to 79.64 | deg | ff_85C_1v98 fast=1 | extracted core | met |
+| idd_fast | Fast mode: mean supply current over a row | at most 25 | 20.001 |  | uA | tt_27C_1v80 | extracted core | met |
+| idd_slow | Slow mode: mean supply current over a row | at most 3 | 2.7492 |  | uA | tt_27C_1v80 | extracted core | met |
+| startup | Supply ramp from 0 V: output common mode against VCM at the end of the third Y | at most 30 | 19.979 | 9.8431 to 19.979 | mV | ss_m10C_1v62 | extracted core | met |
+| model | Slow mode: model against transistors over a ramp of pixel levels | at most 1 | 0.42901 |  | mV | tt_27C_1v80 | model against the extracted column | met |
 | seq_bench | Sequencer self-checking bench: failed checks | at most 0 | 0 |  |  | tt_27C_1v80 | RTL in Icarus | met |
 | seq_reset | Sequencer reset test in Icarus: outputs unknown after reset | at most 0 | not measured |  |  |  | RTL in Icarus | not measured |
 | seq_setup | Sequencer through the sky130_fd_sc_hd flow: worst setup slack | at least 0 | not measured |  | ns |  | routed netlist | not measured |
@@ -112,17 +112,20 @@ Figures from the clean-clone .ci/run of commit ebb142a on 2026-12-24, copied fro
 | ota_gain | OTA alone, both modes: differential DC gain, lowest of the centre and both ends of the 350 mV swing | at least 70 | 75.504 | 75.504 to 85.745 | dB | ff_85C_1v98 fast=1 | schematic | met |
 | adc_sample_lead | The ADC's sampling phase falls at least one tick minus edges before Y opens the feedback switches | at least 200 | 238.68 | 238.68 to 240.39 | ns | ff_85C_1v98 | extracted core | met |
 | cmfb_hold | CMFB refresh pulses between the R and S samples of a row, so both see the same held common mode | at most 0 | 0 |  |  | tt_27C_1v80 | extracted core | met |
-| modes | Fast mode: worst row error after a speed change mid-row either way, a 200 ns glitch on the speed pin during Y, and reset asserted during Y | at most 2 | 0.6074 | 0.3469 to 0.6074 | mV | ff_85C_1v98 | extracted core | met |
-| modes_cm | Output common mode against vcm in the first sampled row after each speed change, glitch and reset of the modes bench, largest magnitude | at most 30 | 21.178 | 12.585 to 21.178 | mV | ss_m10C_1v62 | extracted core | met |
+| modes | Fast mode: worst row error after a speed change mid-row either way, a 200 ns glitch on the speed pin during Y, and reset asserted during Y | at most 2 | 0.3786 | 0.2369 to 0.3786 | mV | tt_27C_1v80 | extracted core | met |
+| modes_cm | Output common mode against vcm in the first sampled row after each speed change, glitch and reset of the modes bench, largest magnitude | at most 30 | 21.162 | 12.577 to 21.162 | mV | ss_m10C_1v62 | extracted core | met |
 | ota_gain_low_supply | OTA alone at ff, 85 C and 1.62 V, both modes: differential DC gain, lowest of the centre and both ends of the 350 mV swing | at least 70 | 71.255 | 71.255 to 72.747 | dB | ff_85C_1v98 fast=1 vdd=1.62 | schematic | met |
-| modes_low_supply | Fast mode at ff, 85 C and 1.62 V: worst row error after a speed change either way, a glitch on the speed pin and reset during Y | at most 2 | 0.5174 |  | mV | ff_85C_1v98 vdd=1.62 | extracted core | met |
-| settle_swing_low | Settling bench: lowest swing of its measured rows | at least 350 | 354.69 | 354.69 to 363.8 | mV | ff_85C_1v98 | extracted core | met |
-| settle_swing_high | Settling bench: highest swing of its measured rows | at most 380 | 366.85 | 355.05 to 366.85 | mV | ss_85C_1v62 | extracted core | met |
-| inl_swing_low | INL bench: lowest swing, a dark slow row, within 1 mV of zero | at least -1, at most 1 | 10.456 | -0.127 to 10.456 | mV | ss_85C_1v62 | extracted core | missed |
-| inl_swing_high | INL bench: highest swing | at least 350, at most 380 | 352.29 | 352.29 to 364.33 | mV | ff_85C_1v98 | extracted core | met |
-| startup_modes | Supply ramp from 0 V in either mode: output common mode against VCM at the end of the third Y, worse of the two starts | at most 30 | 20.017 | 9.1279 to 20.017 | mV | ss_m10C_1v62 fast=1 | extracted core | met |
-| overexposure_recovery | Either mode: output error of the first normal row after a row lit at ten times full scale | at most 2 | 1.4445 | 0.1727 to 1.4445 | mV | ff_85C_1v98 fast=0 | extracted core | met |
-| overexposure_cm | Either mode: output common mode against VCM when the ADC samples a row lit at ten times full scale | at most 30 | 20.293 | 9.1167 to 20.293 | mV | ss_m10C_1v62 fast=1 | extracted core | met |
+| modes_low_supply | Fast mode at ff, 85 C and 1.62 V: worst row error after a speed change either way, a glitch on the speed pin and reset during Y | at most 2 | 0.373 |  | mV | ff_85C_1v98 vdd=1.62 | extracted core | met |
+| settle_swing_low | Settling bench: lowest swing of its measured rows | at least 350 | 357.57 | 357.57 to 363.69 | mV | ff_85C_1v98 | extracted core | met |
+| settle_swing_high | Settling bench: highest swing of its measured rows | at most 380 | 367.13 | 357.63 to 367.13 | mV | ss_85C_1v62 | extracted core | met |
+| inl_swing_low | INL bench: lowest swing, a dark slow row, within 1 mV of zero | at least -1, at most 1 | 0.7892 | -0.0312 to 0.7892 | mV | ss_85C_1v62 | extracted core | met |
+| inl_swing_high | INL bench: highest swing | at least 350, at most 380 | 353.11 | 353.11 to 361.01 | mV | ff_85C_1v98 | extracted core | met |
+| startup_modes | Supply ramp from 0 V in either mode: output common mode against VCM at the end of the third Y, worse of the two starts | at most 30 | 19.979 | 8.6625 to 19.979 | mV | ss_m10C_1v62 fast=1 | extracted core | met |
+| overexposure_recovery | Either mode: output error of the first normal row after a row lit at ten times full scale | at most 2 | 0.8915 | 0.1775 to 0.8915 | mV | ff_85C_1v98 fast=0 | extracted core | met |
+| overexposure_cm | Either mode: output common mode against VCM when the ADC samples a row lit at ten times full scale | at most 30 | 20.333 | 8.7721 to 20.333 | mV | ss_m10C_1v62 fast=1 | extracted core | met |
+| model_gain | Model, slow mode: gain error at full scale, (gain - 1) x 350 mV | at least -2, at most 2 | -0.041487 |  | mV | tt_27C_1v80 | model against the extracted column | met |
+| model_offset | Model, slow mode: output offset, the OTA's residue and the switches' injection | at least -3, at most 3 | 0.111 |  | mV | tt_27C_1v80 | model against the extracted column | met |
+| model_noise | Model, slow mode: input-referred noise of its rows, from the noise estimate at the same corner | at most 300 | 670.35 |  | uV | tt_27C_1v80 | model against the extracted column | missed |
 | core: settle | Fast mode, 350 mV swing, extracted core: output at the end of Y against its final value | at most 0.5 | 0.001 | 0 to 0.001 | mV | ss_85C_1v62 | extracted core | met |
 <!-- characteristics end -->
 
@@ -146,7 +149,7 @@ The curves come from the same run as the table, except the phase diagram, which 
 
 ![Transfer and INL in slow mode at every corner](inl_slow.png)
 
-The inl testbench reads eight slow rows from the dark level to full scale at every corner. The upper plot is the differential output against the swing measured on the column line, and the lower plot is each point's distance from the line through the end points. The first point of the 85 C corners lies near 10 mV, because the dark row is not dark there (see Dark level).
+The inl testbench reads eight slow rows from the dark level to full scale at every corner. The upper plot is the differential output against the swing measured on the column line, and the lower plot is each point's distance from the line through the end points. The first point of every corner is the dark row, within 0.8 mV of zero (see Dark level).
 
 ### Settling in fast mode
 
@@ -162,7 +165,9 @@ The noise estimate adds three terms in power: the OTA's noise in Y (`y_output`),
 
 ### SNR against swing
 
-The specification asks the real-number model for SNR against signal for a 137 Hz input sampled at 2.5 kHz, at swings from 1 mV to 350 mV. The sweep gates nothing. The model is not built yet, so the sweep has not been run and no figure is given here.
+![SNR against swing from the model](snr.png)
+
+The real-number model ran a 137 Hz sine sampled once a slow row (2.5 kHz) at swings from 1 mV to 350 mV peak to peak, with its parameters and noise terms from block runs at the typical corner. In the run of `make snr` at commit 0125f00 the SNR rose from -5.5 dB at 1 mV to 45.3 dB at 350 mV, 6 dB for each doubling, because the noise does not depend on the signal. The table is in the [SNR page](snr.md). The model's noise is the transistors' noise estimate in slow mode at 27 C, so these figures are estimates too, and the sweep gates nothing.
 
 ### Layout
 
@@ -173,13 +178,13 @@ The core is drawn in Magic with the PDK's device generators. C_R, C_S, C_FP and 
 ## Area and supply current
 
 <!-- figures begin -->
-From the clean-clone .ci/run of commit ebb142a on 2026-12-24, copied by scripts/datasheet_tables.tcl.
+From the clean-clone .ci/run of commit a0ebbeb on 2026-12-24, copied by scripts/datasheet_tables.tcl.
 
 | Figure | Value | Unit |
 |---|---|---|
 | Area of the drawn core | 56,461 | um2 |
-| Column supply current, fast mode, typical corner | 19.99 | uA |
-| Column supply current, slow mode, typical corner | 2.54 | uA |
+| Column supply current, fast mode, typical corner | 20.00 | uA |
+| Column supply current, slow mode, typical corner | 2.75 | uA |
 <!-- figures end -->
 
 The column's current counts everything that it draws from vdd, with iref, the column sink and the phase buffers included. It is measured over a whole row at the typical corner only, as the specification sets it.
@@ -193,17 +198,17 @@ The sequencer runs from the digital supply and one sequencer serves the whole ar
 ## Dark level
 
 <!-- dark begin -->
-Lowest swing of the inl bench at each corner, from the clean-clone .ci/run of commit ebb142a on 2026-12-24, copied by scripts/datasheet_tables.tcl.
+Lowest swing of the inl bench at each corner, from the clean-clone .ci/run of commit a0ebbeb on 2026-12-24, copied by scripts/datasheet_tables.tcl.
 
 | Corner | Process | Supply (V) | Temperature (C) | Dark slow row (mV) |
 |---|---|---|---|---|
-| ss_m10C_1v62 | ss | 1.62 | -10 | -0.05 |
-| tt_27C_1v80 | tt | 1.8 | 27 | -0.13 |
-| ss_85C_1v62 | ss | 1.62 | 85 | 10.46 |
-| ff_85C_1v98 | ff | 1.98 | 85 | 8.89 |
+| ss_m10C_1v62 | ss | 1.62 | -10 | -0.03 |
+| tt_27C_1v80 | tt | 1.8 | 27 | -0.03 |
+| ss_85C_1v62 | ss | 1.62 | 85 | 0.79 |
+| ff_85C_1v98 | ff | 1.98 | 85 | 0.54 |
 <!-- dark end -->
 
-The dark slow row reads within a fraction of a millivolt at -10 C and 27 C, but near 10 mV at both 85 C corners. The floating diffusion's own junction leaks about 0.22 pA at 85 C whatever its voltage, and over the 110 us between the falls of R and S of a slow row that is about 10 mV at a conversion gain near 70 uV/e-. Fast rows have a twentieth of that window. The leakage is a property of the pixel's diffusion and not of the readout, and at 85 C the INL row covers the range from that level up rather than from 1 mV. The row that holds it (inl_swing_low) misses, and it is listed under Open items.
+The dark slow row reads within 1 mV of zero at every corner, and highest at 85 C. The floating diffusion's own junction leaks about 0.22 pA at 85 C whatever its voltage, which droops it about 0.1 mV/us at a conversion gain near 70 uV/e-. The sequencer therefore keeps the R and S samples of a slow row 8.5 us apart (see Modes and phases), and what is left at 85 C is that droop. With the 110 us between the samples that the slow rows had at first, the dark row read 10.5 mV at ss, 85 C. Note that a slower row rate or a longer window would bring the droop back.
 
 ## Overexposure and mode changes
 
@@ -219,15 +224,14 @@ These rows and parts are still listed as open in the project's pending list.
 |---|---|
 | noise | The estimate is more than twice the specification's 300 uV at 85 C after three recorded attempts on the OTA's common-mode control, compensation and output stage, because the OTA's NMOS sinks and PMOS cascodes add noise above the loop's crossover outside the path that Cc compensates, and the bias reference reaches the column term through the sink. |
 | noise_stretch | The stretch goal of 200 uV is missed for the same reason, and it gates nothing. |
-| inl_swing_low | The dark slow row reads about 10 mV at 85 C against 1 mV, because of the floating diffusion's leakage (see Dark level). A shorter slow-mode window from R to S would meet it but leaves the column and the OTA little time to settle at a tenth of their fast currents, and it has not been tried. |
-| model | The real-number SystemVerilog model, its block runs and its agreement row are not written yet. |
-| seq_reset | The sequencer's reset test in Icarus is not written yet. |
+| model_noise | The model carries the transistors' noise estimate in slow mode, so its noise misses for the reason the noise row misses. |
+| seq_reset | The sequencer's reset test in Icarus is not built yet. |
 | seq_setup, seq_hold, seq_route | The sequencer has not been through the sky130_fd_sc_hd flow yet. |
 | sequencer_current | The sequencer's supply current from a gate-level run is not simulated yet. |
-| fault_circuit_model | No planted circuit fault that moves a figure of the model exists yet. |
 | fault_logic | No planted logic fault exists yet. |
+| datasheet | The sequencer's current and the sequencer's figures are missing from this datasheet. |
 
-The SNR section and the sequencer's current above are incomplete for the same reasons.
+The sequencer's current above is incomplete for the same reason.
 
 ## Using the column in an array
 
