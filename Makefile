@@ -8,6 +8,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 SEQ_VVP := $(BUILD)/rtl/sawcol_seq.vvp
+CELL_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/verilog
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT_PARTS := sc cmfb ota
 
@@ -29,9 +30,12 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 
 rtl: $(SEQ_VVP)
 
+# The sequencer's clock gates are the kit's cells. Their functional models
+# are read as libraries, so only the cells in use are compiled.
 $(SEQ_VVP): $(wildcard rtl/*.sv)
 	@mkdir -p $(@D)
-	iverilog -g2012 -s sawcol_seq -o $@ rtl/sawcol_seq.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s sawcol_seq -o $@ rtl/sawcol_seq.sv \
+	  -l $(CELL_VERILOG)/primitives.v -l $(CELL_VERILOG)/sky130_fd_sc_hd.v
 
 layout: $(BUILD)/layout/sawcol_core.gds
 

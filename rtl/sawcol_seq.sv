@@ -21,15 +21,13 @@ module sawcol_seq (
   localparam int ROW_TICKS = 80;
   localparam int SLOW_CLOCKS = 20;
 
-  typedef enum logic [2:0] {
-    RUN   = 3'd0,
-    ENTRY = 3'd1,
-    HOLD  = 3'd2,
-    WAIT1 = 3'd3,
-    WAIT2 = 3'd4
-  } state_t;
+  localparam logic [2:0] RUN   = 3'd0;
+  localparam logic [2:0] ENTRY = 3'd1;
+  localparam logic [2:0] HOLD  = 3'd2;
+  localparam logic [2:0] WAIT1 = 3'd3;
+  localparam logic [2:0] WAIT2 = 3'd4;
 
-  state_t state;
+  logic [2:0] state;
   logic [6:0] tick;
   logic [4:0] prescale;
   logic fast_meta, fast_sync;
@@ -40,12 +38,9 @@ module sawcol_seq (
   logic row_start;
   logic refresh;
   logic c1_next, c2_next;
-
-  // Synchronise the speed pin
-  always_ff @(posedge clk) begin
-    fast_meta <= fast;
-    fast_sync <= fast_meta;
-  end
+  logic column_idle;
+  wire tick_enable, sync_enable;
+  wire tick_clk, sync_clk;
 
   // Advance one tick per clock in fast mode, per 20 clocks in slow mode
   assign step = spd || prescale == 5'(SLOW_CLOCKS - 1);
@@ -57,18 +52,51 @@ module sawcol_seq (
   assign c1_next = next_tick[2:0] <= 3'd2;
   assign c2_next = next_tick[2:0] >= 3'd4 && next_tick[2:0] <= 3'd6;
 
+  assign column_idle = {rs, tg, r, s, y, smp} == '0;
+
+  // Gate the clock of every register but the prescaler. In slow mode the
+  // tick enable passes one clock in 20. Reset asserted and every state but
+  // RUN take each clock, so reset works from any state, power-up included.
+  assign tick_enable = step || !rst_n || state != RUN;
+
+  // The synchroniser also takes the two clocks ahead of each tick, so a row
+  // start sees the pin as it was two clocks before, as a free-running pair
+  // would.
+  assign sync_enable = tick_enable || prescale >= 5'(SLOW_CLOCKS - 3);
+
+  sky130_fd_sc_hd__dlclkp_1 tick_gate (.CLK(clk), .GATE(tick_enable), .GCLK(tick_clk));
+  sky130_fd_sc_hd__dlclkp_1 sync_gate (.CLK(clk), .GATE(sync_enable), .GCLK(sync_clk));
+
+  // Count clocks of a slow tick on the free clock
   always_ff @(posedge clk) begin
+    case (state)
+      RUN: prescale <= (!rst_n || step) ? '0 : prescale + 5'd1;
+      ENTRY: prescale <= step ? '0 : prescale + 5'd1;
+      HOLD: begin
+        if (!rst_n)
+          prescale <= step ? '0 : prescale + 5'd1;
+      end
+      default: prescale <= '0;
+    endcase
+  end
+
+  // Synchronise the speed pin
+  always_ff @(posedge sync_clk) begin
+    fast_meta <= fast;
+    fast_sync <= fast_meta;
+  end
+
+  always_ff @(posedge tick_clk) begin
     case (state)
       RUN: begin
         if (!rst_n) begin
           // Drop Y and every column phase now and raise AZ one tick later.
-          // Restarting the prescaler makes that a whole tick in slow mode too.
+          // The prescaler restarts, which makes that a whole tick in slow
+          // mode too.
           {rs, tg, r, s, y, smp} <= '0;
-          prescale <= '0;
           state <= ENTRY;
         end else if (step) begin
           tick <= next_tick;
-          prescale <= '0;
           if (row_start)
             spd <= fast_sync;
           if (next_tick == 7'd3)
@@ -82,15 +110,15 @@ module sawcol_seq (
           smp <= next_tick >= 7'd46 && next_tick <= 7'd64;
           c1  <= refresh && c1_next && !resumed;
           c2  <= refresh && c2_next;
-        end else begin
-          prescale <= prescale + 5'd1;
         end
       end
 
+      // Raise AZ on the first tick that starts with Y already low. Power-up
+      // can land here with column phases high, so they are cleared too.
       ENTRY: begin
-        if (step) begin
+        {rs, tg, r, s, y, smp} <= '0;
+        if (step && !y) begin
           tick <= next_tick;
-          prescale <= '0;
           if (row_start)
             spd <= fast_sync;
           az <= 1'b1;
@@ -100,32 +128,30 @@ module sawcol_seq (
             state <= WAIT1;
           else
             state <= HOLD;
-        end else begin
-          prescale <= prescale + 5'd1;
         end
       end
 
-      // Keep the refresh phases running while reset is held
+      // Keep the refresh phases running while reset is held. A column phase
+      // still high, or AZ low, can only come from power-up and goes back
+      // through ENTRY.
       HOLD: begin
-        if (rst_n) begin
+        if (!column_idle || !az) begin
+          state <= ENTRY;
+        end else if (rst_n) begin
           {c1, c2} <= '0;
           state <= WAIT1;
         end else if (step) begin
           tick <= next_tick;
-          prescale <= '0;
           if (row_start)
             spd <= fast_sync;
           c1 <= c1_next;
           c2 <= c2_next;
-        end else begin
-          prescale <= prescale + 5'd1;
         end
       end
 
       // Wait two clocks so the first row sees the synchronised speed
       WAIT1: begin
         {c1, c2} <= '0;
-        prescale <= '0;
         if (rst_n)
           state <= WAIT2;
         else
@@ -133,7 +159,6 @@ module sawcol_seq (
       end
 
       WAIT2: begin
-        prescale <= '0;
         if (rst_n) begin
           // Start the row at tick 0. C1 skips its first pulse, because C2
           // may have fallen less than a tick ago when reset was released.
@@ -153,7 +178,6 @@ module sawcol_seq (
         az <= 1'b1;
         spd <= 1'b1;
         tick <= '0;
-        prescale <= '0;
         resumed <= 1'b0;
         state <= HOLD;
       end

@@ -25,6 +25,25 @@ proc seq_bench::failures {log} {
     return [scan $count %d]
 }
 
+# Return the iverilog arguments that read the kit's cell models as
+# libraries, or stop if the kit is missing
+proc seq_bench::cell_library {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
+    set folder [file join $::env(PDK_ROOT) $pdk libs.ref sky130_fd_sc_hd verilog]
+    set arguments [list -DFUNCTIONAL -DUNIT_DELAY=]
+    foreach name {primitives.v sky130_fd_sc_hd.v} {
+        set path [file join $folder $name]
+        if {![file readable $path]} {
+            error "cell model $path is missing"
+        }
+        lappend arguments -l $path
+    }
+    return $arguments
+}
+
 # Run a tool and return its output, or stop the script if it fails
 proc seq_bench::run {what args} {
     if {[catch {exec {*}$args 2>@1} output options]} {
@@ -44,9 +63,13 @@ proc seq_bench::main {} {
     file delete $image
 
     # Compile the sequencer with its testbench
+    if {[catch {cell_library} cells]} {
+        puts stderr "seq_bench: $cells"
+        exit 1
+    }
     puts "seq_bench: compiling rtl/sawcol_seq.sv with tb/sawcol_seq_tb.sv"
     set output [run "compiling" iverilog -g2012 -Wall -s sawcol_seq_tb -o $image \
-        rtl/sawcol_seq.sv tb/sawcol_seq_tb.sv]
+        rtl/sawcol_seq.sv tb/sawcol_seq_tb.sv {*}$cells]
     if {$output ne ""} {
         puts $output
     }

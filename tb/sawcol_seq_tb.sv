@@ -374,6 +374,30 @@ module sawcol_seq_tb;
     start = $realtime + 2.0 * period;
   endtask
 
+  // Count the free and the gated clocks
+  int free_clocks = 0, tick_clocks = 0, sync_clocks = 0;
+  always @(posedge clk) free_clocks++;
+  always @(posedge dut.tick_clk) tick_clocks++;
+  always @(posedge dut.sync_clk) sync_clocks++;
+
+  // Check the gated clocks over one slow row, from one RS rise to the next
+  task automatic check_gating();
+    int free, ticks, syncs;
+    realtime next_start;
+    free = free_clocks;
+    ticks = tick_clocks;
+    syncs = sync_clocks;
+    next_row(next_start, "gated clocks");
+    free = free_clocks - free;
+    ticks = tick_clocks - ticks;
+    syncs = sync_clocks - syncs;
+    $display("slow row: %0d clocks, %0d through the tick gate, %0d through the synchroniser's gate",
+             free, ticks, syncs);
+    if (free != ROW_TICKS * SLOW_CLOCKS || ticks != ROW_TICKS || syncs != 3 * ROW_TICKS)
+      fail($sformatf("slow row takes %0d clocks, %0d and %0d gated, expected %0d, %0d and %0d",
+                     free, ticks, syncs, ROW_TICKS * SLOW_CLOCKS, ROW_TICKS, 3 * ROW_TICKS));
+  endtask
+
   realtime reset_at, predicted, start, entry;
 
   initial begin
@@ -392,7 +416,8 @@ module sawcol_seq_tb;
     await(Y, 1'b1, 100, "fast to slow");
     #(1000.0);
     fast = 1'b0;
-    repeat (3) next_row(predicted, "slow rows");
+    repeat (2) next_row(predicted, "slow rows");
+    check_gating();
 
     $display("sequencer bench: back to fast during R of a slow row");
     await(R, 1'b1, 2000, "slow to fast");
