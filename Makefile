@@ -15,7 +15,7 @@ LAYOUT_PARTS := sc cmfb ota
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 APT_PACKAGES := gnuplot-nox
 
-.PHONY: all xschem rtl layout layout-parts layout-png deps signoff test check column readme crossings clean
+.PHONY: all xschem rtl layout layout-parts layout-png deps signoff test check column readme crossings seq-flow seq-current seq-current-fast seq-current-slow clean
 all: xschem rtl layout
 
 xschem: $(NETLISTS)
@@ -109,6 +109,26 @@ $(BUILD)/crossings/%.log: all
 	  signoff sim crossings/crossings.toml $* --corner $$corner >> $@ 2>&1; \
 	  echo "exit status $$?" >> $@; \
 	done
+
+# Sequencer through the sky130hd flow, timed at the slow and fast corners
+seq-flow: rtl
+	tclsh scripts/seq_flow.tcl
+
+# Sequencer supply current from the routed netlist, one row in each mode,
+# outside CI. Run with -j2 to simulate both modes together. FLOW_WORK names
+# another flow run, for example of other RTL.
+FLOW_WORK ?= $(BUILD)/flow
+CURRENT := $(BUILD)/seq_current
+seq-current: seq-current-fast seq-current-slow
+
+$(CURRENT)/sawcol_seq.spice: $(FLOW_WORK)/results/sky130hd/sawcol_seq/base/6_final.v scripts/seq_spice.tcl
+	tclsh scripts/seq_current.tcl netlist $(CURRENT) $(FLOW_WORK)
+
+$(FLOW_WORK)/results/sky130hd/sawcol_seq/base/6_final.v:
+	tclsh scripts/seq_flow.tcl
+
+seq-current-fast seq-current-slow: seq-current-%: $(CURRENT)/sawcol_seq.spice
+	tclsh scripts/seq_current.tcl $* $(CURRENT)
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,161 @@
+# Gate-level netlist conversion and current measure tests
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts seq_current.tcl]
+
+set library {
+* two cells
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+.subckt sky130_fd_sc_hd__dlclkp_1 CLK GATE VGND VNB VPB VPWR
++ GCLK
+.ends
+}
+
+proc module {body} {
+    return "module sawcol_seq (clk, rst_n, fast, rs, tg, r, s, y, az, c1, c2, spd, smp);\n input clk;\n input rst_n;\n input fast;\n output rs;\n output tg;\n output r;\n output s;\n output y;\n output az;\n output c1;\n output c2;\n output spd;\n output smp;\n wire \\tick\[4\] ;\n$body\nendmodule\n"
+}
+
+# Cell library
+test seq_spice-1.1 {pin order comes from the subckt line, continuation included} -body {
+    seq_spice::subckt_pins $library
+} -result {sky130_fd_sc_hd__inv_1 {A VGND VNB VPB VPWR Y} sky130_fd_sc_hd__dlclkp_1 {CLK GATE VGND VNB VPB VPWR GCLK}}
+
+test seq_spice-1.2 {a library without subcircuits fails} -body {
+    seq_spice::subckt_pins "* nothing\n"
+} -returnCodes error -result "no subcircuit in the cell library"
+
+# Verilog
+test seq_spice-2.1 {instances keep their connections and escaped names} -body {
+    set design [seq_spice::parse_verilog [module { sky130_fd_sc_hd__inv_1 \y$_DFFE_PP_  (.A(\tick[4] ),
+    .Y(y));}]]
+    list [dict get $design module] [dict get $design instances]
+} -result {sawcol_seq {{sky130_fd_sc_hd__inv_1 {y$_DFFE_PP_} {A {\tick[4]} Y y}}}}
+
+test seq_spice-2.2 {an unknown statement fails} -body {
+    seq_spice::parse_verilog [module { always @(posedge clk) q <= d;}]
+} -returnCodes error -match glob -result "statement not taken: *"
+
+test seq_spice-2.3 {a bus declaration fails} -body {
+    seq_spice::parse_verilog [module { wire [3:0] tick;}]
+} -returnCodes error -result "bus declaration is not taken: wire \[3:0\] tick"
+
+test seq_spice-2.4 {a netlist without endmodule fails} -body {
+    seq_spice::parse_verilog "module sawcol_seq (clk);\n input clk;\n"
+} -returnCodes error -result "module sawcol_seq has no endmodule"
+
+test seq_spice-2.5 {a garbled connection fails} -body {
+    seq_spice::parse_verilog [module { sky130_fd_sc_hd__inv_1 _1_ (.A(a), Y);}]
+} -returnCodes error -match glob -result "instance _1_: connection not taken: *"
+
+# SPEF
+set spef "*C_UNIT 1 PF\n*NAME_MAP\n*1 _000_\n*2 tick\\\[4\\\]\n*D_NET *1 0.00682756\n*D_NET *2 0.002\n"
+
+test seq_spice-3.1 {wire capacitance is read by mapped name, in farads} -body {
+    set caps [seq_spice::spef_caps $spef]
+    list [format %.4g [dict get $caps _000_]] [format %.4g [dict get $caps tick\[4\]]]
+} -result {6.828e-15 2e-15}
+
+test seq_spice-3.2 {a unit in femtofarads is taken} -body {
+    format %.4g [dict get [seq_spice::spef_caps [string map {PF FF} $spef]] _000_]
+} -result 6.828e-18
+
+test seq_spice-3.3 {a SPEF without a unit fails} -body {
+    seq_spice::spef_caps "*D_NET *1 0.1\n"
+} -returnCodes error -result "SPEF gives no capacitance unit"
+
+test seq_spice-3.4 {a garbled capacitance fails} -body {
+    seq_spice::spef_caps "*C_UNIT 1 PF\n*D_NET net1 0.1x\n"
+} -returnCodes error -result "net net1 has a capacitance that is not taken: 0.1x"
+
+# Subcircuit
+set gates [module { sky130_fd_sc_hd__dlclkp_1 tick_gate (.CLK(clk),
+    .GATE(1'b1),
+    .GCLK(tick_clk));
+ sky130_fd_sc_hd__inv_1 _5_ (.A(\tick[4] ),
+    .Y(y));
+ sky130_fd_sc_hd__inv_1 _6_ (.A(y));}]
+
+test seq_spice-4.1 {pins follow the library, supplies and ties are named, open outputs get a node} -body {
+    set text [seq_spice::subckt [seq_spice::parse_verilog $gates] [seq_spice::subckt_pins $library] \
+        [seq_spice::spef_caps $spef]]
+    lrange [split $text \n] 1 5
+} -result {{.subckt sawcol_seq clk rst_n fast rs tg r s y az c1 c2 spd smp vdd vss} {xtick_gate clk vdd vss vss vdd vdd tick_clk sky130_fd_sc_hd__dlclkp_1} {x_5_ tick_4_ vss vss vdd vdd y sky130_fd_sc_hd__inv_1} {x_6_ y vss vss vdd vdd open__6__Y sky130_fd_sc_hd__inv_1} {cw1 tick_4_ vss 2e-15}}
+
+test seq_spice-4.2 {a cell missing from the library fails} -body {
+    seq_spice::subckt [seq_spice::parse_verilog [module { sky130_fd_sc_hd__nokit_1 _1_ (.A(clk));}]] \
+        [seq_spice::subckt_pins $library]
+} -returnCodes error -result "cell sky130_fd_sc_hd__nokit_1 of instance _1_ is not in the cell library"
+
+test seq_spice-4.3 {an open input fails} -body {
+    seq_spice::subckt [seq_spice::parse_verilog [module { sky130_fd_sc_hd__inv_1 _1_ (.Y(y));}]] \
+        [seq_spice::subckt_pins $library]
+} -returnCodes error -result "input A of instance _1_ is not connected"
+
+test seq_spice-4.4 {a pin the cell lacks fails} -body {
+    seq_spice::subckt [seq_spice::parse_verilog [module { sky130_fd_sc_hd__inv_1 _1_ (.A(clk), .B(clk), .Y(y));}]] \
+        [seq_spice::subckt_pins $library]
+} -returnCodes error -result "instance _1_ connects B, which sky130_fd_sc_hd__inv_1 does not have"
+
+test seq_spice-4.5 {a missing port fails} -body {
+    seq_spice::subckt [seq_spice::parse_verilog "module sawcol_seq (clk);\n input clk;\nendmodule\n"] \
+        [seq_spice::subckt_pins $library]
+} -returnCodes error -match glob -result "module ports clk are not *"
+
+test seq_spice-4.6 {two nets that become one SPICE name fail} -body {
+    seq_spice::subckt [seq_spice::parse_verilog [module { sky130_fd_sc_hd__inv_1 _1_ (.A(\tick[4] ), .Y(y));
+ sky130_fd_sc_hd__inv_1 _2_ (.A(tick_4_), .Y(s));}]] [seq_spice::subckt_pins $library]
+} -returnCodes error -result "nets tick_4_ and tick\[4\] both become tick_4_"
+
+test seq_spice-4.7 {an assign joins a net to a port} -body {
+    set text [seq_spice::subckt [seq_spice::parse_verilog [module { assign spd = net9;
+ sky130_fd_sc_hd__inv_1 _1_ (.A(clk), .Y(net9));}]] [seq_spice::subckt_pins $library]]
+    lindex [split $text \n] 2
+} -result {x_1_ clk vss vss vdd vdd spd sky130_fd_sc_hd__inv_1}
+
+# Current measures of a row, fast mode from 10.625 us with 250 ns ticks
+proc row_log {{rs_last 1.0876e-05} {y_first 2.21266e-05} {spd 1.8} {current -6.692937e-06}} {
+    return "i_mean              =  $current from=  1.062500e-05 to=  3.062500e-05\nt_rs_first          =  1.087572e-05\nt_rs_last           =  $rs_last\nt_y_first           =  $y_first\nt_y_last            =  $y_first\nspd_v               =  $spd\n"
+}
+
+test seq_current-1.1 {the row start is the third clock edge after the release} -body {
+    format %.4g [seq_current::row_start]
+} -result 1.062e-05
+
+test seq_current-1.2 {a fast row reads its mean current in uA with the sign of a supply} -body {
+    format %.4f [seq_current::mean_current [string map {1.0876e-05 1.087572e-05} [row_log]] fast]
+} -result 6.6929
+
+test seq_current-1.3 {a current ten times larger reads ten times larger} -body {
+    format %.4f [seq_current::mean_current [string map {1.0876e-05 1.087572e-05} [row_log 1.0876e-05 2.21266e-05 1.8 -6.692937e-05]] fast]
+} -result 66.9294
+
+test seq_current-2.1 {RS rising twice in the row fails} -body {
+    seq_current::mean_current [row_log 2.0e-05] fast
+} -returnCodes error -result "rs rises more than once in the row"
+
+test seq_current-2.2 {Y a tick late fails} -body {
+    seq_current::mean_current [string map {1.0876e-05 1.087572e-05} [row_log 1.0876e-05 2.23766e-05]] fast
+} -returnCodes error -match glob -result "y rises at 22.3766 us, expected 22.1250 us"
+
+test seq_current-2.3 {the wrong speed fails} -body {
+    seq_current::mean_current [string map {1.0876e-05 1.087572e-05} [row_log 1.0876e-05 2.21266e-05 0.0]] fast
+} -returnCodes error -result "spd is at 0.0 V in fast mode"
+
+test seq_current-2.4 {a fast log read as slow fails on its timing} -body {
+    seq_current::mean_current [string map {1.0876e-05 1.087572e-05} [row_log]] slow
+} -returnCodes error -match glob -result "rs rises at 10.8757 us, expected 15.6250 us"
+
+test seq_current-2.5 {a failed measure fails} -body {
+    seq_current::mean_current [string map {"i_mean              =  -6.692937e-06" "i_mean = failed"} [row_log]] fast
+} -returnCodes error -result "i_mean is not a number: failed"
+
+test seq_current-2.6 {a missing measure fails} -body {
+    seq_current::mean_current "" fast
+} -returnCodes error -result "no i_mean in the log"
+
+cleanupTests

@@ -94,6 +94,12 @@ What remains is the time between the two samples. A slow row stretches TG and S 
 
 **Icarus crashed on the pair table.** The sequencer testbench's list of phases that share a node was first written as a function that returned a bit mask for each pair from a `case`, built by shifting a local variable. A task looped over those masks. vvp then died with a segmentation fault before printing anything. The cause inside Icarus was not isolated. Fix: a plain function that says whether two phases share a node, with each pair named once. With this fix, the bench reads 0 failures on the sequencer. A copy of the sequencer with S overlapping R made it print "s rises while r is high" in a one-off run that is not kept as a test.
 
+**Reset left power-up phases high.** HOLD, ENTRY and the wait states never assigned the column phases, so a sequencer that powered up in one of those states with Y or R high kept it high, beside AZ, for as long as reset was held. A simulation from unknown registers cannot show this, because `case` takes the default branch on an unknown state code and loads every output. Fix: ENTRY clears the column phases and raises AZ only on a tick that starts with Y low, and HOLD goes back through ENTRY while any column phase is high or AZ is low. The reset test loads random levels into every register and both clock-gate latches, 200 times. With the HOLD check taken out of a copy, it printed 42 trials with AZ low and several with column phases high after 80 clocks of reset.
+
+**Icarus would not load registers from a testbench by force.** A force of the state register through an enum cast from another module does not elaborate, and a force with a variable on its right-hand side is only half supported. Fix: the state is a plain vector with named codes, the reset test loads registers by hierarchical assignment, and it forces the clock gates' enables to constant levels only.
+
+**A gate-level row went wrong with a coarse time step.** The supply current deck first ran with a time step of 10 ns (a maximum of 25 ns), and the routed sequencer started its first row 2 us late and ran a row of 60 ticks, where a run with a 1 ns step was right. A likely cause, not confirmed, is that ngspice restarts after each clock edge at a fraction of the given step, which at 10 ns is as long as the clock's 1 ns edge. Fix: a 1 ns step with a 25 ns maximum, and the script checks that RS and Y rise once in the row at their ticks and that spd holds the mode, so a row that ran wrong gives no current.
+
 ## Noise
 
 The noise row (at most 300 uV at 85 C, both modes, every corner) is not met. The first landing read 973 to 1383 uV. Each attempt below gives what changed, its figures (uV, total with the Y-output, held-input and column-sample terms) and its largest devices, all from the noise bench at 85 C. The method and the tables are in the noise estimate's user guide.
