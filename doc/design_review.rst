@@ -225,9 +225,17 @@ bench, test or run of this project that shows it. Bench names are those of
    * - L5
      - The sequencer clocks all 28 flip-flops at 4 MHz in both modes.
      - Serious
-     - Not built yet. The clock gating and a gate-level current run come
-       with the logic's flow.
-     - Pending items ``sequencer_current`` and ``seq_flow``.
+     - Every register but the five-bit prescaler is clocked through one of
+       two sky130_fd_sc_hd__dlclkp_1 cells, opened by the tick enable, by
+       reset and by the states after it. The synchroniser's gate also
+       passes the two clocks ahead of each tick. Both gates are in the
+       flow's routed netlist.
+     - ``seq_bench`` (a slow row takes 1600 clocks, 80 through the tick
+       gate and 240 through the synchroniser's); ``seq_reset``;
+       ``seq_flow`` (clock_gates, rows ``seq_setup``, ``seq_hold`` and
+       ``seq_route``); ``make seq-current``, a gate-level run of the
+       routed netlist. Its slow-mode row is not simulated yet (pending
+       item ``sequencer_current``).
    * - L6
      - An overexposed slow row drove the photodiode and the floating
        diffusion below ground, and ngspice stopped with a time step too

@@ -26,6 +26,13 @@ proc seq_current::tick {mode} {
     return [expr {$mode eq "fast" ? $period : $period * $slow_clocks}]
 }
 
+# Ticks that a run takes: a whole row, or the first four ticks of a slow
+# row (slow_start), which cost a tenth of a whole slow row
+proc seq_current::run_ticks {mode} {
+    variable ticks
+    return [expr {$mode eq "slow_start" ? 4 : $ticks}]
+}
+
 # Write the deck of one mode. The pins are driven and the outputs loaded
 # by kit cells on a supply of their own, so vdd carries the sequencer alone.
 proc seq_current::deck {mode pdk_root netlist} {
@@ -35,7 +42,7 @@ proc seq_current::deck {mode pdk_root netlist} {
     variable outputs
     set start [row_start]
     set tick [tick $mode]
-    set stop [expr {$start + $ticks * $tick}]
+    set stop [expr {$start + [run_ticks $mode] * $tick}]
     set fast [expr {$mode eq "fast" ? 1.8 : 0}]
     set lines [list "* Sequencer supply current in $mode mode" \
         ".lib $pdk_root/sky130A/libs.tech/combined/sky130.lib.spice tt" \
@@ -64,7 +71,7 @@ proc seq_current::deck {mode pdk_root netlist} {
     }
     lappend lines "" ".control" "set num_threads=1" \
         "save i(vdd) v(rs) v(y) v(spd)" \
-        [format "tran 1n %g 0 25n" $stop] \
+        [format "tran 1n %g" $stop] \
         [format "meas tran i_mean avg i(vdd) from=%g to=%g" $start $stop] \
         [format "meas tran t_rs_first when v(rs)=0.9 rise=1 from=%g to=%g" $start $stop] \
         [format "meas tran t_rs_last when v(rs)=0.9 rise=last from=%g to=%g" $start $stop] \
@@ -98,7 +105,8 @@ proc seq_current::mean_current {log mode} {
     set start [row_start]
     set tick [tick $mode]
     set current [measure $log i_mean]
-    foreach {name first_tick} {rs 1 y 46} {
+    set checks [expr {[run_ticks $mode] > 46 ? {rs 1 y 46} : {rs 1}}]
+    foreach {name first_tick} $checks {
         set first [measure $log t_${name}_first]
         set last [measure $log t_${name}_last]
         if {$first != $last} {
@@ -131,7 +139,7 @@ proc seq_current::main {arguments} {
     set pdk_root $::env(PDK_ROOT)
     lassign $arguments step folder work
     if {$folder eq ""} {
-        fail "usage: seq_current.tcl netlist|fast|slow FOLDER ?FLOW_WORK_HOME?"
+        fail "usage: seq_current.tcl netlist|fast|slow|slow_start FOLDER ?FLOW_WORK_HOME?"
     }
     file mkdir $folder
     set netlist [file normalize [file join $folder sawcol_seq.spice]]
@@ -147,7 +155,7 @@ proc seq_current::main {arguments} {
         puts "seq_current: $count cells from [file join $results 6_final.v] in $netlist"
         return
     }
-    if {$step ni {fast slow}} {
+    if {$step ni {fast slow slow_start}} {
         fail "unknown step $step"
     }
     if {![file readable $netlist]} {

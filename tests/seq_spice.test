@@ -158,4 +158,13 @@ test seq_current-2.6 {a missing measure fails} -body {
     seq_current::mean_current "" fast
 } -returnCodes error -result "no i_mean in the log"
 
+test seq_current-2.7 {the start of a slow row checks RS alone, a tick being 5 us} -body {
+    set log "i_mean = -5.0e-07\nt_rs_first = 1.5625e-05\nt_rs_last = 1.5625e-05\nspd_v = 0.0\n"
+    list [seq_current::run_ticks slow_start] [format %.3f [seq_current::mean_current $log slow_start]]
+} -result {4 0.500}
+
+test seq_current-2.8 {the start of a slow row with RS at the fast tick fails} -body {
+    seq_current::mean_current "i_mean = -5.0e-07\nt_rs_first = 1.0875e-05\nt_rs_last = 1.0875e-05\nspd_v = 0.0\n" slow_start
+} -returnCodes error -result "rs rises at 10.8750 us, expected 15.6250 us"
+
 cleanupTests

@@ -98,7 +98,7 @@ What remains is the time between the two samples. A slow row stretches TG and S 
 
 **Icarus would not load registers from a testbench by force.** A force of the state register through an enum cast from another module does not elaborate, and a force with a variable on its right-hand side is only half supported. Fix: the state is a plain vector with named codes, the reset test loads registers by hierarchical assignment, and it forces the clock gates' enables to constant levels only.
 
-**A gate-level row went wrong with a coarse time step.** The supply current deck first ran with a time step of 10 ns (a maximum of 25 ns), and the routed sequencer started its first row 2 us late and ran a row of 60 ticks, where a run with a 1 ns step was right. A likely cause, not confirmed, is that ngspice restarts after each clock edge at a fraction of the given step, which at 10 ns is as long as the clock's 1 ns edge. Fix: a 1 ns step with a 25 ns maximum, and the script checks that RS and Y rise once in the row at their ticks and that spd holds the mode, so a row that ran wrong gives no current.
+**A gate-level row went wrong with a longer time step.** The supply current deck of the routed sequencer ran right in fast mode with ngspice's maximum step at its default of 1 ns (RS at tick 1 and Y at tick 46 of the first row after reset). With a maximum step of 25 ns, and a print step of 10 ns or 1 ns alike, the first row started eight ticks late and the next one came 60 ticks after it, so the tick counter took wrong values. The cause was not isolated. The flow's timing of the same netlist meets setup and hold at both corners with a 5% derate. Fix: the deck keeps the 1 ns maximum step, and the script checks that RS and Y rise once in the row at their ticks and that spd holds the mode, so a row that ran wrong gives no current. A slow row then costs far more CPU time than a fast one, because the step stays at 1 ns for all 400 us.
 
 ## Noise
 
