@@ -234,8 +234,10 @@ bench, test or run of this project that shows it. Bench names are those of
        gate and 240 through the synchroniser's); ``seq_reset``;
        ``seq_flow`` (clock_gates, rows ``seq_setup``, ``seq_hold`` and
        ``seq_route``); ``make seq-current``, a gate-level run of the
-       routed netlist. Its slow-mode row is not simulated yet (pending
-       item ``sequencer_current``).
+       routed netlist: 6.69 uA over a fast row, and 3.61 uA over the
+       first four ticks of a slow row, against an estimate of 0.6 uA. A
+       whole slow row is not simulated yet (pending item
+       ``sequencer_current``).
    * - L6
      - An overexposed slow row drove the photodiode and the floating
        diffusion below ground, and ngspice stopped with a time step too

@@ -70,6 +70,37 @@ Note that Icarus cannot go back in time, so a time step that ngspice cuts after 
 
 The loop and noise benches need an operating point, which the co-simulated sequencer cannot give after its transient. `scripts/smallsignal.tcl` runs them as two ngspice passes: the transient into the AZ and Y states, and then the column with its phases and floating nodes held at their transient values through paths that are open at the loop's frequencies. The second pass stops when its operating point differs from the transient by more than 2 mV, or when the transient was not at rest. The noise figure is an estimate from `.noise` in both states, integrated over frequency, because ngspice has no periodic noise analysis.
 
+## Sequencer
+
+`rtl/sawcol_seq.sv` is the phase sequencer. Only its five-bit prescaler runs on the free clock. Every other register, the speed pin's synchroniser included, is clocked through one of two instances of the kit's clock-gate cell sky130_fd_sc_hd__dlclkp_1. The tick gate passes a clock whenever the sequencer advances a tick (every clock in fast mode, one in 20 in slow mode), while reset is asserted, and in the states between reset and the first row. The synchroniser's gate also passes the two clocks ahead of each tick, so a row start sees the pin as it was two clocks earlier, as with a free-running pair. Reset clears the column phases in every state, so a sequencer that powers up in any state reaches the reset levels, by the paths of the RTL within 36 clocks. `make rtl` compiles the sequencer with the kit's functional model of the cell, read as a library, into the image that every column deck loads in d_cosim.
+
+| Bench | What it runs | Prints |
+|---|---|---|
+| seq_bench | the self-checking testbench, which also counts the gated clocks of a slow row (1600 clocks, 80 through the tick gate, 240 through the synchroniser's) | failures |
+| seq_reset | power-up with every register and both clock-gate latches unknown, at both speeds; reset asserted in R, S, Y, AZ and between rows at both speeds; 200 power-ups from random register levels | unknown_outputs, level_errors |
+| seq_flow | the stock OpenROAD-flow-scripts flow for sky130hd on two threads, then OpenSTA on the routed design with its parasitics at each Liberty corner | setup_slack_ns, hold_slack_ns, route_violations, clock_gates |
+
+The reset test checks the outputs for x and z from the second rising clock edge after reset is asserted (or after the clock-gate latches are released at power-up) until the first row after reset has passed its Y. Reset is synchronous and reaches the registers through the gates, whose latches take the enable only while the clock is low, so the first edge can still be blocked. The levels of a held reset (column phases low, AZ high, C1 and C2 apart) are checked after 80 clocks (20 us), as long as the column benches hold reset, more than the 36 clocks that the slowest path from any register state takes.
+
+`flow/config.mk` and `flow/constraint.sdc` constrain the sequencer for the 8 MHz clock of the stretch row (125 ns), which covers 4 MHz. The inputs arrive 25 ns after the clock at most and 0.5 ns at least, through a kit buffer, and each output carries 10 fF and a 25 ns output budget. The flow repairs at the kit's ss library at 100 C and 1.60 V and its ff library at -40 C and 1.95 V, the nearest outside the specification's supply and temperature ranges, with a hold margin of 0.2 ns. `flow/sta.tcl` then times the routed design once at each library with a 5% derate, early and late. Everything the flow writes stays in `build/flow`.
+
+`make -j2 seq-current` turns the routed netlist into SPICE from the kit's cell netlists (`scripts/seq_spice.tcl`, with each net's wire capacitance from the flow's SPEF) and simulates one row of each mode after reset at tt, 27 C and 1.8 V (`scripts/seq_current.tcl`). Kit buffers on a supply of their own drive the clock and the pins with 1 ns edges and take each output on a buffer's input, so the mean current is the sequencer's own. It runs outside CI.
+
+These figures come from commit 1afa063 at the typical corner. The benches ran with `signoff sim signoff/sawcol.toml BENCH --corner tt_27C_1v80`, and the currents with `tclsh scripts/seq_current.tcl fast build/seq_current` and `tclsh scripts/seq_current.tcl slow_start build/seq_current`.
+
+| Figure | Value |
+|---|---|
+| seq_bench failures | 0 |
+| seq_reset unknown_outputs, level_errors | 0, 0 |
+| seq_flow setup slack, slow and fast corner | 96.872 ns, 98.802 ns |
+| seq_flow hold slack, slow and fast corner | 0.312 ns, 0.194 ns |
+| seq_flow routing violations | 0 |
+| routed cells (of them flip-flops, clock gates, clock buffers, repair buffers, tap cells) | 273 (28, 2, 18, 24, 52), 2285 um2 in a core of 4354 um2 |
+| fast-mode row, mean supply current | 6.69 uA (1703 s of CPU) |
+| first four ticks of a slow row, mean supply current | 3.61 uA (1635 s of CPU) |
+
+The slow-mode figure is well above the architecture's estimate of 0.6 uA with gating. In slow mode the clock still reaches the prescaler, both gates' latches and the clock tree that the flow builds to them, with clkbuf_8 cells and delay buffers that balance the free and the gated branches, and all of it switches at 4 MHz. A whole slow row (`make seq-current`) needs the 1 ns step over 400 us, about 5.5 CPU hours at the rate of the runs above, and was not run, so `signoff/pending` keeps `sequencer_current`. The flow run takes about 2.5 minutes of CPU on two threads.
+
 ## Running it
 
 You need the tools of this machine's image: ngspice 45 with d_cosim, xschem, Icarus Verilog, Magic, Netgen, KLayout with its Python module under `$PYTHON_EXE`, tclsh with tcllib, the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which is installed apart from this project. `make deps` installs the one Debian package that the plots need (gnuplot-nox) where it is missing.
@@ -139,9 +170,10 @@ Runs of each bench in signoff/sawcol.toml in the clean-clone .ci/run of commit 9
 | `spice/` | `sawcol_core` and `sawcol`, and the estimated wire loads outside the core |
 | `layout/` | Magic script of the drawn core, its parts' configuration and the picture script |
 | `crossings/` | corners of the crossings, run outside CI |
-| `rtl/`, `tb/` | phase sequencer and its self-checking testbench |
+| `rtl/`, `tb/` | phase sequencer, its self-checking testbench and its reset test |
+| `flow/` | configuration, constraints and timing script of the sequencer's flow |
 | `benches/` | ngspice testbenches, and their shared surroundings in `benches/include/` |
-| `scripts/` | Tcl measurements, the sequencer bench driver and the plot |
+| `scripts/` | Tcl measurements, the sequencer's bench, reset, flow and current drivers, and the plot |
 | `tests/` | tcltest suites, with their inputs in `tests/cases/` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | design review, design failures, plots |
