@@ -8,13 +8,14 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 SEQ_VVP := $(BUILD)/rtl/sawcol_seq.vvp
+CELL_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/verilog
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT_PARTS := sc cmfb ota
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 APT_PACKAGES := gnuplot-nox
 
-.PHONY: all xschem rtl layout layout-parts layout-png deps signoff test check column readme datasheet crossings snr clean
+.PHONY: all xschem rtl layout layout-parts layout-png deps signoff test check column readme datasheet crossings snr seq-flow seq-current seq-current-fast seq-current-slow clean
 all: xschem rtl layout
 
 xschem: $(NETLISTS)
@@ -29,9 +30,12 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 
 rtl: $(SEQ_VVP)
 
+# The sequencer's clock gates are the kit's cells. Their functional models
+# are read as libraries, so only the cells in use are compiled.
 $(SEQ_VVP): $(wildcard rtl/*.sv)
 	@mkdir -p $(@D)
-	iverilog -g2012 -s sawcol_seq -o $@ rtl/sawcol_seq.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s sawcol_seq -o $@ rtl/sawcol_seq.sv \
+	  -l $(CELL_VERILOG)/primitives.v -l $(CELL_VERILOG)/sky130_fd_sc_hd.v
 
 layout: $(BUILD)/layout/sawcol_core.gds
 
@@ -126,6 +130,31 @@ SNR_RUN := $(BUILD)/signoff/snr
 snr: all
 	-signoff sim signoff/sawcol.toml model --corner tt_27C_1v80 --out $(SNR_RUN)
 	tclsh scripts/model_snr.tcl $(SNR_RUN)/spec/model/tt_27C_1v80 doc/snr.md doc/snr.png
+
+# Sequencer through the sky130hd flow, timed at the slow and fast corners
+seq-flow: rtl
+	tclsh scripts/seq_flow.tcl
+
+# Sequencer supply current from the routed netlist, one row in each mode,
+# outside CI. The slow row runs as segments, SEQ_JOBS of them at once; run
+# with -j2 to simulate the fast row beside them. FLOW_WORK names another
+# flow run, for example of other RTL.
+FLOW_WORK ?= $(BUILD)/flow
+CURRENT := $(BUILD)/seq_current
+SEQ_JOBS ?= 4
+seq-current: seq-current-fast seq-current-slow
+
+$(CURRENT)/sawcol_seq.spice: $(FLOW_WORK)/results/sky130hd/sawcol_seq/base/6_final.v scripts/seq_spice.tcl
+	tclsh scripts/seq_current.tcl netlist $(CURRENT) $(FLOW_WORK)
+
+$(FLOW_WORK)/results/sky130hd/sawcol_seq/base/6_final.v:
+	tclsh scripts/seq_flow.tcl
+
+seq-current-fast: $(CURRENT)/sawcol_seq.spice
+	tclsh scripts/seq_current.tcl fast $(CURRENT)
+
+seq-current-slow: $(CURRENT)/sawcol_seq.spice
+	tclsh scripts/seq_current.tcl slow $(CURRENT) $(SEQ_JOBS)
 
 clean:
 	rm -rf $(BUILD)

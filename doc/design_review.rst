@@ -229,9 +229,19 @@ bench, test or run of this project that shows it. Bench names are those of
    * - L5
      - The sequencer clocks all 28 flip-flops at 4 MHz in both modes.
      - Serious
-     - Not built yet. The clock gating and a gate-level current run come
-       with the logic's flow.
-     - Pending items ``sequencer_current`` and ``seq_flow``.
+     - Every register but the five-bit prescaler is clocked through one of
+       two sky130_fd_sc_hd__dlclkp_1 cells, opened by the tick enable, by
+       reset and by the states after it. The synchroniser's gate also
+       passes the two clocks ahead of each tick. Both gates are in the
+       flow's routed netlist.
+     - ``seq_bench`` (a slow row takes 1600 clocks, 80 through the tick
+       gate and 240 through the synchroniser's); ``seq_reset``;
+       ``seq_flow`` (clock_gates, rows ``seq_setup``, ``seq_hold`` and
+       ``seq_route``); ``make seq-current``, a gate-level run of the
+       routed netlist: 6.69 uA over a fast row, and 3.61 uA over the
+       first four ticks of a slow row, against an estimate of 0.6 uA. A
+       whole slow row is not simulated yet (pending item
+       ``sequencer_current``).
    * - L6
      - An overexposed slow row drove the photodiode and the floating
        diffusion below ground, and ngspice stopped with a time step too
@@ -291,9 +301,15 @@ bench, test or run of this project that shows it. Bench names are those of
        slow ticks or the held tick 9. A sweep of reset at every clock
        across ticks 9 to 43 of a slow row found no fault.
      - Minor
-     - None yet. The reset test is not built, and cases with reset in
-       ticks 9 and 22 to 43 of a slow row must be part of it.
-     - Not covered yet; ``seq_reset`` is pending.
+     - When the reset test joined the slow window, 200 power-ups from
+       random register levels found two faults (``doc/failures.md``, "A
+       nine-bit prescaler broke reset from random levels"). The prescaler
+       now steps at or past the tick's last count, and every slow tick
+       outside RUN takes 20 clocks.
+     - ``seq_reset``, with reset asserted in tick 9, in the one-clock
+       gaps after R and before S, in TG, and in the second and the last
+       clock of S of a slow row, beside the cases in R, S, Y, AZ and
+       between rows at both speeds.
    * - W4
      - The failure note read the column's slope at the end of a bright S
        as the line still settling. Most of it is the floating diffusion,

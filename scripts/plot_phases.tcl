@@ -1,6 +1,7 @@
 # Phase timing diagram from the sequencer RTL
 
 source [file join [file dirname [file normalize [info script]]] sheet_data.tcl]
+source [file join [file dirname [file normalize [info script]]] seq_bench.tcl]
 
 namespace eval plot_phases {
     variable signals {rs tg r s y az c1 c2 smp spd}
@@ -137,7 +138,9 @@ proc plot_phases::simulate {work root} {
     set source [file join $work phase_trace.sv]
     measure::write_file $source $testbench
     set program [file join $work phase_trace.vvp]
-    exec iverilog -g2012 -s phase_trace -o $program $source [file join $root rtl sawcol_seq.sv] 2>@1
+    # The sequencer's clock gates are the kit's cells, read as libraries
+    exec iverilog -g2012 -s phase_trace -o $program $source [file join $root rtl sawcol_seq.sv] \
+        {*}[seq_bench::cell_library] 2>@1
     return [exec vvp -n $program]
 }
 

@@ -102,6 +102,14 @@ The sequencer now runs the gap after R, TG and the gap before S at one clock a t
 
 **Icarus crashed on the pair table.** The sequencer testbench's list of phases that share a node was first written as a function that returned a bit mask for each pair from a `case`, built by shifting a local variable. A task looped over those masks. vvp then died with a segmentation fault before printing anything. The cause inside Icarus was not isolated. Fix: a plain function that says whether two phases share a node, with each pair named once. With this fix, the bench reads 0 failures on the sequencer. A copy of the sequencer with S overlapping R made it print "s rises while r is high" in a one-off run that is not kept as a test.
 
+**Reset left power-up phases high.** HOLD, ENTRY and the wait states never assigned the column phases, so a sequencer that powered up in one of those states with Y or R high kept it high, beside AZ, for as long as reset was held. A simulation from unknown registers cannot show this, because `case` takes the default branch on an unknown state code and loads every output. Fix: ENTRY clears the column phases and raises AZ only on a tick that starts with Y low, and HOLD goes back through ENTRY while any column phase is high or AZ is low. The reset test loads random levels into every register and both clock-gate latches, 200 times. With the HOLD check taken out of a copy, it printed 42 trials with AZ low and several with column phases high after 80 clocks of reset.
+
+**A nine-bit prescaler broke reset from random levels.** When the slow sampling window (a nine-bit prescaler and a tick 9 of 426 clocks) was joined with the clock gating and its reset test, 200 power-ups from random register levels gave 15 level errors and 20 rows that never started. A prescaler that powered up above its tick's last count counted on to 511 and wrapped before it stepped, and ENTRY in tick 9 of a slow row waited the tick's 426 clocks to raise AZ; both outlast the 80 clocks of reset that the column benches hold. With the prescaler stepping at or past the last count, one trial still failed, in ENTRY at tick 9. Fix: the prescaler steps at or past the tick's last count, and every slow tick outside RUN takes 20 clocks. The reset test then read 0 errors, 0 level errors and 0 unknown outputs, with new cases of reset in tick 9, in the one-clock gaps, in TG and in S of a slow row.
+
+**Icarus would not load registers from a testbench by force.** A force of the state register through an enum cast from another module does not elaborate, and a force with a variable on its right-hand side is only half supported. Fix: the state is a plain vector with named codes, the reset test loads registers by hierarchical assignment, and it forces the clock gates' enables to constant levels only.
+
+**A gate-level row went wrong with a longer time step.** The supply current deck of the routed sequencer ran right in fast mode with ngspice's maximum step at its default of 1 ns (RS at tick 1 and Y at tick 46 of the first row after reset). With a maximum step of 25 ns, and a print step of 10 ns or 1 ns alike, the first row started eight ticks late and the next one came 60 ticks after it, so the tick counter took wrong values. The cause was not isolated. The flow's timing of the same netlist meets setup and hold at both corners with a 5% derate. Fix: the deck keeps the 1 ns maximum step, and the script checks that RS and Y rise once in the row at their ticks and that spd holds the mode, so a row that ran wrong gives no current. A slow row then costs far more CPU time than a fast one, because the step stays at 1 ns for all 400 us.
+
 ## Noise
 
 The noise row (at most 300 uV at 85 C, both modes, every corner) is not met. The first landing read 973 to 1383 uV. Each attempt below gives what changed, its figures (uV, total with the Y-output, held-input and column-sample terms) and its largest devices, all from the noise bench at 85 C. The method and the tables are in the noise estimate's user guide.
