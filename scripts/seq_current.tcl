@@ -10,6 +10,9 @@ namespace eval seq_current {
     variable ticks 80
     variable slow_clocks 20
     variable outputs {rs tg r s y az c1 c2 spd smp}
+    # Largest time step. With Gear integration a 5 ns step keeps every
+    # flip-flop on the RTL's levels, which each run checks.
+    variable max_step 5e-9
 }
 
 # Start of the first row after reset: the third rising clock edge after the
@@ -37,6 +40,7 @@ proc seq_current::run_ticks {mode} {
 # Write the deck of one mode. The pins are driven and the outputs loaded
 # by kit cells on a supply of their own, so vdd carries the sequencer alone.
 proc seq_current::deck {mode pdk_root netlist} {
+    variable max_step
     variable period
     variable release
     variable ticks
@@ -50,6 +54,10 @@ proc seq_current::deck {mode pdk_root netlist} {
         ".include $pdk_root/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" \
         ".include $netlist" \
         ".temp 27" \
+        "* Gear integration: with the default trapezoidal rule a step taken" \
+        "* across a clock edge flipped a flip-flop's latches before the clock" \
+        "* reached it, so the prescaler skipped counts" \
+        ".options method=gear" \
         "" \
         "* Supplies of the sequencer and of the drivers and loads" \
         "vdd vdd 0 1.8" \
@@ -72,7 +80,7 @@ proc seq_current::deck {mode pdk_root netlist} {
     }
     lappend lines "" ".control" "set num_threads=1" \
         "save i(vdd) v(rs) v(y) v(spd)" \
-        [format "tran 1n %g" $stop] \
+        [format "tran 1n %g 0 %g" $stop $max_step] \
         [format "meas tran i_mean avg i(vdd) from=%g to=%g" $start $stop] \
         [format "meas tran t_rs_first when v(rs)=0.9 rise=1 from=%g to=%g" $start $stop] \
         [format "meas tran t_rs_last when v(rs)=0.9 rise=last from=%g to=%g" $start $stop] \
@@ -137,7 +145,7 @@ proc seq_current::mean_current {log mode} {
 # end of its window each segment compares every flip-flop's output with the
 # RTL, so a segment that ran wrong gives no current.
 namespace eval seq_current {
-    variable segment_clocks 200
+    variable segment_clocks 100
     # Storage nodes of the slave latch in the kit's cell netlists, each
     # with the level that it has when Q is high
     variable storage {
@@ -244,6 +252,7 @@ proc seq_current::initial_conditions {flops levels} {
 # levels of that clock, and measures the window and every flip-flop's
 # output at the window's end.
 proc seq_current::segment_deck {mode pdk_root netlist flops start_levels clocks} {
+    variable max_step
     variable period
     variable lead
     variable outputs
@@ -255,6 +264,10 @@ proc seq_current::segment_deck {mode pdk_root netlist flops start_levels clocks}
         ".include $pdk_root/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" \
         ".include $netlist" \
         ".temp 27" \
+        "* Gear integration: with the default trapezoidal rule a step taken" \
+        "* across a clock edge flipped a flip-flop's latches before the clock" \
+        "* reached it, so the prescaler skipped counts" \
+        ".options method=gear" \
         "" \
         "* Supplies of the sequencer and of the drivers and loads" \
         "vdd vdd 0 1.8" \
@@ -283,7 +296,7 @@ proc seq_current::segment_deck {mode pdk_root netlist flops start_levels clocks}
     }
     lappend lines "" ".control" "set num_threads=1" \
         "save [join $saves]" \
-        [format "tran 1n %g" $stop] \
+        [format "tran 1n %g 0 %g" $stop $max_step] \
         [format "meas tran i_mean avg i(vdd) from=%g to=%g" $window_start $stop]
     foreach flop $flops {
         lappend lines [format "meas tran q_%s find v(xseq.%s) at=%g" \

@@ -257,6 +257,6 @@ test seq_current-5.6 {a segment deck starts a clock early and measures its windo
         [lindex [seq_current::read_levels $levels_text] 1] 40]
     list [regexp -line -inline {^vclk .*$} $deck] [regexp -line -inline {^tran .*$} $deck] \
         [regexp -line -inline {^meas tran i_mean .*$} $deck] [regexp -all -line {^\.ic } $deck]
-} -result {{{vclk clk_in 0 pulse(0 1.8 6.5e-08 1n 1n 1.24e-07 2.5e-07)}} {{tran 1n 1.025e-05}} {{meas tran i_mean avg i(vdd) from=2.5e-07 to=1.025e-05}} 9}
+} -result {{{vclk clk_in 0 pulse(0 1.8 6.5e-08 1n 1n 1.24e-07 2.5e-07)}} {{tran 1n 1.025e-05 0 5e-09}} {{meas tran i_mean avg i(vdd) from=2.5e-07 to=1.025e-05}} 9}
 
 cleanupTests
