@@ -37,9 +37,16 @@ proc seq_current::run_ticks {mode} {
     return [expr {$mode eq "slow_start" ? 4 : $ticks}]
 }
 
+# Integration options of a deck. A run whose flip-flops or phases leave
+# the RTL's is run again tight: a truncation error tolerance of 1 rather
+# than ngspice's 7 takes smaller steps across every switching edge.
+proc seq_current::options_line {tight} {
+    return [expr {$tight ? ".options method=gear trtol=1" : ".options method=gear"}]
+}
+
 # Write the deck of one mode. The pins are driven and the outputs loaded
 # by kit cells on a supply of their own, so vdd carries the sequencer alone.
-proc seq_current::deck {mode pdk_root netlist} {
+proc seq_current::deck {mode pdk_root netlist {tight 0}} {
     variable max_step
     variable period
     variable release
@@ -57,7 +64,7 @@ proc seq_current::deck {mode pdk_root netlist} {
         "* Gear integration: with the default trapezoidal rule a step taken" \
         "* across a clock edge flipped a flip-flop's latches before the clock" \
         "* reached it, so the prescaler skipped counts" \
-        ".options method=gear" \
+        [options_line $tight] \
         "" \
         "* Supplies of the sequencer and of the drivers and loads" \
         "vdd vdd 0 1.8" \
@@ -251,7 +258,7 @@ proc seq_current::initial_conditions {flops levels} {
 # Deck of one segment. It starts one clock before its window, at the
 # levels of that clock, and measures the window and every flip-flop's
 # output at the window's end.
-proc seq_current::segment_deck {mode pdk_root netlist flops start_levels clocks} {
+proc seq_current::segment_deck {mode pdk_root netlist flops start_levels clocks {tight 0}} {
     variable max_step
     variable period
     variable lead
@@ -267,7 +274,7 @@ proc seq_current::segment_deck {mode pdk_root netlist flops start_levels clocks}
         "* Gear integration: with the default trapezoidal rule a step taken" \
         "* across a clock edge flipped a flip-flop's latches before the clock" \
         "* reached it, so the prescaler skipped counts" \
-        ".options method=gear" \
+        [options_line $tight] \
         "" \
         "* Supplies of the sequencer and of the drivers and loads" \
         "vdd vdd 0 1.8" \
@@ -380,37 +387,62 @@ proc seq_current::segments {root folder pdk_root netlist mode jobs {cover ""} {s
             }
         }
         set name [format "%s_%04d" [expr {$prefix eq "" ? $mode : $prefix}] $offset]
-        set channel [open [file join $folder $name.sp] w]
-        puts -nonewline $channel [segment_deck $mode $pdk_root $netlist $flops \
-            [dict get $levels $begin] $count]
-        close $channel
-        lappend runs [list $name $count [dict get $levels $end]]
+        lappend runs [list $name $count [dict get $levels $begin] [dict get $levels $end]]
     }
     puts "seq_current: [llength $runs] segments of at most $segment_clocks clocks, $jobs at once"
 
-    # Run the segments, at most jobs at once. xargs fails when a run
-    # fails, and each log is read whatever the status.
-    set names [lmap run $runs { lindex $run 0 }]
-    set status [catch {exec sh -c "cd '$folder' && printf '%s\\n' $names |\
-        xargs -P $jobs -I @ /usr/bin/time -o @.time -f 'cpu_seconds = %U'\
-        ngspice -b -o @.log @.sp > /dev/null 2>&1"} message]
+    # Run every segment, and again tight each one that left the RTL. A
+    # segment whose deck is unchanged and whose log already passes its
+    # check is taken as it is.
     set results {}
-    foreach run $runs {
-        lassign $run name count end_levels
-        set log [file join $folder $name.log]
-        if {[catch {seq_spice::read_file $log} text]} {
-            error "segment $name: $text"
+    set todo $runs
+    foreach tight {0 1} {
+        set batch {}
+        set failed {}
+        foreach run $todo {
+            lassign $run name count start_levels end_levels
+            set base [expr {$tight ? "${name}_tight" : $name}]
+            set deck [segment_deck $mode $pdk_root $netlist $flops $start_levels $count $tight]
+            set path [file join $folder $base.sp]
+            if {[file exists $path] && [seq_spice::read_file $path] eq $deck
+                    && ![catch {segment_current [seq_spice::read_file [file join $folder $base.log]] \
+                        $flops $end_levels}]} {
+                continue
+            }
+            set channel [open $path w]
+            puts -nonewline $channel $deck
+            close $channel
+            file delete -force [file join $folder $base.log] [file join $folder $base.time]
+            lappend batch $base
         }
-        if {[catch {segment_current $text $flops $end_levels} current]} {
-            error "$log: $current"
+        if {[llength $batch] > 0} {
+            puts "seq_current: running [llength $batch] segments[expr {$tight ? " tight" : ""}]"
+            # xargs fails when a run fails; each log is read whatever the status
+            catch {exec sh -c "cd '$folder' && printf '%s\\n' $batch |\
+                xargs -P $jobs -I @ /usr/bin/time -o @.time -f 'cpu_seconds = %U'\
+                ngspice -b -o @.log @.sp > /dev/null 2>&1"}
         }
-        set cpu ?
-        catch {regexp -line {cpu_seconds = (\S+)} [seq_spice::read_file [file join $folder $name.time]] -> cpu}
-        puts [format "seq_current: segment %s, %d clocks, %.4g uA, %s s of CPU" $name $count $current $cpu]
-        lappend results [list $count $current]
+        foreach run $todo {
+            lassign $run name count start_levels end_levels
+            set base [expr {$tight ? "${name}_tight" : $name}]
+            set log [file join $folder $base.log]
+            if {[catch {segment_current [seq_spice::read_file $log] $flops $end_levels} current]} {
+                puts "seq_current: segment $base left the RTL: $current"
+                lappend failed $run
+                continue
+            }
+            set cpu ?
+            catch {regexp -line {cpu_seconds = (\S+)} [seq_spice::read_file [file join $folder $base.time]] -> cpu}
+            puts [format "seq_current: segment %s, %d clocks, %.4g uA, %s s of CPU" $base $count $current $cpu]
+            lappend results [list $count $current]
+        }
+        set todo $failed
+        if {[llength $todo] == 0} {
+            break
+        }
     }
-    if {$status} {
-        error "a segment's run failed: $message"
+    if {[llength $todo] > 0} {
+        error "[llength $todo] segments left the RTL when run tight too: [join [lmap run $todo { lindex $run 0 }] {, }]"
     }
     return [combine $results]
 }
@@ -465,24 +497,37 @@ proc seq_current::main {arguments} {
         return
     }
 
-    # Simulate one row of the mode after reset
-    set deck [file join $folder $step.sp]
-    set log [file join $folder $step.log]
-    set channel [open $deck w]
-    puts -nonewline $channel [deck $step $pdk_root $netlist]
-    close $channel
-    puts "seq_current: simulating a $step row in $deck"
-    if {[catch {exec /usr/bin/time -f "cpu_seconds = %U" ngspice -b $deck > $log 2> $log.err} message]} {
-        fail "ngspice failed ($message), see $log"
+    # Simulate one row of the mode after reset, and again tight if it left
+    # the RTL's phases. A deck that is unchanged and whose log already
+    # passes its check is taken as it is.
+    foreach tight {0 1} {
+        set base [expr {$tight ? "${step}_tight" : $step}]
+        set deck [file join $folder $base.sp]
+        set log [file join $folder $base.log]
+        set text [deck $step $pdk_root $netlist $tight]
+        if {[file exists $deck] && [seq_spice::read_file $deck] eq $text && [file exists $log]
+                && ![catch {mean_current [seq_spice::read_file $log] $step}]} {
+            puts "seq_current: taking the $base row from $log"
+        } else {
+            set channel [open $deck w]
+            puts -nonewline $channel $text
+            close $channel
+            puts "seq_current: simulating a $base row in $deck"
+            if {[catch {exec /usr/bin/time -f "cpu_seconds = %U" ngspice -b $deck > $log 2> $log.err} message]} {
+                fail "ngspice failed ($message), see $log"
+            }
+        }
+        if {![catch {mean_current [seq_spice::read_file $log] $step} current]} {
+            break
+        }
+        puts "seq_current: the $base row left the RTL: $current"
+        if {$tight} {
+            fail "$log: $current"
+        }
     }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    if {[catch {mean_current $text $step} current]} {
-        fail "$log: $current"
-    }
-    regexp -line {cpu_seconds = (\S+)} [exec cat $log.err] -> cpu
-    puts "seq_current: $step row took $cpu s of CPU"
+    set cpu ?
+    catch {regexp -line {cpu_seconds = (\S+)} [seq_spice::read_file $log.err] -> cpu}
+    puts "seq_current: $base row took $cpu s of CPU"
     puts [format "%s_ua = %.4g" $step $current]
 }
 

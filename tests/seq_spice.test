@@ -259,4 +259,12 @@ test seq_current-5.6 {a segment deck starts a clock early and measures its windo
         [regexp -line -inline {^meas tran i_mean .*$} $deck] [regexp -all -line {^\.ic } $deck]
 } -result {{{vclk clk_in 0 pulse(0 1.8 6.5e-08 1n 1n 1.24e-07 2.5e-07)}} {{tran 1n 1.025e-05 0 5e-09}} {{meas tran i_mean avg i(vdd) from=2.5e-07 to=1.025e-05}} 9}
 
+test seq_current-5.7 {decks use Gear integration, and a tight deck a truncation error tolerance of 1} -body {
+    set flops [seq_current::flip_flops $segment_netlist]
+    set clock [lindex [seq_current::read_levels $levels_text] 1]
+    list [regexp -line -inline {^\.options .*$} [seq_current::segment_deck slow /kit /n.spice $flops $clock 40]] \
+        [regexp -line -inline {^\.options .*$} [seq_current::segment_deck slow /kit /n.spice $flops $clock 40 1]] \
+        [regexp -line -inline {^\.options .*$} [seq_current::deck fast /kit /n.spice 1]]
+} -result {{{.options method=gear}} {{.options method=gear trtol=1}} {{.options method=gear trtol=1}}}
+
 cleanupTests
