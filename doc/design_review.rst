@@ -97,13 +97,12 @@ bench, test or run of this project that shows it. Bench names are those of
      - The supply table left out the sequencer (about 2.8 uA at 4 MHz).
      - Serious
      - The sequencer is shared by the array and runs from the digital
-       supply, so ``idd`` counts the column alone. The clock gating that
-       would leave only the prescaler at 4 MHz in slow mode is not built:
-       the RTL still clocks all of its 28 flip-flops at 4 MHz in both
-       modes (L5).
-     - ``idd`` for the column's own supply. The gating and the sequencer's
-       own current from a gate-level run are not built yet (pending items
-       ``sequencer_current`` and ``seq_flow``).
+       supply, so ``idd`` counts the column alone. The clock gating of
+       L5 leaves only the prescaler, the two gates' latches and the free
+       clock's tree at 4 MHz in slow mode.
+     - ``idd`` for the column's own supply; the sequencer's own current
+       from ``make seq-current`` (see L5), given apart in the README and
+       the datasheet.
    * - m1
      - Reset entered during Y dropped Y and raised AZ on one edge.
      - Minor
@@ -229,19 +228,20 @@ bench, test or run of this project that shows it. Bench names are those of
    * - L5
      - The sequencer clocks all 28 flip-flops at 4 MHz in both modes.
      - Serious
-     - Every register but the five-bit prescaler is clocked through one of
+     - Every register but the nine-bit prescaler is clocked through one of
        two sky130_fd_sc_hd__dlclkp_1 cells, opened by the tick enable, by
        reset and by the states after it. The synchroniser's gate also
        passes the two clocks ahead of each tick. Both gates are in the
-       flow's routed netlist.
+       flow's routed netlist. The flow builds the clock tree from clkbuf_1
+       and clkbuf_2 cells; the stock tree of clkbuf_16 cells took most of
+       the slow-mode current.
      - ``seq_bench`` (a slow row takes 1600 clocks, 80 through the tick
-       gate and 240 through the synchroniser's); ``seq_reset``;
+       gate and 208 through the synchroniser's); ``seq_reset``;
        ``seq_flow`` (clock_gates, rows ``seq_setup``, ``seq_hold`` and
        ``seq_route``); ``make seq-current``, a gate-level run of the
-       routed netlist: 6.69 uA over a fast row, and 3.61 uA over the
-       first four ticks of a slow row, against an estimate of 0.6 uA. A
-       whole slow row is not simulated yet (pending item
-       ``sequencer_current``).
+       routed netlist in both modes with Gear integration: 3.61 uA over
+       a fast row and 1.67 uA over a slow row, against an estimate
+       of 0.6 uA in slow mode.
    * - L6
      - An overexposed slow row drove the photodiode and the floating
        diffusion below ground, and ngspice stopped with a time step too
@@ -292,10 +292,9 @@ bench, test or run of this project that shows it. Bench names are those of
        and the slow column current rose from 2.54 to 2.75 uA with the
        slow sink branch.
      - Minor
-     - The sequencer's current is given apart from the column's. The
-       gate-level run that gives it is not built yet.
-     - Row ``idd_slow`` for the column; pending item
-       ``sequencer_current`` for the sequencer.
+     - The sequencer's current is given apart from the column's.
+     - Row ``idd_slow`` for the column; ``make seq-current`` for the
+       sequencer (see L5).
    * - W3
      - The self-checking bench never asserted reset inside the short
        slow ticks or the held tick 9. A sweep of reset at every clock

@@ -392,8 +392,8 @@ proc seq_current::segments {root folder pdk_root netlist mode jobs {cover ""} {s
     puts "seq_current: [llength $runs] segments of at most $segment_clocks clocks, $jobs at once"
 
     # Run every segment, and again tight each one that left the RTL. A
-    # segment whose deck is unchanged and whose log already passes its
-    # check is taken as it is.
+    # segment whose deck is unchanged and whose log is finished is taken as
+    # it is, whether it passes its check or not.
     set results {}
     set todo $runs
     foreach tight {0 1} {
@@ -404,9 +404,9 @@ proc seq_current::segments {root folder pdk_root netlist mode jobs {cover ""} {s
             set base [expr {$tight ? "${name}_tight" : $name}]
             set deck [segment_deck $mode $pdk_root $netlist $flops $start_levels $count $tight]
             set path [file join $folder $base.sp]
+            # A finished log is one that gives the window's current
             if {[file exists $path] && [seq_spice::read_file $path] eq $deck
-                    && ![catch {segment_current [seq_spice::read_file [file join $folder $base.log]] \
-                        $flops $end_levels}]} {
+                    && ![catch {measure [seq_spice::read_file [file join $folder $base.log]] i_mean}]} {
                 continue
             }
             set channel [open $path w]

@@ -21,7 +21,7 @@ The [datasheet](doc/datasheet.md) is the user guide for placing the column: its 
 ## Results
 
 <!-- results begin -->
-Figures from the clean-clone .ci/run of commit a0ebbeb on 2026-12-24. The sign-off command wrote this table, and scripts/readme_tables.tcl copied it here.
+Figures from the clean-clone .ci/run of commit 1302d2c on 2026-12-24. The sign-off command wrote this table, and scripts/readme_tables.tcl copied it here.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -40,10 +40,10 @@ Figures from the clean-clone .ci/run of commit a0ebbeb on 2026-12-24. The sign-o
 | Supply ramp from 0 V: output common mode against VCM at the end of the third Y | at most 30 | 19.979 | mV | ss_m10C_1v62 | 9.8431 | 19.979 | met on the schematic |
 | Slow mode: model against transistors over a ramp of pixel levels | at most 1 | 0.42901 | mV | tt_27C_1v80 | 0.42901 | 0.42901 | met on the schematic |
 | Sequencer self-checking bench: failed checks | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
-| Sequencer reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Sequencer through the sky130_fd_sc_hd flow: worst setup slack | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer through the sky130_fd_sc_hd flow: worst hold slack | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer through the sky130_fd_sc_hd flow: routing violations | at most 0 |  |  |  |  |  | not measured |
+| Sequencer reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
+| Sequencer through the sky130_fd_sc_hd flow: worst setup slack | at least 0 | 95.945 | ns | tt_27C_1v80 | 95.945 | 95.945 | met |
+| Sequencer through the sky130_fd_sc_hd flow: worst hold slack | at least 0 | 0.1738 | ns | tt_27C_1v80 | 0.1738 | 0.1738 | met |
+| Sequencer through the sky130_fd_sc_hd flow: routing violations | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
 | Mid-level switch on-resistance over 0.7 to 1.1 V, every corner | at most 8 | 5.648 | kOhm | ss_m10C_1v62 | 0.92905 | 5.648 | met on the schematic |
 | OTA alone in the AZ connection, both modes: smallest drain-source margin over saturation of the devices that must saturate | at least 0 | 15.035 | mV | ff_85C_1v98 fast=0 | 15.035 | 55.873 | met on the schematic |
 | OTA alone, both modes: differential DC gain, lowest of the centre and both ends of the 350 mV swing | at least 70 | 75.504 | dB | ff_85C_1v98 fast=1 | 75.504 | 85.745 | met on the schematic |
@@ -81,9 +81,9 @@ The loop and noise benches need an operating point, which the co-simulated seque
 
 The model bench (`scripts/model_bench.tcl`) takes every parameter from block runs at the corner that it is given. The capacitors come from the AC current of the switch-capacitor network, the OTA's gain, bandwidth, slew rate and offset from the OTA alone, the injection and common mode from the column with its line held for both samples, and the noise terms from the noise bench in slow mode. It then runs the column on transistors over slow rows from the dark level to 365 mV, gives the model the same column levels at R and S, and prints `agree_mv`, the worst difference of differential output. The model runs without noise for that comparison, because the transistors make none in a transient. The bench takes about two minutes at the typical corner, with at most two ngspice runs at once.
 
-In the clean-clone .ci/run of commit a0ebbeb the model agreed with the extracted column within 0.43 mV, and its own gain error at full scale was -0.04 mV and its offset 0.11 mV. Its noise was 670 uV, because it carries the transistors' noise estimate in slow mode, which misses its row (see `signoff/pending`). `make snr` runs the bench at the typical corner and then the model with a 137 Hz sine at 2.5 kHz from 1 to 350 mV of swing, and writes `doc/snr.md` and `doc/snr.png`. That sweep gates nothing.
+In the clean-clone .ci/runs of commits a0ebbeb and 1302d2c alike the model agreed with the extracted column within 0.43 mV, and its own gain error at full scale was -0.04 mV and its offset 0.11 mV. Its noise was 670 uV, because it carries the transistors' noise estimate in slow mode, which misses its row (see `signoff/pending`). `make snr` runs the bench at the typical corner and then the model with a 137 Hz sine at 2.5 kHz from 1 to 350 mV of swing, and writes `doc/snr.md` and `doc/snr.png`. That sweep gates nothing.
 
-The planted fault `cap_unit_left_out` leaves one unit of C_S out of the schematic, and the model's gain row must fail. On a copy patched at commit f0064d0, `signoff sim signoff/sawcol.toml model --corner tt_27C_1v80` read a gain error of -50.0 mV and a C_S of 746 fF, and the sign-off run of commit a0ebbeb caught the fault.
+The planted fault `cap_unit_left_out` leaves one unit of C_S out of the schematic, and the model's gain row must fail. On a copy patched at commit f0064d0, `signoff sim signoff/sawcol.toml model --corner tt_27C_1v80` read a gain error of -50.0 mV and a C_S of 746 fF, and the sign-off runs of commits a0ebbeb and 1302d2c caught the fault.
 
 ## Sequencer
 
@@ -95,26 +95,28 @@ The planted fault `cap_unit_left_out` leaves one unit of C_S out of the schemati
 | seq_reset | power-up with every register and both clock-gate latches unknown, at both speeds; reset asserted in R, S, Y, AZ and between rows at both speeds, and in tick 9, the one-clock gaps, TG and S of a slow row; 200 power-ups from random register levels | unknown_outputs, level_errors |
 | seq_flow | the stock OpenROAD-flow-scripts flow for sky130hd on two threads, then OpenSTA on the routed design with its parasitics at each Liberty corner | setup_slack_ns, hold_slack_ns, route_violations, clock_gates |
 
+The planted logic fault `smp_left_out_of_reset` (`tests/faults/smp_left_out_of_reset.patch`) leaves smp out of the phases that the power-up load clears, and the row `seq_reset` must fail. On a copy patched while the clock gating was joined with the slow window, the reset test read 2 unknown outputs and 2 level errors, and the sign-off run of commit 1302d2c caught the fault.
+
 The reset test checks the outputs for x and z from the second rising clock edge after reset is asserted (or after the clock-gate latches are released at power-up) until the first row after reset has passed its Y. Reset is synchronous and reaches the registers through the gates, whose latches take the enable only while the clock is low, so the first edge can still be blocked. The levels of a held reset (column phases low, AZ high, C1 and C2 apart) are checked after 80 clocks (20 us), as long as the column benches hold reset. The test also prints the most clocks that any scenario took to reach those levels and keep them (21 in the run of the Sequencer table below).
 
-`flow/config.mk` and `flow/constraint.sdc` constrain the sequencer for the 8 MHz clock of the stretch row (125 ns), which covers 4 MHz. The inputs arrive 25 ns after the clock at most and 0.5 ns at least, through a kit buffer, and each output carries 10 fF and a 25 ns output budget. The flow repairs at the kit's ss library at 100 C and 1.60 V and its ff library at -40 C and 1.95 V, the nearest outside the specification's supply and temperature ranges, with a hold margin of 0.2 ns. `flow/sta.tcl` then times the routed design once at each library with a 5% derate, early and late. Everything the flow writes stays in `build/flow`.
+`flow/config.mk` and `flow/constraint.sdc` constrain the sequencer for the 8 MHz clock of the stretch row (125 ns), which covers 4 MHz. The inputs arrive 25 ns after the clock at most and 0.5 ns at least, through a kit buffer, and each output carries 10 fF and a 25 ns output budget. The flow repairs at the kit's ss library at 100 C and 1.60 V and its ff library at -40 C and 1.95 V, the nearest outside the specification's supply and temperature ranges, with a hold margin of 0.2 ns. Its clock tree is built from clkbuf_1 and clkbuf_2 cells, without the insertion delay that would match the free clock's latency to the gated clocks', because the free clock switches at 4 MHz in slow mode too; the stock tree of clkbuf_16 cells took most of the slow-mode current (`doc/failures.md`). `flow/sta.tcl` then times the routed design once at each library with a 5% derate, early and late. Everything the flow writes stays in `build/flow`.
 
-`make -j2 seq-current` turns the routed netlist into SPICE from the kit's cell netlists (`scripts/seq_spice.tcl`, with each net's wire capacitance from the flow's SPEF) and simulates one row of each mode after reset at tt, 27 C and 1.8 V (`scripts/seq_current.tcl`). Kit buffers on a supply of their own drive the clock and the pins with 1 ns edges and take each output on a buffer's input, so the mean current is the sequencer's own. It runs outside CI.
+`make seq-current` turns the routed netlist into SPICE from the kit's cell netlists (`scripts/seq_spice.tcl`, with each net's wire capacitance from the flow's SPEF) and simulates one row of each mode at tt, 27 C and 1.8 V (`scripts/seq_current.tcl`), with Gear integration and a time step of at most 5 ns. Kit buffers on a supply of their own drive the clock and the pins with 1 ns edges and take each output on a buffer's input, so the mean current is the sequencer's own. The fast row runs after reset in one deck, and the deck checks that RS and Y rise at their ticks. The slow row would take about 8 CPU hours in one deck, so it runs as 16 segments of 100 clocks side by side (`SEQ_JOBS` at once, 4 unless given). Each segment starts one clock before its window from the register levels of the RTL at that clock (`tb/sawcol_seq_state_tb.sv`), loaded as initial conditions on every flip-flop's output and slave latch, and at the end of its window every flip-flop must hold the RTL's level, or the run fails. A segment or a fast row that leaves the RTL is run once more with a truncation error tolerance of 1 rather than ngspice's 7, and fails if it leaves the RTL again (`doc/failures.md` gives why). A deck that is unchanged and whose log is finished is not run again, so an interrupted run can be resumed. The windows tile the row, and the row's mean is their time-weighted mean. Each ngspice run holds about 2.5 GB with the kit's models, so choose `SEQ_JOBS` by memory as well as by cores. It runs outside CI.
 
-These figures come from commit 1afa063 at the typical corner. The benches ran with `signoff sim signoff/sawcol.toml BENCH --corner tt_27C_1v80`, and the currents with `tclsh scripts/seq_current.tcl fast build/seq_current` and `tclsh scripts/seq_current.tcl slow_start build/seq_current`.
+The flow and reset figures come from the clean-clone .ci/run of commit 1302d2c (`build/flow`, `signoff/sawcol/spec/seq_*`). The currents come from the fast and slow steps of `scripts/seq_current.tcl` (those of `make seq-current`) on the routed netlist of commit 1302d2c, which the flow rebuilt identically in that run, in a run folder outside the build tree. The slow row's segments ran in several batches, two of them killed by the kernel when eleven runs at once ran out of memory and then run again, and the last call of the script took the finished logs of unchanged decks. The segment of clocks 100 to 200 left the RTL at its untight step, in the first batch and again in the last call, and its tight run was taken.
 
 | Figure | Value |
 |---|---|
 | seq_bench failures | 0 |
-| seq_reset unknown_outputs, level_errors | 0, 0 |
-| seq_flow setup slack, slow and fast corner | 96.872 ns, 98.802 ns |
-| seq_flow hold slack, slow and fast corner | 0.312 ns, 0.194 ns |
+| seq_reset unknown_outputs, level_errors | 0, 0 (20 scenarios; held levels stood at most 21 clocks after reset) |
+| seq_flow setup slack, slow and fast corner | 95.945 ns, 98.522 ns |
+| seq_flow hold slack, slow and fast corner | 0.351 ns, 0.174 ns |
 | seq_flow routing violations | 0 |
-| routed cells (of them flip-flops, clock gates, clock buffers, repair buffers, tap cells) | 273 (28, 2, 18, 24, 52), 2285 um2 in a core of 4354 um2 |
-| fast-mode row, mean supply current | 6.69 uA (1703 s of CPU) |
-| first four ticks of a slow row, mean supply current | 3.61 uA (1635 s of CPU) |
+| routed cells (of them tap cells, flip-flops, clock gates, clock buffers, buffers for pins and hold) | 348 (72, 32, 2, 9, 28), 2760 um2 in a core of 5675 um2 |
+| fast-mode row, mean supply current | 3.61 uA (2390 s of CPU) |
+| slow-mode row, mean supply current | 1.67 uA (16 segments; 27722 s of CPU in the segments taken, and 2896 s in the two untight runs of clocks 100 to 200, which left the RTL) |
 
-The slow-mode figure is well above the architecture's estimate of 0.6 uA with gating. In slow mode the clock still reaches the prescaler, both gates' latches and the clock tree that the flow builds to them, with clkbuf_8 cells and delay buffers that balance the free and the gated branches, and all of it switches at 4 MHz. A whole slow row (`make seq-current`) needs the 1 ns step over 400 us, about 5.5 CPU hours at the rate of the runs above, and was not run, so `signoff/pending` keeps `sequencer_current`. The flow run takes about 2.5 minutes of CPU on two threads.
+The slow figure is well above the architecture's estimate of 0.6 uA with gating: the prescaler's nine enable flip-flops, both gates' latches and the free clock's tree of three clkbuf_2 still switch at 4 MHz. One sequencer serves the whole array, so its current is given once, apart from the column's own supply current (idd_fast 20.0 uA and idd_slow 2.75 uA in the run above, see the results table and the datasheet).
 
 ## Running it
 
@@ -150,7 +152,7 @@ While you work, run one bench at one corner:
 
 `layout/sawcol_core.tcl` draws `sawcol_core` in Magic with the PDK's own device generators and short hand-placed wires, and every port is labelled on metal in the top cell. C_R, C_S, C_FP and C_FN are four MIM units each, placed in a common-centroid array inside a ring of dummy units with both plates on vss. No unit of C_R sits beside one of C_S, and a vcm shield keeps C_R's plate trunk off the other plates, because C_S's plate jumps when S closes while C_R holds its sample. The input pair, the common-mode pair and the class-AB output devices are interdigitated, and the two halves of every differential path are routed alike, on paired tracks. `make layout` writes `build/layout/sawcol_core.gds`, and `make layout-png` redraws the picture above through KLayout.
 
-`signoff/sawcol_core.toml` checks the drawn core alone: DRC with the PDK's rules, LVS against `spice/sawcol_core.spice` and its leaf netlists, and the settle row on the extracted core. `signoff/sawcol.toml` lists the same cell, so every column bench runs the extracted core. The layout fault `cap_unit_swapped` (a C_S unit drawn where a C_R unit belongs) must fail LVS. In the clean-clone .ci/run of commit a0ebbeb, `signoff/sawcol_core.toml` ended in SIGNOFF PASS: no DRC error from Magic or KLayout, an LVS match, the settle row at 0.001 mV or less at every corner on the extracted core, the layout fault caught, and an area of 56,461 um2.
+`signoff/sawcol_core.toml` checks the drawn core alone: DRC with the PDK's rules, LVS against `spice/sawcol_core.spice` and its leaf netlists, and the settle row on the extracted core. `signoff/sawcol.toml` lists the same cell, so every column bench runs the extracted core. The layout fault `cap_unit_swapped` (a C_S unit drawn where a C_R unit belongs) must fail LVS. In the clean-clone .ci/run of commit 1302d2c, `signoff/sawcol_core.toml` ended in SIGNOFF PASS: no DRC error from Magic or KLayout, an LVS match, the settle row at 0.001 mV or less at every corner on the extracted core, the layout fault caught, and an area of 56,461 um2.
 
 `layout/parts.toml` checks the switch-capacitor network, the CMFB and the OTA as cells of their own, which helps when LVS of the whole core fails. Build them with `make layout-parts` and run `signoff run layout/parts.toml` by hand.
 
@@ -161,24 +163,26 @@ The locked corners leave out some combinations of the specification's ranges (fa
 ## Benches
 
 <!-- benches begin -->
-Runs of each bench in the clean-clone .ci/run of commit a0ebbeb on 2026-12-24, at every corner, sample and setting, with the wall time between each run's deck and the end of its log. The runs shared the machine's cores, so a time is longer than the same run alone.
+Runs of each bench in the clean-clone .ci/run of commit 1302d2c on 2026-12-24, at every corner, sample and setting, with the wall time between each run's deck and the end of its log. The runs shared the machine's cores, so a time is longer than the same run alone.
 
 | Bench | Runs | Wall time of its runs (s) |
 |---|---|---|
-| column | 4 | 121 |
-| idd | 1 | 32 |
-| inl | 4 | 318 |
-| loop | 8 | 161 |
-| model | 1 | 99 |
-| modes | 5 | 241 |
+| column | 4 | 105 |
+| idd | 1 | 28 |
+| inl | 4 | 330 |
+| loop | 8 | 145 |
+| model | 1 | 90 |
+| modes | 5 | 222 |
 | noise | 8 | 211 |
-| offset | 30 | 566 |
-| ota_ac | 10 | 29 |
+| offset | 30 | 578 |
+| ota_ac | 10 | 30 |
 | ota_op | 8 | 4 |
-| overexposure | 8 | 176 |
-| seq_bench | 1 | 4 |
-| settle | 4 | 134 |
-| startup | 12 | 877 |
+| overexposure | 8 | 180 |
+| seq_bench | 1 | 3 |
+| seq_flow | 1 | 142 |
+| seq_reset | 1 | 0 |
+| settle | 4 | 123 |
+| startup | 12 | 699 |
 | switch | 4 | 2 |
 <!-- benches end -->
 

@@ -79,12 +79,20 @@ Every pair of phases that shares a node has at least one tick between them. C1 a
 
 The ADC must take its sample at the falling edge of smp. smp falls at the start of tick 65, one tick before Y opens the feedback at the start of tick 66, so the ADC samples the settled output and never the step when Y opens. The adc_sample_lead row below gives the lead measured on the column.
 
-The speed takes effect through spd, which the sequencer changes only at tick 0, ten ticks before R. A speed change therefore moves the bias and the timing together at the next row start, and a glitch on the fast pin never reaches the bias. Reset is synchronous: Y falls first, AZ rises one tick later, every column phase then stays low, and C1 and C2 keep alternating, so the common mode converges before the first row. After rst_n is released the sequencer waits two clocks, so the first row runs at the synchronised speed. Hold reset for 20 us after the supply settles, as the testbenches do, and discard the first row after reset.
+The speed takes effect through spd, which the sequencer changes only at tick 0, ten ticks before R. A speed change therefore moves the bias and the timing together at the next row start, and a glitch on the fast pin never reaches the bias. Reset is synchronous: Y falls first, AZ rises one tick later (20 clocks in slow mode, whichever tick reset meets), every column phase then stays low, and C1 and C2 keep alternating, so the common mode converges before the first row. After rst_n is released the sequencer waits two clocks, so the first row runs at the synchronised speed. Hold reset for 20 us after the supply settles, as the testbenches do, and discard the first row after reset.
+
+## Sequencer
+
+`sawcol_seq` is synthesisable SystemVerilog on the kit's sky130_fd_sc_hd cells. Only its nine-bit prescaler runs on the free clock. Every other register, the speed pin's two synchronising flip-flops included, takes its clock through one of two sky130_fd_sc_hd__dlclkp_1 clock gates: the tick gate passes the clock on which a tick ends (every clock in fast mode), every clock while reset is asserted and in the two wait states after it, and the synchroniser's gate also passes the two clocks before each tick ends. Over a slow row of 1600 clocks, 80 pass the tick gate and 208 the synchroniser's gate.
+
+From power-up, with every register and both gates' latches unknown, at either speed, the outputs are known from the second clock edge after reset is asserted. The reset test in Icarus (seq_reset) checks that from power-up at both speeds, from reset asserted in R, S, Y, AZ and between rows at both speeds and in tick 9, the one-clock gaps, TG and S of a slow row, and from 200 power-ups with random register levels. In the clean-clone .ci/run of commit 1302d2c no output was unknown, the held levels (column phases low, AZ high, C1 and C2 apart) stood within 21 clocks of reset in every scenario, and the first row after reset ran. Hold reset for at least 20 us.
+
+The sequencer goes through the kit's stock OpenROAD flow for sky130_fd_sc_hd (seq_flow), constrained for the 8 MHz clock of the stretch row (125 ns). In the clean-clone .ci/run of commit 1302d2c the routed sequencer had 348 cells: 72 tap cells, 32 flip-flops, 2 clock gates, 9 clock buffers, 28 buffers that the flow added for the pins and for hold, and the logic, 2,760 um2 of cells in a core of 5,675 um2. Timed with its parasitics and a 5% derate, it met setup with 95.9 ns of slack at the kit's ss library (100 C, 1.60 V) and 98.5 ns at its ff library (-40 C, 1.95 V), and hold with 0.35 ns and 0.17 ns, and routing left no violation. The kit has no library at 1.62 V or 85 C, so these are the nearest corners outside the operating range. Its clock tree is built from clkbuf_1 and clkbuf_2 cells without insertion delay, because the free clock runs at 4 MHz in slow mode too.
 
 ## Electrical characteristics
 
 <!-- characteristics begin -->
-Figures from the clean-clone .ci/run of commit a0ebbeb on 2026-12-24, copied from the sign-off tables by scripts/datasheet_tables.tcl.
+Figures from the clean-clone .ci/run of commit 1302d2c on 2026-12-24, copied from the sign-off tables by scripts/datasheet_tables.tcl.
 
 | Row | Characteristic | Limit | Worst | Range | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -103,10 +111,10 @@ Figures from the clean-clone .ci/run of commit a0ebbeb on 2026-12-24, copied fro
 | startup | Supply ramp from 0 V: output common mode against VCM at the end of the third Y | at most 30 | 19.979 | 9.8431 to 19.979 | mV | ss_m10C_1v62 | extracted core | met |
 | model | Slow mode: model against transistors over a ramp of pixel levels | at most 1 | 0.42901 |  | mV | tt_27C_1v80 | model against the extracted column | met |
 | seq_bench | Sequencer self-checking bench: failed checks | at most 0 | 0 |  |  | tt_27C_1v80 | RTL in Icarus | met |
-| seq_reset | Sequencer reset test in Icarus: outputs unknown after reset | at most 0 | not measured |  |  |  | RTL in Icarus | not measured |
-| seq_setup | Sequencer through the sky130_fd_sc_hd flow: worst setup slack | at least 0 | not measured |  | ns |  | routed netlist | not measured |
-| seq_hold | Sequencer through the sky130_fd_sc_hd flow: worst hold slack | at least 0 | not measured |  | ns |  | routed netlist | not measured |
-| seq_route | Sequencer through the sky130_fd_sc_hd flow: routing violations | at most 0 | not measured |  |  |  | routed netlist | not measured |
+| seq_reset | Sequencer reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  |  | tt_27C_1v80 | RTL in Icarus | met |
+| seq_setup | Sequencer through the sky130_fd_sc_hd flow: worst setup slack | at least 0 | 95.945 |  | ns | tt_27C_1v80 | routed netlist | met |
+| seq_hold | Sequencer through the sky130_fd_sc_hd flow: worst hold slack | at least 0 | 0.1738 |  | ns | tt_27C_1v80 | routed netlist | met |
+| seq_route | Sequencer through the sky130_fd_sc_hd flow: routing violations | at most 0 | 0 |  |  | tt_27C_1v80 | routed netlist | met |
 | switch | Mid-level switch on-resistance over 0.7 to 1.1 V, every corner | at most 8 | 5.648 | 0.92905 to 5.648 | kOhm | ss_m10C_1v62 | schematic | met |
 | ota_saturation | OTA alone in the AZ connection, both modes: smallest drain-source margin over saturation of the devices that must saturate | at least 0 | 15.035 | 15.035 to 55.873 | mV | ff_85C_1v98 fast=0 | schematic | met |
 | ota_gain | OTA alone, both modes: differential DC gain, lowest of the centre and both ends of the 350 mV swing | at least 70 | 75.504 | 75.504 to 85.745 | dB | ff_85C_1v98 fast=1 | schematic | met |
@@ -178,7 +186,7 @@ The core is drawn in Magic with the PDK's device generators. C_R, C_S, C_FP and 
 ## Area and supply current
 
 <!-- figures begin -->
-From the clean-clone .ci/run of commit a0ebbeb on 2026-12-24, copied by scripts/datasheet_tables.tcl.
+From the clean-clone .ci/run of commit 1302d2c on 2026-12-24, copied by scripts/datasheet_tables.tcl.
 
 | Figure | Value | Unit |
 |---|---|---|
@@ -193,12 +201,14 @@ The sequencer runs from the digital supply and one sequencer serves the whole ar
 
 | Figure | Fast mode | Slow mode | Unit |
 |---|---|---|---|
-| Sequencer supply current, gate-level run | not simulated yet | not simulated yet | uA |
+| Sequencer supply current, gate-level run of the routed netlist, typical corner | 3.61 | 1.67 | uA |
+
+One sequencer serves the whole array, so an array adds these figures once, beside one column current for each column; a single column with a sequencer of its own draws 1.67 uA more than the column alone in slow mode. The figures come from `make seq-current` on the routed netlist of commit 1302d2c, with the wire capacitance of the flow's parasitics, at tt, 27 C and 1.8 V: one fast row after reset, and a slow row as 16 segments of 100 clocks, each started from the RTL's register levels and checked against them at its end. Both ran with Gear integration; the trapezoidal rule made the gate-level runs skip counts (see the project's failure notes). The slow figure is well above the architecture's estimate of 0.6 uA, because the nine-bit prescaler, the two clock gates' latches and the free clock's tree still switch at 4 MHz.
 
 ## Dark level
 
 <!-- dark begin -->
-Lowest swing of the inl bench at each corner, from the clean-clone .ci/run of commit a0ebbeb on 2026-12-24, copied by scripts/datasheet_tables.tcl.
+Lowest swing of the inl bench at each corner, from the clean-clone .ci/run of commit 1302d2c on 2026-12-24, copied by scripts/datasheet_tables.tcl.
 
 | Corner | Process | Supply (V) | Temperature (C) | Dark slow row (mV) |
 |---|---|---|---|---|
@@ -218,20 +228,13 @@ The modes rows judge the worst row after a speed change mid-row either way, afte
 
 ## Open items
 
-These rows and parts are still listed as open in the project's pending list.
+These rows are still open. Noise and model_noise are listed in the project's pending list; noise_stretch is a stretch goal, which gates nothing and is not listed there.
 
 | Item | Reason |
 |---|---|
 | noise | The estimate is more than twice the specification's 300 uV at 85 C after three recorded attempts on the OTA's common-mode control, compensation and output stage, because the OTA's NMOS sinks and PMOS cascodes add noise above the loop's crossover outside the path that Cc compensates, and the bias reference reaches the column term through the sink. |
 | noise_stretch | The stretch goal of 200 uV is missed for the same reason, and it gates nothing. |
 | model_noise | The model carries the transistors' noise estimate in slow mode, so its noise misses for the reason the noise row misses. |
-| seq_reset | The sequencer's reset test in Icarus is not built yet. |
-| seq_setup, seq_hold, seq_route | The sequencer has not been through the sky130_fd_sc_hd flow yet. |
-| sequencer_current | The sequencer's supply current from a gate-level run is not simulated yet. |
-| fault_logic | No planted logic fault exists yet. |
-| datasheet | The sequencer's current and the sequencer's figures are missing from this datasheet. |
-
-The sequencer's current above is incomplete for the same reason.
 
 ## Using the column in an array
 

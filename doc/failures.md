@@ -112,7 +112,7 @@ The sequencer now runs the gap after R, TG and the gap before S at one clock a t
 
 **The gate-level rows still went wrong at the 1 ns step, because of the trapezoidal rule.** With the clock tree of clkbuf_2 cells (below), the first four ticks of a slow row from reset raised RS two clocks early, the fast row never raised Y, and two segments of a slow row started from the RTL's register levels ended four clocks ahead of the RTL. A run that saved one prescaler flip-flop's internal nodes showed why: one step of 0.53 ns taken across the clock's falling edge at the input buffer pulled the flip-flop's master and slave nodes to mid-rail while its own clock pin was still high, and bit 2 of the prescaler flipped, so the count went from 3 to 7. The same run with ngspice's Gear integration counted 0, 1, 2, 3 as the RTL does, with no node moving before its clock. This was the cause of the failures with the longer step above too. Icarus, running the routed netlist with the kit's functional cell models, raised RS, R and Y at the RTL's times. Fix: both current decks use Gear integration, with a time step of at most 5 ns, and every run checks its flip-flops or its phases against the RTL. The trapezoidal figures of the earlier runs (6.69 uA fast, 3.61 uA over the first four slow ticks) are not used.
 
-**The clock tree took most of the slow-mode current.** The flow's stock clock tree synthesis built the free clock's tree from seven clkbuf_16 cells, two of them delay buffers that matched its latency to the gated trees', beside four more clkbuf_16 on the gated clocks, all on a sequencer of 32 flip-flops. The free clock switches at 4 MHz in slow mode too, and the first four ticks of a slow row drew 3.61 uA (trapezoidal run, see above) against the architecture's estimate of 0.6 uA. Fix: the flow builds the tree from clkbuf_1 and clkbuf_2 cells, without insertion delay and without dummy loads (`CTS_ARGS` in `flow/config.mk`). The free clock now drives three clkbuf_2, and the flow still meets setup and hold at both corners with a 5% derate.
+**The stock clock tree was sized for speed on a clock that never stops.** The flow's stock clock tree synthesis built the free clock's tree from seven clkbuf_16 cells, two of them delay buffers that matched its latency to the gated trees', beside four more clkbuf_16 on the gated clocks, all for a sequencer of 32 flip-flops. The free clock switches at 4 MHz in slow mode too, and the first four ticks of a slow row drew 3.61 uA in a trapezoidal run (see above) against the architecture's estimate of 0.6 uA. Fix: the flow builds the tree from clkbuf_1 and clkbuf_2 cells, without insertion delay and without dummy loads (`CTS_ARGS` in `flow/config.mk`). The free clock now drives three clkbuf_2, and the flow still meets setup and hold at both corners with a 5% derate. With Gear integration the first 100 clocks of a slow row then drew 1.69 uA and the whole row the figure in the README. The runs before and after the change differ in their integration too, so the tree's own share was not separated, and the whole row stays well above the estimate of 0.6 uA: the prescaler's nine enable flip-flops, the two gates' latches and the tree still switch at 4 MHz.
 
 ## Noise
 
