@@ -44,19 +44,12 @@ proc seq_current::options_line {tight} {
     return [expr {$tight ? ".options method=gear trtol=1" : ".options method=gear"}]
 }
 
-# Write the deck of one mode. The pins are driven and the outputs loaded
-# by kit cells on a supply of their own, so vdd carries the sequencer alone.
-proc seq_current::deck {mode pdk_root netlist {tight 0}} {
-    variable max_step
-    variable period
-    variable release
-    variable ticks
+# Lines that every current deck starts with: the kit, the sequencer on a
+# supply of its own, its clock and pins through kit buffers, and a phase
+# buffer's input on each output
+proc seq_current::deck_frame {title pdk_root netlist tight comment clock reset fast} {
     variable outputs
-    set start [row_start]
-    set tick [tick $mode]
-    set stop [expr {$start + [run_ticks $mode] * $tick}]
-    set fast [expr {$mode eq "fast" ? 1.8 : 0}]
-    set lines [list "* Sequencer supply current in $mode mode" \
+    set lines [list $title \
         ".lib $pdk_root/sky130A/libs.tech/combined/sky130.lib.spice tt" \
         ".include $pdk_root/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" \
         ".include $netlist" \
@@ -70,10 +63,7 @@ proc seq_current::deck {mode pdk_root netlist {tight 0}} {
         "vdd vdd 0 1.8" \
         "vpins vpins 0 1.8" \
         "" \
-        "* Clock and pins through kit buffers" \
-        [format "vclk clk_in 0 pulse(0 1.8 %g 1n 1n %g %g)" [expr {$period / 2}] \
-            [expr {$period / 2 - 1e-9}] $period] \
-        [format "vrst rst_in 0 pwl(0 0 %g 0 %g 1.8)" $release [expr {$release + 1e-9}]] \
+        $comment $clock $reset \
         "vfast fast_in 0 $fast" \
         "xdclk clk_in 0 0 vpins vpins clk sky130_fd_sc_hd__buf_2" \
         "xdrst rst_in 0 0 vpins vpins rst_n sky130_fd_sc_hd__buf_2" \
@@ -85,6 +75,26 @@ proc seq_current::deck {mode pdk_root netlist {tight 0}} {
     foreach output $outputs {
         lappend lines "xload_$output $output 0 0 vpins vpins load_$output sky130_fd_sc_hd__buf_1"
     }
+    return $lines
+}
+
+# Write the deck of one mode. The pins are driven and the outputs loaded
+# by kit cells on a supply of their own, so vdd carries the sequencer alone.
+proc seq_current::deck {mode pdk_root netlist {tight 0}} {
+    variable max_step
+    variable period
+    variable release
+    variable ticks
+    variable outputs
+    set start [row_start]
+    set tick [tick $mode]
+    set stop [expr {$start + [run_ticks $mode] * $tick}]
+    set fast [expr {$mode eq "fast" ? 1.8 : 0}]
+    set lines [deck_frame "* Sequencer supply current in $mode mode" $pdk_root $netlist $tight \
+        "* Clock and pins through kit buffers" \
+        [format "vclk clk_in 0 pulse(0 1.8 %g 1n 1n %g %g)" [expr {$period / 2}] \
+            [expr {$period / 2 - 1e-9}] $period] \
+        [format "vrst rst_in 0 pwl(0 0 %g 0 %g 1.8)" $release [expr {$release + 1e-9}]] $fast]
     lappend lines "" ".control" "set num_threads=1" \
         "save i(vdd) v(rs) v(y) v(spd)" \
         [format "tran 1n %g 0 %g" $stop $max_step] \
@@ -266,35 +276,11 @@ proc seq_current::segment_deck {mode pdk_root netlist flops start_levels clocks 
     set window_start $period
     set stop [expr {(1 + $clocks) * $period}]
     set fast [expr {$mode eq "fast" ? 1.8 : 0}]
-    set lines [list "* Sequencer supply current in $mode mode, one segment" \
-        ".lib $pdk_root/sky130A/libs.tech/combined/sky130.lib.spice tt" \
-        ".include $pdk_root/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" \
-        ".include $netlist" \
-        ".temp 27" \
-        "* Gear integration: with the default trapezoidal rule a step taken" \
-        "* across a clock edge flipped a flip-flop's latches before the clock" \
-        "* reached it, so the prescaler skipped counts" \
-        [options_line $tight] \
-        "" \
-        "* Supplies of the sequencer and of the drivers and loads" \
-        "vdd vdd 0 1.8" \
-        "vpins vpins 0 1.8" \
-        "" \
+    set lines [deck_frame "* Sequencer supply current in $mode mode, one segment" $pdk_root $netlist $tight \
         "* Clock and pins through kit buffers, reset released long before" \
         [format "vclk clk_in 0 pulse(0 1.8 %g 1n 1n %g %g)" $lead \
             [expr {$period / 2 - 1e-9}] $period] \
-        "vrst rst_in 0 1.8" \
-        "vfast fast_in 0 $fast" \
-        "xdclk clk_in 0 0 vpins vpins clk sky130_fd_sc_hd__buf_2" \
-        "xdrst rst_in 0 0 vpins vpins rst_n sky130_fd_sc_hd__buf_2" \
-        "xdfast fast_in 0 0 vpins vpins fast sky130_fd_sc_hd__buf_2" \
-        "" \
-        "xseq clk rst_n fast [join $outputs] vdd 0 sawcol_seq" \
-        "" \
-        "* One phase buffer's input on each output"]
-    foreach output $outputs {
-        lappend lines "xload_$output $output 0 0 vpins vpins load_$output sky130_fd_sc_hd__buf_1"
-    }
+        "vrst rst_in 0 1.8" $fast]
     lappend lines "" "* Register levels of the RTL at the segment's first clock"
     lappend lines {*}[initial_conditions $flops $start_levels]
     set saves [list i(vdd)]
@@ -362,23 +348,23 @@ proc seq_current::rtl_levels {root folder mode clocks} {
 # Simulate a whole row of a mode as segments, at most jobs at once, or
 # only its first clocks (cover) in segments of another size
 proc seq_current::segments {root folder pdk_root netlist mode jobs {cover ""} {size ""} {prefix ""}} {
+    variable release
     variable period
     variable lead
     variable ticks
     variable slow_clocks
     variable segment_clocks
     set row_clocks [expr {$cover eq "" ? $ticks * $slow_clocks : $cover}]
-    if {$size ne ""} {
-        set segment_clocks $size
-    }
-    set flops [flip_flops [seq_spice::read_file $netlist]]
-    # Sampling points run from one clock before the row to the row's end
+    set size [expr {$size eq "" ? $segment_clocks : $size}]
+    set flops [flip_flops [measure::read_file $netlist]]
+    # Sampling points run from one clock before the row to the row's end.
+    # The RTL prints them from the release of reset on.
     set first [expr {[row_start] - $lead - $period}]
-    set before [expr {round(($first - 60e-9) / $period)}]
+    set before [expr {round(($first - $release) / $period)}]
     set levels [rtl_levels $root $folder $mode [expr {$before + $row_clocks + 2}]]
     set runs {}
-    for {set offset 0} {$offset < $row_clocks} {incr offset $segment_clocks} {
-        set count [expr {min($segment_clocks, $row_clocks - $offset)}]
+    for {set offset 0} {$offset < $row_clocks} {incr offset $size} {
+        set count [expr {min($size, $row_clocks - $offset)}]
         set begin [format %.1f [expr {($first + $offset * $period) * 1e9}]]
         set end [format %.1f [expr {($first + ($offset + 1 + $count) * $period) * 1e9}]]
         foreach time [list $begin $end] {
@@ -389,7 +375,7 @@ proc seq_current::segments {root folder pdk_root netlist mode jobs {cover ""} {s
         set name [format "%s_%04d" [expr {$prefix eq "" ? $mode : $prefix}] $offset]
         lappend runs [list $name $count [dict get $levels $begin] [dict get $levels $end]]
     }
-    puts "seq_current: [llength $runs] segments of at most $segment_clocks clocks, $jobs at once"
+    puts "seq_current: [llength $runs] segments of at most $size clocks, $jobs at once"
 
     # Run every segment, and again tight each one that left the RTL. A
     # segment whose deck is unchanged and whose log is finished is taken as
@@ -405,13 +391,11 @@ proc seq_current::segments {root folder pdk_root netlist mode jobs {cover ""} {s
             set deck [segment_deck $mode $pdk_root $netlist $flops $start_levels $count $tight]
             set path [file join $folder $base.sp]
             # A finished log is one that gives the window's current
-            if {[file exists $path] && [seq_spice::read_file $path] eq $deck
-                    && ![catch {measure [seq_spice::read_file [file join $folder $base.log]] i_mean}]} {
+            if {[file exists $path] && [measure::read_file $path] eq $deck
+                    && ![catch {measure [measure::read_file [file join $folder $base.log]] i_mean}]} {
                 continue
             }
-            set channel [open $path w]
-            puts -nonewline $channel $deck
-            close $channel
+            measure::write_file $path $deck
             file delete -force [file join $folder $base.log] [file join $folder $base.time]
             lappend batch $base
         }
@@ -426,13 +410,13 @@ proc seq_current::segments {root folder pdk_root netlist mode jobs {cover ""} {s
             lassign $run name count start_levels end_levels
             set base [expr {$tight ? "${name}_tight" : $name}]
             set log [file join $folder $base.log]
-            if {[catch {segment_current [seq_spice::read_file $log] $flops $end_levels} current]} {
+            if {[catch {segment_current [measure::read_file $log] $flops $end_levels} current]} {
                 puts "seq_current: segment $base left the RTL: $current"
                 lappend failed $run
                 continue
             }
             set cpu ?
-            catch {regexp -line {cpu_seconds = (\S+)} [seq_spice::read_file [file join $folder $base.time]] -> cpu}
+            catch {regexp -line {cpu_seconds = (\S+)} [measure::read_file [file join $folder $base.time]] -> cpu}
             puts [format "seq_current: segment %s, %d clocks, %.4g uA, %s s of CPU" $base $count $current $cpu]
             lappend results [list $count $current]
         }
@@ -505,19 +489,17 @@ proc seq_current::main {arguments} {
         set deck [file join $folder $base.sp]
         set log [file join $folder $base.log]
         set text [deck $step $pdk_root $netlist $tight]
-        if {[file exists $deck] && [seq_spice::read_file $deck] eq $text && [file exists $log]
-                && ![catch {mean_current [seq_spice::read_file $log] $step}]} {
+        if {[file exists $deck] && [measure::read_file $deck] eq $text && [file exists $log]
+                && ![catch {mean_current [measure::read_file $log] $step}]} {
             puts "seq_current: taking the $base row from $log"
         } else {
-            set channel [open $deck w]
-            puts -nonewline $channel $text
-            close $channel
+            measure::write_file $deck $text
             puts "seq_current: simulating a $base row in $deck"
             if {[catch {exec /usr/bin/time -f "cpu_seconds = %U" ngspice -b $deck > $log 2> $log.err} message]} {
                 fail "ngspice failed ($message), see $log"
             }
         }
-        if {![catch {mean_current [seq_spice::read_file $log] $step} current]} {
+        if {![catch {mean_current [measure::read_file $log] $step} current]} {
             break
         }
         puts "seq_current: the $base row left the RTL: $current"
@@ -526,7 +508,7 @@ proc seq_current::main {arguments} {
         }
     }
     set cpu ?
-    catch {regexp -line {cpu_seconds = (\S+)} [seq_spice::read_file $log.err] -> cpu}
+    catch {regexp -line {cpu_seconds = (\S+)} [measure::read_file $log.err] -> cpu}
     puts "seq_current: $base row took $cpu s of CPU"
     puts [format "%s_ua = %.4g" $step $current]
 }

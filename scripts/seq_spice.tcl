@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Gate-level sequencer netlist to SPICE
 
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 namespace eval seq_spice {
     variable ports {clk rst_n fast rs tg r s y az c1 c2 spd smp}
     variable supplies {VPWR vdd VPB vdd VGND vss VNB vss}
@@ -229,25 +231,13 @@ proc seq_spice::subckt {design pins {caps {}} {source ""}} {
     return "[join $lines \n]\n"
 }
 
-proc seq_spice::read_file {path} {
-    if {![file readable $path]} {
-        error "$path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Convert a routed netlist with its SPEF into a SPICE file
 proc seq_spice::convert {verilog spef library output} {
-    set design [parse_verilog [read_file $verilog]]
-    set pins [subckt_pins [read_file $library]]
-    set caps [expr {$spef eq "" ? {} : [spef_caps [read_file $spef]]}]
+    set design [parse_verilog [measure::read_file $verilog]]
+    set pins [subckt_pins [measure::read_file $library]]
+    set caps [expr {$spef eq "" ? {} : [spef_caps [measure::read_file $spef]]}]
     set text [subckt $design $pins $caps $verilog]
-    set channel [open $output w]
-    puts -nonewline $channel $text
-    close $channel
+    measure::write_file $output $text
     return [llength [dict get $design instances]]
 }
 
