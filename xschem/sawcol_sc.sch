@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Sampling and offset capacitors} 0 200 0 0 0.4 0.4 {}
-T {each capacitor is four 250 fF units (11 x 11 um), one instance each for the common-centroid array} 0 240 0 0 0.2 0.2 {}
+T {each capacitor is four 500 fF units (15.6 x 15.6 um), one instance each for the common-centroid array. 2 pF halves the sampled kT/C power against 1 pF.} 0 240 0 0 0.2 0.2 {}
 T {top plate c0 on inn or inp, so each bottom-plate parasitic sits on a driven node} 0 265 0 0 0.2 0.2 {}
 T {C_R, column reset level} 400 370 0 0 0.2 0.2 {}
 T {C_S, column signal level} 400 570 0 0 0.2 0.2 {}
@@ -26,52 +26,52 @@ C {devices/ipin.sym} -300 120 0 0 {name=p9 lab=r}
 C {devices/ipin.sym} -300 160 0 0 {name=p10 lab=s}
 C {devices/ipin.sym} -300 200 0 0 {name=p11 lab=y}
 C {devices/ipin.sym} -300 240 0 0 {name=p12 lab=az}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=C1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=C1 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l1 lab=inn}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l2 lab=lr}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 400 0 0 {name=C2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 400 0 0 {name=C2 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 370 0 0 {name=l3 lab=inn}
 C {devices/lab_pin.sym} 100 430 0 0 {name=l4 lab=lr}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=C3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=C3 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 370 0 0 {name=l5 lab=inn}
 C {devices/lab_pin.sym} 200 430 0 0 {name=l6 lab=lr}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 400 0 0 {name=C4 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 400 0 0 {name=C4 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 370 0 0 {name=l7 lab=inn}
 C {devices/lab_pin.sym} 300 430 0 0 {name=l8 lab=lr}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=C5 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=C5 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l9 lab=inp}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l10 lab=ls}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 600 0 0 {name=C6 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 600 0 0 {name=C6 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 570 0 0 {name=l11 lab=inp}
 C {devices/lab_pin.sym} 100 630 0 0 {name=l12 lab=ls}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 600 0 0 {name=C7 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 600 0 0 {name=C7 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 570 0 0 {name=l13 lab=inp}
 C {devices/lab_pin.sym} 200 630 0 0 {name=l14 lab=ls}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=C8 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=C8 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 570 0 0 {name=l15 lab=inp}
 C {devices/lab_pin.sym} 300 630 0 0 {name=l16 lab=ls}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=C9 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=C9 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 770 0 0 {name=l17 lab=inn}
 C {devices/lab_pin.sym} 0 830 0 0 {name=l18 lab=fn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 800 0 0 {name=C10 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 800 0 0 {name=C10 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 770 0 0 {name=l19 lab=inn}
 C {devices/lab_pin.sym} 100 830 0 0 {name=l20 lab=fn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 800 0 0 {name=C11 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 800 0 0 {name=C11 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 770 0 0 {name=l21 lab=inn}
 C {devices/lab_pin.sym} 200 830 0 0 {name=l22 lab=fn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 800 0 0 {name=C12 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 800 0 0 {name=C12 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 770 0 0 {name=l23 lab=inn}
 C {devices/lab_pin.sym} 300 830 0 0 {name=l24 lab=fn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=C13 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=C13 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 970 0 0 {name=l25 lab=inp}
 C {devices/lab_pin.sym} 0 1030 0 0 {name=l26 lab=fp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1000 0 0 {name=C14 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1000 0 0 {name=C14 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 970 0 0 {name=l27 lab=inp}
 C {devices/lab_pin.sym} 100 1030 0 0 {name=l28 lab=fp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1000 0 0 {name=C15 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1000 0 0 {name=C15 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 970 0 0 {name=l29 lab=inp}
 C {devices/lab_pin.sym} 200 1030 0 0 {name=l30 lab=fp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1000 0 0 {name=C16 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1000 0 0 {name=C16 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 970 0 0 {name=l31 lab=inp}
 C {devices/lab_pin.sym} 300 1030 0 0 {name=l32 lab=fp}
 T {R, column onto C_R} 780 340 0 0 0.2 0.2 {}
