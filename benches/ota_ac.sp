@@ -15,8 +15,8 @@ Iibp ibp 0 {ib}
 xota vdd 0 inp_g inn_g out_p out_n cmc_g vcm ibn ibp sawcol_ota
 Razp out_p inn_x 8k
 Razn out_n inp_x 8k
-Cinn inn_x 0 2p
-Cinp inp_x 0 2p
+Cinn inn_x 0 4p
+Cinp inp_x 0 4p
 Vip inp_g inp_x dc {dcp} ac {0.5*acd}
 Vin inn_g inn_x dc {dcn} ac {-0.5*acd}
 Cloadp out_p 0 2.2p
@@ -25,7 +25,7 @@ Ecm cmcx 0 poly(3) vcm 0 out_p 0 out_n 0 -0.9 1 0.5 0.5
 Vcmi cmc_g cmcx dc 0 ac {accm}
 .ends
 
-* Y state, feedback factor near 0.45 through 1 pF. The gigaohm resistors only
+* Y state, feedback factor near 0.45 through 2 pF. The gigaohm resistors only
 * give the floating inputs a DC path, scaled as the capacitors so that the
 * loop has no extra pole-zero pair.
 .subckt y_bench vdd vcm out_p out_n inp_x inn_x inp_g inn_g cmcx cmc_g acd=1 accm=0 ib=1u
@@ -34,14 +34,14 @@ Iibp ibp 0 {ib}
 xota vdd 0 inp_g inn_g out_p out_n cmc_g vcm ibn ibp sawcol_ota
 Rswp out_p fbp 8k
 Rswn out_n fbn 8k
-Cfn fbp inn_x 1p
-Cfp fbn inp_x 1p
-Rfn out_p inn_x 10G
-Rfp out_n inp_x 10G
-Cinn inn_x 0 1.2p
-Cinp inp_x 0 1.2p
-Rinn inn_x vcm 8.33G
-Rinp inp_x vcm 8.33G
+Cfn fbp inn_x 2p
+Cfp fbn inp_x 2p
+Rfn out_p inn_x 5G
+Rfp out_n inp_x 5G
+Cinn inn_x 0 2.2p
+Cinp inp_x 0 2.2p
+Rinn inn_x vcm 4.55G
+Rinp inp_x vcm 4.55G
 Vip inp_g inp_x dc 0 ac {0.5*acd}
 Vin inn_g inn_x dc 0 ac {-0.5*acd}
 Cloadp out_p 0 2.2p

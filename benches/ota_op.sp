@@ -17,8 +17,8 @@ Razp outp innx 8k
 Razn outn inpx 8k
 Vsn innx inn 0
 Vsp inpx inp 0
-Cinn innx 0 2p
-Cinp inpx 0 2p
+Cinn innx 0 4p
+Cinp inpx 0 4p
 
 * ADC and CMFB sense loads
 Cadcp outp 0 2p

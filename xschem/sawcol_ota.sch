@@ -250,14 +250,33 @@ C {devices/lab_pin.sym} 1380 0 0 0 {name=l134 lab=ibn}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l136 lab=vss}
 
-T {Cc into the fold node, no Miller zero} 240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=CC1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 170 0 0 {name=l141 lab=fp}
-C {devices/lab_pin.sym} 200 230 0 0 {name=l142 lab=outp}
+T {Miller capacitors from both class-AB gates, so the noise of every device after the input pair integrates on them as the pair's own does} 240 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=CMA1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 170 0 0 {name=l141 lab=ap}
+C {devices/lab_pin.sym} 200 230 0 0 {name=l142 lab=zp}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=CC2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 170 0 0 {name=l143 lab=fn}
-C {devices/lab_pin.sym} 400 230 0 0 {name=l144 lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=CMA2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 170 0 0 {name=l143 lab=an}
+C {devices/lab_pin.sym} 400 230 0 0 {name=l144 lab=zn}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=CMB1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 170 0 0 {name=l324 lab=bp}
+C {devices/lab_pin.sym} 600 230 0 0 {name=l325 lab=zp}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=CMB2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 170 0 0 {name=l326 lab=bn}
+C {devices/lab_pin.sym} 800 230 0 0 {name=l327 lab=zn}
+
+T {nulling resistor, moves the Miller zero into the left half-plane in fast mode} 1040 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1000 200 0 0 {name=RZ1 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 170 0 0 {name=l328 lab=zp}
+C {devices/lab_pin.sym} 1000 230 0 0 {name=l329 lab=outp}
+C {devices/lab_pin.sym} 980 200 0 0 {name=l330 lab=vss}
+
+C {sky130_fd_pr/res_high_po_0p69.sym} 1200 200 0 0 {name=RZ2 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 170 0 0 {name=l331 lab=zn}
+C {devices/lab_pin.sym} 1200 230 0 0 {name=l332 lab=outn}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l333 lab=vss}
 
 T {start-up: takes the tail when the inputs fall, so the outputs cannot latch at vss} 1040 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -600 0 0 {name=MR1 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -293,7 +312,7 @@ C {devices/lab_pin.sym} -20 -1200 0 0 {name=l313 lab=vcp}
 C {devices/lab_pin.sym} 20 -1170 0 0 {name=l314 lab=ibp}
 C {devices/lab_pin.sym} 20 -1200 0 0 {name=l315 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -400 0 0 {name=MCY L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -430 0 0 {name=l316 lab=vdd}
+C {devices/lab_pin.sym} 1620 -430 0 0 {name=l316 lab=vby}
 C {devices/lab_pin.sym} 1580 -400 0 0 {name=l317 lab=cmref}
 C {devices/lab_pin.sym} 1620 -370 0 0 {name=l318 lab=ctail}
 C {devices/lab_pin.sym} 1620 -400 0 0 {name=l319 lab=vss}
@@ -303,3 +322,9 @@ C {devices/lab_pin.sym} 1620 -30 0 0 {name=l320 lab=ctail}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l321 lab=ibn}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l322 lab=vss}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l323 lab=vss}
+T {load of MCY at the density of MPD, so both devices of the common-mode pair see the same drain voltage} 1840 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -400 0 0 {name=MPDY L=3 W=0.75 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -430 0 0 {name=l334 lab=vdd}
+C {devices/lab_pin.sym} 1780 -400 0 0 {name=l335 lab=vby}
+C {devices/lab_pin.sym} 1820 -370 0 0 {name=l336 lab=vby}
+C {devices/lab_pin.sym} 1820 -400 0 0 {name=l337 lab=vdd}
