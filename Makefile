@@ -82,16 +82,16 @@ check: signoff test
 # Main job: the column bench at the typical corner, with its waveform
 column: all
 	signoff sim signoff/sawcol.toml column --corner tt_27C_1v80
-	tclsh scripts/plot_column.tcl build/signoff/sawcol.sim.column/spec/column/tt_27C_1v80 doc/column_tt.png
+	tclsh doc/scripts/plot_column.tcl build/signoff/sawcol.sim.column/spec/column/tt_27C_1v80 $(BUILD)/column_tt.png
 
 # CPU time of every bench at the typical corner, into the README
 # README tables from the last sign-off run of the column, which RUN names
 # (make readme RUN="...")
 readme:
 	@test -n "$(RUN)" || { echo "name the run with RUN=..."; exit 1; }
-	tclsh scripts/readme_tables.tcl results "$(RUN)" $(BUILD)/signoff/sawcol/spec/table.md
-	tclsh scripts/run_times.tcl $(BUILD)/signoff/sawcol/spec $(BUILD)/run_times.tsv
-	tclsh scripts/readme_tables.tcl benches "$(RUN)" $(BUILD)/run_times.tsv
+	tclsh doc/scripts/readme_tables.tcl results "$(RUN)" $(BUILD)/signoff/sawcol/spec/table.md
+	tclsh doc/scripts/run_times.tcl $(BUILD)/signoff/sawcol/spec $(BUILD)/run_times.tsv
+	tclsh doc/scripts/readme_tables.tcl benches "$(RUN)" $(BUILD)/run_times.tsv
 
 # Datasheet tables and plots from the sign-off run under $(BUILD)/signoff,
 # which RUN names (make datasheet RUN="..."), and the phase diagram from the
@@ -99,11 +99,11 @@ readme:
 # a run that is only read.
 datasheet:
 	@test -n "$(RUN)" || { echo "name the run with RUN=..."; exit 1; }
-	tclsh scripts/datasheet_tables.tcl "$(RUN)" $(BUILD)/signoff
-	tclsh scripts/plot_inl.tcl $(BUILD)/signoff/sawcol/spec doc/inl_slow.png
-	tclsh scripts/plot_settling.tcl $(BUILD)/signoff/sawcol/spec doc/settling_fast.png
-	tclsh scripts/plot_noise.tcl $(BUILD)/signoff/sawcol/spec doc/noise_terms.png
-	tclsh scripts/plot_phases.tcl build/datasheet/phases doc/phases.png
+	tclsh doc/scripts/datasheet_tables.tcl "$(RUN)" $(BUILD)/signoff
+	tclsh doc/scripts/plot_inl.tcl $(BUILD)/signoff/sawcol/spec doc/inl_slow.png
+	tclsh doc/scripts/plot_settling.tcl $(BUILD)/signoff/sawcol/spec doc/settling_fast.png
+	tclsh doc/scripts/plot_noise.tcl $(BUILD)/signoff/sawcol/spec doc/noise_terms.png
+	tclsh doc/scripts/plot_phases.tcl build/datasheet/phases doc/phases.png
 
 # Shortest bench of each block at the crossings of the specification's
 # ranges, outside CI. Each bench runs its corners one after another, because
@@ -129,11 +129,11 @@ $(BUILD)/crossings/%.log: all
 SNR_RUN := $(BUILD)/signoff/snr
 snr: all
 	-signoff sim signoff/sawcol.toml model --corner tt_27C_1v80 --out $(SNR_RUN)
-	tclsh scripts/model_snr.tcl $(SNR_RUN)/spec/model/tt_27C_1v80 doc/snr.md doc/snr.png
+	tclsh model/model_snr.tcl $(SNR_RUN)/spec/model/tt_27C_1v80 doc/snr.md doc/snr.png
 
 # Sequencer through the sky130hd flow, timed at the slow and fast corners
 seq-flow: rtl
-	tclsh scripts/seq_flow.tcl
+	tclsh flow/seq_flow.tcl
 
 # Sequencer supply current from the routed netlist, one row in each mode,
 # outside CI. The slow row runs as segments, SEQ_JOBS of them at once; run
@@ -144,17 +144,17 @@ CURRENT := $(BUILD)/seq_current
 SEQ_JOBS ?= 4
 seq-current: seq-current-fast seq-current-slow
 
-$(CURRENT)/sawcol_seq.spice: $(FLOW_WORK)/results/sky130hd/sawcol_seq/base/6_final.v scripts/seq_spice.tcl
-	tclsh scripts/seq_current.tcl netlist $(CURRENT) $(FLOW_WORK)
+$(CURRENT)/sawcol_seq.spice: $(FLOW_WORK)/results/sky130hd/sawcol_seq/base/6_final.v flow/seq_spice.tcl
+	tclsh flow/seq_current.tcl netlist $(CURRENT) $(FLOW_WORK)
 
 $(FLOW_WORK)/results/sky130hd/sawcol_seq/base/6_final.v:
-	tclsh scripts/seq_flow.tcl
+	tclsh flow/seq_flow.tcl
 
 seq-current-fast: $(CURRENT)/sawcol_seq.spice
-	tclsh scripts/seq_current.tcl fast $(CURRENT)
+	tclsh flow/seq_current.tcl fast $(CURRENT)
 
 seq-current-slow: $(CURRENT)/sawcol_seq.spice
-	tclsh scripts/seq_current.tcl slow $(CURRENT) $(SEQ_JOBS)
+	tclsh flow/seq_current.tcl slow $(CURRENT) $(SEQ_JOBS)
 
 clean:
 	rm -rf $(BUILD)

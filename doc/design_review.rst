@@ -47,7 +47,7 @@ bench, test or run of this project that shows it. Bench names are those of
        bench-only path that is open at the loop's frequencies, and stop
        when the operating point differs by more than 2 mV. The co-simulated
        sequencer cannot run a second analysis, so the held part is a second
-       ngspice pass driven by ``scripts/smallsignal.tcl``.
+       ngspice pass driven by ``benches/smallsignal.tcl``.
      - ``loop`` and ``noise``; the cases ``op-miss``, ``window-ringing`` and
        ``log-reused`` of ``tests/smallsignal.test``, and ``opcheck-limit``
        of ``tests/measure.test``.

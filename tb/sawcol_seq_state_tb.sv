@@ -1,5 +1,5 @@
 // Register levels of the sequencer RTL, clock by clock, for the segments of
-// the gate-level supply current run (scripts/seq_current.tcl). The clock,
+// the gate-level supply current run (flow/seq_current.tcl). The clock,
 // reset and speed pin follow that run's deck: a 4 MHz clock whose first
 // rising edge is at 125 ns, and reset released at 10.06 us.
 

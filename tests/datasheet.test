@@ -4,7 +4,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts datasheet_tables.tcl]
+source [file join $root doc scripts datasheet_tables.tcl]
 set case [file join $root tests cases datasheet]
 set run "run A"
 

@@ -4,7 +4,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts measure.tcl]
+source [file join $root benches measure.tcl]
 set cases [file join $root tests cases]
 
 proc near {value expected {tolerance 1e-9}} {
@@ -113,7 +113,7 @@ test records-width {a record of the wrong width is an error} -body {
 # command line as the sign-off bench runs it
 proc post {folder args} {
     set ::env(SIGNOFF_DIR) [file join $::cases $folder]
-    set status [catch {exec [info nameofexecutable] [file join $::root scripts bench_post.tcl] {*}$args 2>@1} output]
+    set status [catch {exec [info nameofexecutable] [file join $::root benches bench_post.tcl] {*}$args 2>@1} output]
     unset ::env(SIGNOFF_DIR)
     return [list $status $output]
 }

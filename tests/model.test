@@ -4,7 +4,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts model_bench.tcl]
+source [file join $root model model_bench.tcl]
 set cases [file join $root tests cases model]
 
 proc near {value expected tolerance} {

@@ -4,7 +4,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts model_snr.tcl]
+source [file join $root model model_snr.tcl]
 
 # Sine of amplitude one in bin 137 of 2500, a smaller sine in another bin
 # as its noise, and an offset

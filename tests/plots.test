@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach script {plot_inl plot_settling plot_noise plot_phases} {
-    source [file join $root scripts $script.tcl]
+    source [file join $root doc scripts $script.tcl]
 }
 set spec [file join $root tests cases plots spec]
 set limits [file join $root tests cases plots limits.toml]

@@ -4,8 +4,8 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts readme_tables.tcl]
-source [file join $root scripts run_times.tcl]
+source [file join $root doc scripts readme_tables.tcl]
+source [file join $root doc scripts run_times.tcl]
 
 test replace-block {the block between the markers is replaced, the rest kept} -body {
     replace_block "head\n<!-- results begin -->\nold\n<!-- results end -->\ntail" results new

@@ -3,7 +3,7 @@
 package require tcltest
 namespace import ::tcltest::*
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] scripts seq_bench.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] tb seq_bench.tcl]
 
 # Log of a passing run
 test seq_bench-1.1 {a clean log reads zero} -body {

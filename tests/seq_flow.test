@@ -4,7 +4,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts seq_flow.tcl]
+source [file join $root flow seq_flow.tcl]
 set cases [file join $root tests cases seq_flow]
 
 proc session {corner setup hold {extra ""}} {

@@ -3,7 +3,7 @@
 package require tcltest
 namespace import ::tcltest::*
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] scripts seq_reset.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] tb seq_reset.tcl]
 
 # Build a log from its counts and marker lines
 proc reset_log {unknown levels {errors 0} {scenarios 14} {extra ""}} {

@@ -4,7 +4,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts seq_current.tcl]
+source [file join $root flow seq_current.tcl]
 
 set library {
 * two cells

@@ -4,7 +4,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts smallsignal.tcl]
+source [file join $root benches smallsignal.tcl]
 set cases [file join $root tests cases smallsignal]
 
 proc near {value expected tolerance} {

@@ -1,6 +1,6 @@
 # Wall time of every bench run in a sign-off run
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. benches measure.tcl]
 
 namespace eval run_times {}
 
@@ -45,7 +45,7 @@ proc run_times::bench_lines {spec} {
 # Run only when called as a script, so the tests can source the procedures
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh scripts/run_times.tcl SPEC_FOLDER OUTPUT.tsv"
+        puts stderr "usage: tclsh doc/scripts/run_times.tcl SPEC_FOLDER OUTPUT.tsv"
         exit 2
     }
     lassign $argv spec output

@@ -109,7 +109,7 @@ proc datasheet::characteristics_body {run column_table column_specs core_table c
         "|---|---|---|---|---|---|---|---|---|"]
     lappend lines {*}[rows_of $column_table $column_specs ""]
     lappend lines {*}[rows_of $core_table $core_specs "core: "]
-    return "Figures from $run, copied from the sign-off tables by scripts/datasheet_tables.tcl.\n\n[join $lines \n]"
+    return "Figures from $run, copied from the sign-off tables by doc/scripts/datasheet_tables.tcl.\n\n[join $lines \n]"
 }
 
 # Lowest swing of the INL bench, its dark slow row, at each corner
@@ -129,7 +129,7 @@ proc datasheet::dark_body {run values corners} {
         lappend lines [format "| %s | %s | %s | %s | %.2f |" $corner \
             [dict get $block process] [dict get $block vdd] $temp $value]
     }
-    return "Lowest swing of the inl bench at each corner, from $run, copied by scripts/datasheet_tables.tcl.\n\n[join $lines \n]"
+    return "Lowest swing of the inl bench at each corner, from $run, copied by doc/scripts/datasheet_tables.tcl.\n\n[join $lines \n]"
 }
 
 proc datasheet::area_um2 {report} {
@@ -154,7 +154,7 @@ proc datasheet::figures_body {run area values} {
         }
         lappend lines [format "| %s | %.2f | uA |" $words [lindex $pairs 0 1]]
     }
-    return "From $run, copied by scripts/datasheet_tables.tcl.\n\n[join $lines \n]"
+    return "From $run, copied by doc/scripts/datasheet_tables.tcl.\n\n[join $lines \n]"
 }
 
 proc datasheet::group_thousands {number} {
@@ -188,11 +188,11 @@ proc datasheet::main {run signoff configs path} {
 # Run only when called as a script, so the tests can source the procedures
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh scripts/datasheet_tables.tcl RUN_NAME SIGNOFF_FOLDER"
+        puts stderr "usage: tclsh doc/scripts/datasheet_tables.tcl RUN_NAME SIGNOFF_FOLDER"
         exit 2
     }
     lassign $argv run signoff
-    set root [file dirname [file dirname [file normalize [info script]]]]
+    set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     puts "datasheet_tables: reading $signoff"
     if {[catch {datasheet::main $run $signoff [file join $root signoff] [file join $root doc datasheet.md]} message]} {
         puts stderr "datasheet_tables: $message"

@@ -2,7 +2,7 @@
 # Sequencer supply current from the routed netlist
 
 source [file join [file dirname [file normalize [info script]]] seq_spice.tcl]
-source [file join [file dirname [file normalize [info script]]] seq_bench.tcl]
+source [file join [file dirname [file normalize [info script]]] .. tb seq_bench.tcl]
 
 namespace eval seq_current {
     variable period 250e-9

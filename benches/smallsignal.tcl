@@ -734,7 +734,7 @@ proc smallsignal::main {mode} {
     variable states
     variable checked_nodes
     if {$mode ni {loop noise}} {
-        error "usage: tclsh scripts/smallsignal.tcl loop|noise"
+        error "usage: tclsh benches/smallsignal.tcl loop|noise"
     }
     set settings [environment]
     set root [pwd]

@@ -1,7 +1,7 @@
 # Column waveform plot
 
 if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh scripts/plot_column.tcl RUN_FOLDER OUTPUT.png"
+    puts stderr "usage: tclsh doc/scripts/plot_column.tcl RUN_FOLDER OUTPUT.png"
     exit 2
 }
 lassign $argv folder output

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Column model bench
 
-source [file join [file dirname [info script]] smallsignal.tcl]
+source [file join [file dirname [info script]] .. benches smallsignal.tcl]
 
 namespace eval model {
     variable full_scale 0.35

@@ -95,11 +95,11 @@ plot "@DATA@" using 2:xtic(1) title "y_output", "" using 3 title "az_held", \
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh scripts/plot_noise.tcl SPEC_FOLDER OUTPUT.png"
+        puts stderr "usage: tclsh doc/scripts/plot_noise.tcl SPEC_FOLDER OUTPUT.png"
         exit 2
     }
     lassign $argv spec output
-    set root [file dirname [file dirname [file normalize [info script]]]]
+    set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     if {[catch {plot_noise::main $spec $output build/datasheet [file join $root signoff sawcol.limits.toml]} message]} {
         puts stderr "plot_noise: $message"
         exit 1

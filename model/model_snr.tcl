@@ -156,7 +156,7 @@ proc snr::main {folder table png} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh scripts/model_snr.tcl MODEL_RUN_FOLDER TABLE.md PLOT.png"
+        puts stderr "usage: tclsh model/model_snr.tcl MODEL_RUN_FOLDER TABLE.md PLOT.png"
         exit 2
     }
     if {[catch {snr::main {*}$argv} message]} {

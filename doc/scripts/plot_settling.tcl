@@ -112,7 +112,7 @@ unset multiplot
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh scripts/plot_settling.tcl SPEC_FOLDER OUTPUT.png"
+        puts stderr "usage: tclsh doc/scripts/plot_settling.tcl SPEC_FOLDER OUTPUT.png"
         exit 2
     }
     lassign $argv spec output

@@ -1,7 +1,7 @@
 # Datasheet inputs from a sign-off run
 
 package require csv
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. benches measure.tcl]
 
 namespace eval sheet {}
 

@@ -1,6 +1,6 @@
 # README tables from a sign-off run
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. benches measure.tcl]
 
 proc replace_block {text name body} {
     return [measure::replace_block $text $name $body README.md]
@@ -14,7 +14,7 @@ proc results_body {run table} {
     if {[llength $rows] < 3} {
         error "the sign-off table has no rows"
     }
-    return "Figures from $run. The sign-off command wrote this table, and scripts/readme_tables.tcl copied it here.\n\n[join $rows \n]"
+    return "Figures from $run. The sign-off command wrote this table, and doc/scripts/readme_tables.tcl copied it here.\n\n[join $rows \n]"
 }
 
 proc benches_body {run times} {
@@ -35,7 +35,7 @@ proc benches_body {run times} {
 # Run only when called as a script, so the tests can source the procedures
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh scripts/readme_tables.tcl results|benches RUN_NAME FILE"
+        puts stderr "usage: tclsh doc/scripts/readme_tables.tcl results|benches RUN_NAME FILE"
         exit 2
     }
     lassign $argv kind run source

@@ -1,7 +1,7 @@
 # Phase timing diagram from the sequencer RTL
 
 source [file join [file dirname [file normalize [info script]]] sheet_data.tcl]
-source [file join [file dirname [file normalize [info script]]] seq_bench.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. tb seq_bench.tcl]
 
 namespace eval plot_phases {
     variable signals {rs tg r s y az c1 c2 smp spd}
@@ -193,11 +193,11 @@ plot @PLOTS@
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh scripts/plot_phases.tcl WORK_FOLDER OUTPUT.png"
+        puts stderr "usage: tclsh doc/scripts/plot_phases.tcl WORK_FOLDER OUTPUT.png"
         exit 2
     }
     lassign $argv work output
-    set root [file dirname [file dirname [file normalize [info script]]]]
+    set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     if {[catch {plot_phases::main $work $output $root} message]} {
         puts stderr "plot_phases: $message"
         exit 1

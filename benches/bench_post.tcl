@@ -51,7 +51,7 @@ proc run {mode path} {
 
 set defaults {inl inl.dat settle settle.dat}
 if {[llength $argv] < 1} {
-    puts stderr "usage: tclsh scripts/bench_post.tcl inl|settle ..."
+    puts stderr "usage: tclsh benches/bench_post.tcl inl|settle ..."
     exit 2
 }
 

@@ -21,7 +21,7 @@ The [datasheet](doc/datasheet.md) is the user guide for placing the column: its 
 ## Results
 
 <!-- results begin -->
-Figures from the clean-clone .ci/run of commit 1302d2c on 2026-12-24. The sign-off command wrote this table, and scripts/readme_tables.tcl copied it here.
+Figures from the clean-clone .ci/run of commit 1302d2c on 2026-12-24. The sign-off command wrote this table, and doc/scripts/readme_tables.tcl copied it here.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -73,13 +73,13 @@ Each column testbench is a plain ngspice deck that instantiates the pixel, the 1
 
 Note that Icarus cannot go back in time, so a time step that ngspice cuts after the co-simulation has run loses phase edges. The d_cosim model therefore has a 200 ns output delay, and every column deck limits its time step to that delay, so no output is ever scheduled in the past. The phases all arrive 200 ns after their clock edge, which no figure sees.
 
-The loop and noise benches need an operating point, which the co-simulated sequencer cannot give after its transient. `scripts/smallsignal.tcl` runs them as two ngspice passes: the transient into the AZ and Y states, and then the column with its phases and floating nodes held at their transient values through paths that are open at the loop's frequencies. The second pass stops when its operating point differs from the transient by more than 2 mV, or when the transient was not at rest. The noise figure is an estimate from `.noise` in both states, integrated over frequency, because ngspice has no periodic noise analysis.
+The loop and noise benches need an operating point, which the co-simulated sequencer cannot give after its transient. `benches/smallsignal.tcl` runs them as two ngspice passes: the transient into the AZ and Y states, and then the column with its phases and floating nodes held at their transient values through paths that are open at the loop's frequencies. The second pass stops when its operating point differs from the transient by more than 2 mV, or when the transient was not at rest. The noise figure is an estimate from `.noise` in both states, integrated over frequency, because ngspice has no periodic noise analysis.
 
 ## Model of the column
 
 `model/sawcol_model.sv` is a real-number SystemVerilog model of the column, written as its equations: the charge-conservation gain 2 C_R C_S / (C_F (C_R + C_S)), the OTA's residue 2 (Vos - Vout) / A, slewing and single-pole settling in Y, the switches' injection as an offset, the output common mode around vcm, and seeded noise held with the R, S and AZ samples. The sequencer RTL drives it in Icarus, through `model/sawcol_model_tb.sv`, and the column line is a real input.
 
-The model bench (`scripts/model_bench.tcl`) takes every parameter from block runs at the corner that it is given. The capacitors come from the AC current of the switch-capacitor network, the OTA's gain, bandwidth, slew rate and offset from the OTA alone, the injection and common mode from the column with its line held for both samples, and the noise terms from the noise bench in slow mode. It then runs the column on transistors over slow rows from the dark level to 365 mV, gives the model the same column levels at R and S, and prints `agree_mv`, the worst difference of differential output. The model runs without noise for that comparison, because the transistors make none in a transient. The bench takes about two minutes at the typical corner, with at most two ngspice runs at once.
+The model bench (`model/model_bench.tcl`) takes every parameter from block runs at the corner that it is given. The capacitors come from the AC current of the switch-capacitor network, the OTA's gain, bandwidth, slew rate and offset from the OTA alone, the injection and common mode from the column with its line held for both samples, and the noise terms from the noise bench in slow mode. It then runs the column on transistors over slow rows from the dark level to 365 mV, gives the model the same column levels at R and S, and prints `agree_mv`, the worst difference of differential output. The model runs without noise for that comparison, because the transistors make none in a transient. The bench takes about two minutes at the typical corner, with at most two ngspice runs at once.
 
 In the clean-clone .ci/runs of commits a0ebbeb and 1302d2c alike the model agreed with the extracted column within 0.43 mV, and its own gain error at full scale was -0.04 mV and its offset 0.11 mV. Its noise was 670 uV, because it carries the transistors' noise estimate in slow mode, which misses its row (see `signoff/pending`). `make snr` runs the bench at the typical corner and then the model with a 137 Hz sine at 2.5 kHz from 1 to 350 mV of swing, and writes `doc/snr.md` and `doc/snr.png`. That sweep gates nothing.
 
@@ -101,9 +101,9 @@ The reset test checks the outputs for x and z from the second rising clock edge 
 
 `flow/config.mk` and `flow/constraint.sdc` constrain the sequencer for the 8 MHz clock of the stretch row (125 ns), which covers 4 MHz. The inputs arrive 25 ns after the clock at most and 0.5 ns at least, through a kit buffer, and each output carries 10 fF and a 25 ns output budget. The flow repairs at the kit's ss library at 100 C and 1.60 V and its ff library at -40 C and 1.95 V, the nearest outside the specification's supply and temperature ranges, with a hold margin of 0.2 ns. Its clock tree is built from clkbuf_1 and clkbuf_2 cells, without the insertion delay that would match the free clock's latency to the gated clocks', because the free clock switches at 4 MHz in slow mode too; the stock tree of clkbuf_16 cells took most of the slow-mode current (`doc/failures.md`). `flow/sta.tcl` then times the routed design once at each library with a 5% derate, early and late. Everything the flow writes stays in `build/flow`.
 
-`make seq-current` turns the routed netlist into SPICE from the kit's cell netlists (`scripts/seq_spice.tcl`, with each net's wire capacitance from the flow's SPEF) and simulates one row of each mode at tt, 27 C and 1.8 V (`scripts/seq_current.tcl`), with Gear integration and a time step of at most 5 ns. Kit buffers on a supply of their own drive the clock and the pins with 1 ns edges and take each output on a buffer's input, so the mean current is the sequencer's own. The fast row runs after reset in one deck, and the deck checks that RS and Y rise at their ticks. The slow row would take about 8 CPU hours in one deck, so it runs as 16 segments of 100 clocks side by side (`SEQ_JOBS` at once, 4 unless given). Each segment starts one clock before its window from the register levels of the RTL at that clock (`tb/sawcol_seq_state_tb.sv`), loaded as initial conditions on every flip-flop's output and slave latch, and at the end of its window every flip-flop must hold the RTL's level, or the run fails. A segment or a fast row that leaves the RTL is run once more with a truncation error tolerance of 1 rather than ngspice's 7, and fails if it leaves the RTL again (`doc/failures.md` gives why). A deck that is unchanged and whose log is finished is not run again, so an interrupted run can be resumed. The windows tile the row, and the row's mean is their time-weighted mean. Each ngspice run holds about 2.5 GB with the kit's models, so choose `SEQ_JOBS` by memory as well as by cores. It runs outside CI.
+`make seq-current` turns the routed netlist into SPICE from the kit's cell netlists (`flow/seq_spice.tcl`, with each net's wire capacitance from the flow's SPEF) and simulates one row of each mode at tt, 27 C and 1.8 V (`flow/seq_current.tcl`), with Gear integration and a time step of at most 5 ns. Kit buffers on a supply of their own drive the clock and the pins with 1 ns edges and take each output on a buffer's input, so the mean current is the sequencer's own. The fast row runs after reset in one deck, and the deck checks that RS and Y rise at their ticks. The slow row would take about 8 CPU hours in one deck, so it runs as 16 segments of 100 clocks side by side (`SEQ_JOBS` at once, 4 unless given). Each segment starts one clock before its window from the register levels of the RTL at that clock (`tb/sawcol_seq_state_tb.sv`), loaded as initial conditions on every flip-flop's output and slave latch, and at the end of its window every flip-flop must hold the RTL's level, or the run fails. A segment or a fast row that leaves the RTL is run once more with a truncation error tolerance of 1 rather than ngspice's 7, and fails if it leaves the RTL again (`doc/failures.md` gives why). A deck that is unchanged and whose log is finished is not run again, so an interrupted run can be resumed. The windows tile the row, and the row's mean is their time-weighted mean. Each ngspice run holds about 2.5 GB with the kit's models, so choose `SEQ_JOBS` by memory as well as by cores. It runs outside CI.
 
-The flow and reset figures come from the clean-clone .ci/run of commit 1302d2c (`build/flow`, `signoff/sawcol/spec/seq_*`). The currents come from the fast and slow steps of `scripts/seq_current.tcl` (those of `make seq-current`) on the routed netlist of commit 1302d2c, which the flow rebuilt identically in that run, in a run folder outside the build tree. The slow row's segments ran in several batches, two of them killed by the kernel when eleven runs at once ran out of memory and then run again, and the last call of the script took the finished logs of unchanged decks. The segment of clocks 100 to 200 left the RTL at its untight step, in the first batch and again in the last call, and its tight run was taken.
+The flow and reset figures come from the clean-clone .ci/run of commit 1302d2c (`build/flow`, `signoff/sawcol/spec/seq_*`). The currents come from the fast and slow steps of `flow/seq_current.tcl` (those of `make seq-current`) on the routed netlist of commit 1302d2c, which the flow rebuilt identically in that run, in a run folder outside the build tree. The slow row's segments ran in several batches, two of them killed by the kernel when eleven runs at once ran out of memory and then run again, and the last call of the script took the finished logs of unchanged decks. The segment of clocks 100 to 200 left the RTL at its untight step, in the first batch and again in the last call, and its tight run was taken.
 
 | Figure | Value |
 |---|---|
@@ -122,7 +122,7 @@ The slow figure is well above the architecture's estimate of 0.6 uA with gating:
 
 You need the tools of this machine's image: ngspice 45 with d_cosim, xschem, Icarus Verilog, Magic, Netgen, KLayout with its Python module under `$PYTHON_EXE`, tclsh with tcllib, the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which is installed apart from this project. `make deps` installs the one Debian package that the plots need (gnuplot-nox) where it is missing.
 
-The main job simulates the whole column at the typical corner (fast rows at about 0, 175 and 350 mV) and draws its waveform into `doc/column_tt.png`:
+The main job simulates the whole column at the typical corner and draws its waveform into `build/column_tt.png`. Its three fast rows are lit for about 0, 175 and 350 mV of swing, and the pixel's lag and a one-step calibration of the light bring them to about 25, 200 and 425 mV:
 
     make deps column
 
@@ -194,11 +194,12 @@ Runs of each bench in the clean-clone .ci/run of commit 1302d2c on 2026-12-24, a
 | `spice/` | `sawcol_core` and `sawcol`, and the estimated wire loads outside the core |
 | `layout/` | Magic script of the drawn core, its parts' configuration and the picture script |
 | `crossings/` | corners of the crossings, run outside CI |
-| `rtl/`, `tb/` | phase sequencer, its self-checking testbench and its reset test |
-| `model/` | real-number model of the column and its testbench |
-| `flow/` | configuration, constraints and timing script of the sequencer's flow |
-| `benches/` | ngspice testbenches, and their shared surroundings in `benches/include/` |
-| `scripts/` | Tcl measurements, the sequencer's bench, reset, flow and current drivers, the plots and the datasheet tables |
+| `benches/` | ngspice testbenches, their shared surroundings in `benches/include/`, and the Tcl measurements that the benches run (`measure.tcl`, `bench_post.tcl`, `smallsignal.tcl`) |
+| `model/` | real-number model of the column, its testbench, its bench and the SNR sweep |
+| `flow/` | configuration, constraints and timing script of the sequencer's flow, and the gate-level current run |
+| `rtl/` | phase sequencer |
+| `tb/` | the sequencer's self-checking testbench and reset test, with their drivers |
+| `doc/scripts/` | the plots, the datasheet tables and the README tables |
 | `tests/` | tcltest suites, with their inputs in `tests/cases/` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures, plots |

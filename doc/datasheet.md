@@ -62,7 +62,7 @@ One tick is a period of clk. In fast mode the sequencer advances one tick a cloc
 
 ![Phases of one row in fast mode, from the sequencer RTL in Icarus](phases.png)
 
-The diagram is drawn from a trace of `rtl/sawcol_seq.sv` in Icarus Verilog by `scripts/plot_phases.tcl`. A phase drawn high over ticks 10 to 21 rises at the start of tick 10 and falls at the start of tick 22.
+The diagram is drawn from a trace of `rtl/sawcol_seq.sv` in Icarus Verilog by `doc/scripts/plot_phases.tcl`. A phase drawn high over ticks 10 to 21 rises at the start of tick 10 and falls at the start of tick 22.
 
 | Phase | Ticks | Fast mode (us) | Slow mode (us) | Drives |
 |---|---|---|---|---|
@@ -92,7 +92,7 @@ The sequencer goes through the kit's stock OpenROAD flow for sky130_fd_sc_hd (se
 ## Electrical characteristics
 
 <!-- characteristics begin -->
-Figures from the clean-clone .ci/run of commit 1302d2c on 2026-12-24, copied from the sign-off tables by scripts/datasheet_tables.tcl.
+Figures from the clean-clone .ci/run of commit 1302d2c on 2026-12-24, copied from the sign-off tables by doc/scripts/datasheet_tables.tcl.
 
 | Row | Characteristic | Limit | Worst | Range | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -186,7 +186,7 @@ The core is drawn in Magic with the PDK's device generators. C_R, C_S, C_FP and 
 ## Area and supply current
 
 <!-- figures begin -->
-From the clean-clone .ci/run of commit 1302d2c on 2026-12-24, copied by scripts/datasheet_tables.tcl.
+From the clean-clone .ci/run of commit 1302d2c on 2026-12-24, copied by doc/scripts/datasheet_tables.tcl.
 
 | Figure | Value | Unit |
 |---|---|---|
@@ -208,7 +208,7 @@ One sequencer serves the whole array, so an array adds these figures once, besid
 ## Dark level
 
 <!-- dark begin -->
-Lowest swing of the inl bench at each corner, from the clean-clone .ci/run of commit 1302d2c on 2026-12-24, copied by scripts/datasheet_tables.tcl.
+Lowest swing of the inl bench at each corner, from the clean-clone .ci/run of commit 1302d2c on 2026-12-24, copied by doc/scripts/datasheet_tables.tcl.
 
 | Corner | Process | Supply (V) | Temperature (C) | Dark slow row (mV) |
 |---|---|---|---|---|
@@ -260,4 +260,4 @@ The tables and plots are generated from a sign-off run's folder and from the seq
 
     make datasheet RUN="name of the run" BUILD=build
 
-`scripts/datasheet_tables.tcl` writes the tables between their markers from the run's `spec/table.md`, `spec/values.csv` and the core's `report.json`. `scripts/plot_inl.tcl`, `scripts/plot_settling.tcl` and `scripts/plot_noise.tcl` draw the curves from the inl, column and noise testbenches' run folders, and `scripts/plot_phases.tcl` simulates the sequencer in Icarus for the phase diagram. Every script fails when an input is missing or cannot be read.
+`doc/scripts/datasheet_tables.tcl` writes the tables between their markers from the run's `spec/table.md`, `spec/values.csv` and the core's `report.json`. `doc/scripts/plot_inl.tcl`, `doc/scripts/plot_settling.tcl` and `doc/scripts/plot_noise.tcl` draw the curves from the inl, column and noise testbenches' run folders, and `doc/scripts/plot_phases.tcl` simulates the sequencer in Icarus for the phase diagram. Every script fails when an input is missing or cannot be read.

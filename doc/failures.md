@@ -94,7 +94,7 @@ The sequencer now runs the gap after R, TG and the gap before S at one clock a t
 
 **A lost phase edge at 8 MHz.** With a 200 ns delay and step, one smp fall and one S fall never appeared at the 8 MHz clock, whose period is 125 ns. Fix: the settle bench limits the step to 100 ns, and it checks the width of smp and that Y was held, so a lost edge voids its figures.
 
-**A second analysis after the transient is void.** An `op` after `tran` restarts d_cosim, and Icarus refuses to run its simulation again. `.if` cannot take the sequencer out either, because it stops ngspice from ordering the kit's parameters. Fix: the loop and noise benches run two ngspice passes from `scripts/smallsignal.tcl`, the second with the phases held by bench sources.
+**A second analysis after the transient is void.** An `op` after `tran` restarts d_cosim, and Icarus refuses to run its simulation again. `.if` cannot take the sequencer out either, because it stops ngspice from ordering the kit's parameters. Fix: the loop and noise benches run two ngspice passes from `benches/smallsignal.tcl`, the second with the phases held by bench sources.
 
 **Kit buffer wired in the wrong order.** sky130_fd_sc_hd__buf_2 was wired as (A, X, ...) rather than A VGND VNB VPB VPWR X, which left its output at 0.49 V. Fix: the kit's port order.
 
