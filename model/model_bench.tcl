@@ -388,7 +388,7 @@ proc model::main {} {
     set ramp [start_deck model_ramp [smallsignal::link_cosim $text $folder] $folder]
 
     # Run the blocks one at a time beside it
-    set text [smallsignal::deck [file join $root benches model_caps.sp] $root $header $netlist]
+    set text [smallsignal::deck [file join $root benches model_caps.sp] $root $header $netlist {} $core]
     simulate model_caps $text $folder
     set capacitors [capacitances [measure::read_records [file join $folder caps.dat]]]
     dict for {name value} $capacitors {
@@ -418,7 +418,7 @@ proc model::main {} {
     progress "running the noise bench in slow mode"
     cd $root
     set failed [catch {exec env SIGNOFF_DIR=$noise_folder SIGNOFF_HEADER=$noise_header SIGNOFF_FAST=0 \
-        tclsh [file join $root scripts smallsignal.tcl] noise 2>@1} output]
+        tclsh [file join $root benches smallsignal.tcl] noise 2>@1} output]
     cd $folder
     measure::write_file [file join $noise_folder noise_bench.log] $output
     if {$failed} {
