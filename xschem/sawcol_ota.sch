@@ -36,22 +36,22 @@ C {devices/lab_pin.sym} 380 -800 0 0 {name=l10 lab=ibp}
 C {devices/lab_pin.sym} 420 -770 0 0 {name=l11 lab=fn}
 C {devices/lab_pin.sym} 420 -800 0 0 {name=l12 lab=vdd}
 
-T {replica of MOP at a quarter of its W/L. L 1.5 raises its threshold above that of MOP, so the output runs near 20% of its fast current in slow mode} 640 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -800 0 0 {name=MAP1 L=1.5 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {replica of one MOP finger, beside MOP so the quiescent current follows it} 640 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -800 0 0 {name=MAP1 L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -830 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 580 -800 0 0 {name=l14 lab=xp}
 C {devices/lab_pin.sym} 620 -770 0 0 {name=l15 lab=xp}
 C {devices/lab_pin.sym} 620 -800 0 0 {name=l16 lab=vdd}
 
-T {vfn stack source} 840 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -800 0 0 {name=MANS L=4 W=0.75 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {vfn stack source, one MBP finger, 0.5 uA fast} 840 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -800 0 0 {name=MANS L=3 W=0.75 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -830 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 780 -800 0 0 {name=l18 lab=ibp}
 C {devices/lab_pin.sym} 820 -770 0 0 {name=l19 lab=vfn}
 C {devices/lab_pin.sym} 820 -800 0 0 {name=l20 lab=vdd}
 
-T {diode in strong inversion, puts fp about 0.35 V below vdd, L 4 leaves MPC saturated at ff} 1040 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -800 0 0 {name=MCP L=4 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {diode in strong inversion, puts fp about 0.35 V below vdd. W 0.6 splits the room above ap between MPS and MPC, which are tightest at ss, -10 C fast and ff, 85 C} 1040 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -800 0 0 {name=MCP L=4 W=0.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -830 0 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 980 -800 0 0 {name=l22 lab=vcp}
 C {devices/lab_pin.sym} 1020 -770 0 0 {name=l23 lab=vcp}
@@ -64,14 +64,14 @@ C {devices/lab_pin.sym} 1180 -800 0 0 {name=l26 lab=ibp}
 C {devices/lab_pin.sym} 1220 -770 0 0 {name=l27 lab=vcn}
 C {devices/lab_pin.sym} 1220 -800 0 0 {name=l28 lab=vdd}
 
-T {class-AB output, 2.8 uA fast and 0.5 uA slow at tt. L 0.8 raises its Vsg, so ap sits low enough for the cascode at ff and the gain holds at 1.62 V} 1440 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -800 0 0 {name=MOP1 L=0.8 W=0.88 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {class-AB output, six fingers of MAP1, 3.1 uA fast and 0.46 uA slow at tt. L 4 raises its Vsg, so ap leaves MPS and MPC saturated at ff, 85 C} 1440 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -800 0 0 {name=MOP1 L=4 W=6 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -830 0 0 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 1380 -800 0 0 {name=l30 lab=ap}
 C {devices/lab_pin.sym} 1420 -770 0 0 {name=l31 lab=outp}
 C {devices/lab_pin.sym} 1420 -800 0 0 {name=l32 lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -800 0 0 {name=MOP2 L=0.8 W=0.88 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -800 0 0 {name=MOP2 L=4 W=6 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -830 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 1580 -800 0 0 {name=l34 lab=an}
 C {devices/lab_pin.sym} 1620 -770 0 0 {name=l35 lab=outn}
@@ -90,33 +90,33 @@ C {devices/lab_pin.sym} 380 -600 0 0 {name=l42 lab=vcp}
 C {devices/lab_pin.sym} 420 -570 0 0 {name=l43 lab=an}
 C {devices/lab_pin.sym} 420 -600 0 0 {name=l44 lab=vdd}
 
-T {replica of MFP at its density} 640 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -600 0 0 {name=MAP2 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {replica of MFP at its size. Wide and short for a low Vsg, so vfp leaves MAS saturated at ss, -10 C in fast mode} 640 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -600 0 0 {name=MAP2 L=0.5 W=12 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -630 0 0 {name=l45 lab=xp}
 C {devices/lab_pin.sym} 580 -600 0 0 {name=l46 lab=vfp}
 C {devices/lab_pin.sym} 620 -570 0 0 {name=l47 lab=vfp}
 C {devices/lab_pin.sym} 620 -600 0 0 {name=l48 lab=vdd}
 
-T {floating source, 0.75 uA each half, MFP wide for a low vfp} 240 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=MFP1 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {floating source, 0.75 uA each half at tt fast, the halves within 30% of each other. MFP as MAP2, MFN in 1 um fingers as MAN2} 240 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=MFP1 L=0.5 W=12 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -430 0 0 {name=l49 lab=ap}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l50 lab=vfp}
 C {devices/lab_pin.sym} 220 -370 0 0 {name=l51 lab=bp}
 C {devices/lab_pin.sym} 220 -400 0 0 {name=l52 lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=MFP2 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=MFP2 L=0.5 W=12 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -430 0 0 {name=l53 lab=an}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l54 lab=vfp}
 C {devices/lab_pin.sym} 420 -370 0 0 {name=l55 lab=bn}
 C {devices/lab_pin.sym} 420 -400 0 0 {name=l56 lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -400 0 0 {name=MFN1 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -400 0 0 {name=MFN1 L=1 W=3 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -430 0 0 {name=l57 lab=ap}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l58 lab=vfn}
 C {devices/lab_pin.sym} 620 -370 0 0 {name=l59 lab=bp}
 C {devices/lab_pin.sym} 620 -400 0 0 {name=l60 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -400 0 0 {name=MFN2 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -400 0 0 {name=MFN2 L=1 W=3 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -430 0 0 {name=l61 lab=an}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l62 lab=vfn}
 C {devices/lab_pin.sym} 820 -370 0 0 {name=l63 lab=bn}
@@ -135,8 +135,8 @@ C {devices/lab_pin.sym} 1180 -400 0 0 {name=l70 lab=inn}
 C {devices/lab_pin.sym} 1220 -370 0 0 {name=l71 lab=tail}
 C {devices/lab_pin.sym} 1220 -400 0 0 {name=l72 lab=vss}
 
-T {common-mode pair, weak inversion, balances at cmc = cmref whatever the speed} 1440 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -400 0 0 {name=MCX L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {common-mode pair, weak inversion, balances at cmc = cmref whatever the speed. Its offset is most of the output common mode spread, hence W 8 and L 2} 1440 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -400 0 0 {name=MCX L=2 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -430 0 0 {name=l73 lab=vbc}
 C {devices/lab_pin.sym} 1380 -400 0 0 {name=l74 lab=cmc}
 C {devices/lab_pin.sym} 1420 -370 0 0 {name=l75 lab=ctail}
@@ -156,7 +156,7 @@ C {devices/lab_pin.sym} 420 -170 0 0 {name=l83 lab=snn}
 C {devices/lab_pin.sym} 420 -200 0 0 {name=l84 lab=vss}
 
 T {replica of MFN at its density} 640 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -200 0 0 {name=MAN2 L=1.6 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -200 0 0 {name=MAN2 L=1 W=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l85 lab=vfn}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l86 lab=vfn}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l87 lab=xn}
@@ -182,55 +182,55 @@ C {devices/lab_pin.sym} 380 -1000 0 0 {name=l154 lab=vbc}
 C {devices/lab_pin.sym} 420 -970 0 0 {name=l155 lab=fn}
 C {devices/lab_pin.sym} 420 -1000 0 0 {name=l156 lab=vdd}
 
-T {class-AB output, lvt leaves room between ap and bp at ss cold, L 0.8 as MOP} 1440 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -200 0 0 {name=MON1 L=0.8 W=6.4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {class-AB output, six fingers of MAN1. lvt leaves room between ap and bp at ss cold} 1440 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -200 0 0 {name=MON1 L=2 W=6 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -230 0 0 {name=l97 lab=outp}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=l98 lab=bp}
 C {devices/lab_pin.sym} 1420 -170 0 0 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 1420 -200 0 0 {name=l100 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -200 0 0 {name=MON2 L=0.8 W=6.4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -200 0 0 {name=MON2 L=2 W=6 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -230 0 0 {name=l101 lab=outn}
 C {devices/lab_pin.sym} 1580 -200 0 0 {name=l102 lab=bn}
 C {devices/lab_pin.sym} 1620 -170 0 0 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 1620 -200 0 0 {name=l104 lab=vss}
 
-T {ibn diode, Vov near 0.3 V} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MBN L=12 W=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {ibn diode, 1 um fingers at L 12, the unit of MNS, MT and MCT} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MBN L=12 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l105 lab=ibnx}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l106 lab=ibn}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l108 lab=vss}
 
-T {folding sink 1.5 uA, 0.5 um fingers as MBN} 240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MNS1 L=12 W=1.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+T {folding sink 1.5 uA, three MBN fingers. 1 um fingers keep 50 mV of saturation margin at every corner, and L 12 keeps its gm below that of the input pair} 240 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MNS1 L=12 W=3 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l109 lab=snp}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l110 lab=ibn}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l112 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MNS2 L=12 W=1.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MNS2 L=12 W=3 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l113 lab=snn}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l114 lab=ibn}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l115 lab=vss}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l116 lab=vss}
 
-T {replica of MON at its density} 640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MAN1 L=0.8 W=0.67 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {replica of one MON finger, beside MON} 640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MAN1 L=2 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l117 lab=xn}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l118 lab=xn}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l120 lab=vss}
 
-T {vfp stack sink, a copy of MAN1 for a low vdsat} 840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MAS L=0.8 W=0.67 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {vfp stack sink, a copy of MAN1, lvt for a low vdsat under vfp at ss, -10 C} 840 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MAS L=2 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l121 lab=vfp}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l122 lab=xn}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l124 lab=vss}
 
-T {vcp sink, mirrors MAN1 for a low vdsat, L 1.6 times that of MAN1} 1040 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=MCPS L=1.28 W=0.67 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {vcp sink, a copy of MAN1} 1040 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=MCPS L=2 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l125 lab=vcp}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l126 lab=xn}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l127 lab=vss}
@@ -243,37 +243,37 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l130 lab=vcn}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l131 lab=vss}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l132 lab=vss}
 
-T {tail 2 uA, 0.5 um fingers as MBN} 1440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MT L=12 W=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tail 2 uA, four MBN fingers} 1440 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MT L=12 W=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l133 lab=tail}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l134 lab=ibn}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l136 lab=vss}
 
-T {Miller capacitors from both class-AB gates, so the noise of every device after the input pair integrates on them as the pair's own does} 240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=CMA1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {Miller capacitors from both class-AB gates, so the noise of every device after the input pair integrates on them as the pair's own does. 2.3 pF each, 4.6 pF per side} 240 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=CMA1 model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 170 0 0 {name=l141 lab=ap}
 C {devices/lab_pin.sym} 200 230 0 0 {name=l142 lab=zp}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=CMA2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=CMA2 model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 170 0 0 {name=l143 lab=an}
 C {devices/lab_pin.sym} 400 230 0 0 {name=l144 lab=zn}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=CMB1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=CMB1 model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 170 0 0 {name=l324 lab=bp}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l325 lab=zp}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=CMB2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=CMB2 model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 170 0 0 {name=l326 lab=bn}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l327 lab=zn}
 
-T {nulling resistor, moves the Miller zero into the left half-plane in fast mode} 1040 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1000 200 0 0 {name=RZ1 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {nulling resistor, about 100 kOhm, above 1/gm of the output pair in both modes, so the Miller zero lies in the left half-plane and lifts the slow-mode margin at ss, -10 C} 1040 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1000 200 0 0 {name=RZ1 L=70 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 170 0 0 {name=l328 lab=zp}
 C {devices/lab_pin.sym} 1000 230 0 0 {name=l329 lab=outp}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l330 lab=vss}
 
-C {sky130_fd_pr/res_high_po_0p69.sym} 1200 200 0 0 {name=RZ2 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1200 200 0 0 {name=RZ2 L=70 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 170 0 0 {name=l331 lab=zn}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=l332 lab=outn}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l333 lab=vss}
@@ -311,13 +311,13 @@ C {devices/lab_pin.sym} 20 -1230 0 0 {name=l312 lab=ibpx}
 C {devices/lab_pin.sym} -20 -1200 0 0 {name=l313 lab=vcp}
 C {devices/lab_pin.sym} 20 -1170 0 0 {name=l314 lab=ibp}
 C {devices/lab_pin.sym} 20 -1200 0 0 {name=l315 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -400 0 0 {name=MCY L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -400 0 0 {name=MCY L=2 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -430 0 0 {name=l316 lab=vby}
 C {devices/lab_pin.sym} 1580 -400 0 0 {name=l317 lab=cmref}
 C {devices/lab_pin.sym} 1620 -370 0 0 {name=l318 lab=ctail}
 C {devices/lab_pin.sym} 1620 -400 0 0 {name=l319 lab=vss}
 T {common-mode pair tail, 1 uA, copy of MBN} 1640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MCT L=12 W=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MCT L=12 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l320 lab=ctail}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l321 lab=ibn}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l322 lab=vss}
