@@ -30,8 +30,10 @@ foreach node cmc inp inn
   let value = v(xcolumn.xcore.$node)
   echo "$node $&value" >> op_@state@.dat
 end
-let value = v(xcolumn.xcore.xota.vcn)
-echo "vcn $&value" >> op_@state@.dat
+foreach node vcn ap an bp bn
+  let value = v(xcolumn.xcore.xota.$node)
+  echo "$node $&value" >> op_@state@.dat
+end
 foreach node lr ls fp fn
   let value = v(xcolumn.xcore.xsc.$node)
   echo "$node $&value" >> op_@state@.dat

@@ -9,12 +9,12 @@ namespace eval smallsignal {
     # Nodes that pass one records in each state
     variable held_nodes {
         outp outn col rs tg r s y az c1 c2 spd smp photodiode
-        cmc vcn inp inn lr ls fp fn rpt rpb rnt rnb fd
+        cmc vcn ap an bp bn inp inn lr ls fp fn rpt rpb rnt rnb fd
     }
 
     # Nodes that pass two compares with the transient
     variable checked_nodes {
-        outp outn col photodiode fd cmc vcn inp inn lr ls fp fn rpt rpb rnt rnb
+        outp outn col photodiode fd cmc vcn ap an bp bn inp inn lr ls fp fn rpt rpb rnt rnb
     }
 
     # Lines of an ngspice log that void its results
@@ -348,7 +348,7 @@ proc smallsignal::node_path {node} {
         cmc - inp - inn { return xcolumn.xcore.$node }
         lr - ls - fp - fn { return xcolumn.xcore.xsc.$node }
         rpt - rpb - rnt - rnb { return xcolumn.xcore.xcmfb.$node }
-        vcn { return xcolumn.xcore.xota.vcn }
+        vcn - ap - an - bp - bn { return xcolumn.xcore.xota.$node }
     }
     error "no path for held node $node"
 }

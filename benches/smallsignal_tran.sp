@@ -25,6 +25,7 @@ vclken clk_en 0 {vdd}
 set num_threads=1
 save v(outp) v(outn) v(col) v(vdd) v(rs) v(tg) v(r) v(s) v(y) v(az) v(c1) v(c2) v(spd) v(smp)
 + v(xcolumn.xcore.cmc) v(xcolumn.xcore.xota.vcn) v(xcolumn.xcore.inp) v(xcolumn.xcore.inn)
++ v(xcolumn.xcore.xota.ap) v(xcolumn.xcore.xota.an) v(xcolumn.xcore.xota.bp) v(xcolumn.xcore.xota.bn)
 + v(xcolumn.xcore.xsc.lr) v(xcolumn.xcore.xsc.ls) v(xcolumn.xcore.xsc.fp) v(xcolumn.xcore.xsc.fn)
 + v(xcolumn.xcore.xcmfb.rpt) v(xcolumn.xcore.xcmfb.rpb) v(xcolumn.xcore.xcmfb.rnt) v(xcolumn.xcore.xcmfb.rnb)
 + v(xpixel.fd) v(photodiode)
@@ -56,6 +57,10 @@ echo "window $&window" >> timing.dat
 let fd = v(xpixel.fd)
 let cmc = v(xcolumn.xcore.cmc)
 let vcn = v(xcolumn.xcore.xota.vcn)
+let ap = v(xcolumn.xcore.xota.ap)
+let an = v(xcolumn.xcore.xota.an)
+let bp = v(xcolumn.xcore.xota.bp)
+let bn = v(xcolumn.xcore.xota.bn)
 let inp = v(xcolumn.xcore.inp)
 let inn = v(xcolumn.xcore.inn)
 let lr = v(xcolumn.xcore.xsc.lr)
@@ -85,7 +90,7 @@ foreach record held_az.dat held_y.dat
     meas tran value find v($node) at=$&t_state
     echo "$node $&value" >> $record
   end
-  foreach node outp outn col photodiode fd cmc vcn inp inn lr ls fp fn rpt rpb rnt rnb
+  foreach node outp outn col photodiode fd cmc vcn ap an bp bn inp inn lr ls fp fn rpt rpb rnt rnb
     meas tran value find v($node) at=$&t_state
     meas tran early avg v($node) from=$&t_start to=$&t_middle
     meas tran late avg v($node) from=$&t_middle to=$&t_state

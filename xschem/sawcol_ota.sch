@@ -16,21 +16,21 @@ C {devices/ipin.sym} -400 -520 0 0 {name=p8 lab=cmref}
 C {devices/iopin.sym} -400 -480 0 0 {name=p9 lab=ibn}
 C {devices/iopin.sym} -400 -440 0 0 {name=p10 lab=ibp}
 
-T {ibp diode, Vov near 0.33 V at tt, 0.75 um fingers} 40 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -800 0 0 {name=MBP L=3 W=1.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {ibp diode, two 1.5 um fingers at L 6, the unit of MPS, MANS and MCNS. A unit this large keeps the spread of the replica current, and so of the quiescent current, near 6% in fast mode} 40 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -800 0 0 {name=MBP L=6 W=3 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -830 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -800 0 0 {name=l2 lab=ibp}
 C {devices/lab_pin.sym} 20 -770 0 0 {name=l3 lab=ibpx}
 C {devices/lab_pin.sym} 20 -800 0 0 {name=l4 lab=vdd}
 
-T {fixed share of the folding source, 1 uA, 0.75 um fingers as MBP} 240 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -800 0 0 {name=MPS1 L=3 W=1.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {fixed share of the folding source, 1 uA, two MBP fingers} 240 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -800 0 0 {name=MPS1 L=6 W=3 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -830 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 180 -800 0 0 {name=l6 lab=ibp}
 C {devices/lab_pin.sym} 220 -770 0 0 {name=l7 lab=fp}
 C {devices/lab_pin.sym} 220 -800 0 0 {name=l8 lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -800 0 0 {name=MPS2 L=3 W=1.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -800 0 0 {name=MPS2 L=6 W=3 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -830 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 380 -800 0 0 {name=l10 lab=ibp}
 C {devices/lab_pin.sym} 420 -770 0 0 {name=l11 lab=fn}
@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 620 -770 0 0 {name=l15 lab=xp}
 C {devices/lab_pin.sym} 620 -800 0 0 {name=l16 lab=vdd}
 
 T {vfn stack source, one MBP finger, 0.5 uA fast} 840 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -800 0 0 {name=MANS L=3 W=0.75 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -800 0 0 {name=MANS L=6 W=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -830 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 780 -800 0 0 {name=l18 lab=ibp}
 C {devices/lab_pin.sym} 820 -770 0 0 {name=l19 lab=vfn}
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 1020 -770 0 0 {name=l23 lab=vcp}
 C {devices/lab_pin.sym} 1020 -800 0 0 {name=l24 lab=vdd}
 
 T {NMOS cascode bias source} 1240 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -800 0 0 {name=MCNS L=3 W=0.75 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -800 0 0 {name=MCNS L=6 W=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -830 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 1180 -800 0 0 {name=l26 lab=ibp}
 C {devices/lab_pin.sym} 1220 -770 0 0 {name=l27 lab=vcn}
@@ -183,13 +183,13 @@ C {devices/lab_pin.sym} 420 -970 0 0 {name=l155 lab=fn}
 C {devices/lab_pin.sym} 420 -1000 0 0 {name=l156 lab=vdd}
 
 T {class-AB output, six fingers of MAN1. lvt leaves room between ap and bp at ss cold} 1440 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -200 0 0 {name=MON1 L=2 W=6 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -200 0 0 {name=MON1 L=4 W=12 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -230 0 0 {name=l97 lab=outp}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=l98 lab=bp}
 C {devices/lab_pin.sym} 1420 -170 0 0 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 1420 -200 0 0 {name=l100 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -200 0 0 {name=MON2 L=2 W=6 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -200 0 0 {name=MON2 L=4 W=12 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -230 0 0 {name=l101 lab=outn}
 C {devices/lab_pin.sym} 1580 -200 0 0 {name=l102 lab=bn}
 C {devices/lab_pin.sym} 1620 -170 0 0 {name=l103 lab=vss}
@@ -215,22 +215,22 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l114 lab=ibn}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l115 lab=vss}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l116 lab=vss}
 
-T {replica of one MON finger, beside MON} 640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MAN1 L=2 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {replica of one MON finger, beside MON. The 2 by 4 um finger halves its offset against a 1 by 2 um one} 640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MAN1 L=4 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l117 lab=xn}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l118 lab=xn}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l120 lab=vss}
 
-T {vfp stack sink, a copy of MAN1, lvt for a low vdsat under vfp at ss, -10 C} 840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MAS L=2 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {vfp stack sink, a copy of MAN1, lvt for a low vdsat under vfp at ss, -10 C. A sink on ibn had no room there} 840 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MAS L=4 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l121 lab=vfp}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l122 lab=xn}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l124 lab=vss}
 
 T {vcp sink, a copy of MAN1} 1040 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=MCPS L=2 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=MCPS L=4 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l125 lab=vcp}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l126 lab=xn}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l127 lab=vss}

@@ -34,11 +34,9 @@ cw_fp xsc.fp vss 52.6f
 cw_fn xsc.fn vss 47.4f
 
 * Couplings of 1 fF or more between the core's nets and the network's
-* plates, largest first. The outputs' couplings to the folding nodes are the
-* fringe of Cc, which is inside the OTA, so they stay on the OTA side of the
-* probes.
-cc_outp_fp outp_ota xota.fp 79.7f
-cc_outn_fn outn_ota xota.fn 79.2f
+* plates, largest first. That extraction also coupled each output to its
+* folding node by 80 fF, the fringe of the Cc that the Miller capacitors
+* replaced, so those two are left out until the core is drawn again.
 cc_inp_ls inp xsc.ls 61.4f
 cc_inn_fn inn xsc.fn 60.2f
 cc_inn_lr inn xsc.lr 59.5f
