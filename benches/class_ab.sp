@@ -10,6 +10,12 @@ Vcmref cmref 0 0.9
 Iibn 0 ibn {ib}
 Iibp ibp 0 {ib}
 
+* The bias block's mirrors cannot take ibp below vss or ibn above vdd, and
+* without these clamps the op found a state with ibp far below vss.
+Dibp 0 ibp dclamp
+Dibn ibn vdd dclamp
+.model dclamp d(is=1e-18)
+
 xota vdd 0 inp inn outp outn cmc cmref ibn ibp sawcol_ota
 
 * outputs held at vcm, so every output current flows into a source

@@ -6,12 +6,18 @@ OTA loop gain in the AZ and Y states
 .param vcm=0.9
 
 Vdd vdd 0 {vdd}
+
+* The bias block's mirrors cannot take ibp below vss or ibn above vdd, and
+* without the clamps in each bench the op found a state with ibp far below vss.
+.model dclamp d(is=1e-18)
 Vcm vcm 0 {vcm}
 
 * AZ state, differential probe, swing centre and both ends
 .subckt az_bench vdd vcm out_p out_n inp_x inn_x inp_g inn_g cmcx cmc_g dcp=0 dcn=0 acd=1 accm=0 ib=1u
 Iibn 0 ibn {ib}
 Iibp ibp 0 {ib}
+Dibp 0 ibp dclamp
+Dibn ibn vdd dclamp
 xota vdd 0 inp_g inn_g out_p out_n cmc_g vcm ibn ibp sawcol_ota
 Razp out_p inn_x 8k
 Razn out_n inp_x 8k
@@ -31,6 +37,8 @@ Vcmi cmc_g cmcx dc 0 ac {accm}
 .subckt y_bench vdd vcm out_p out_n inp_x inn_x inp_g inn_g cmcx cmc_g acd=1 accm=0 ib=1u
 Iibn 0 ibn {ib}
 Iibp ibp 0 {ib}
+Dibp 0 ibp dclamp
+Dibn ibn vdd dclamp
 xota vdd 0 inp_g inn_g out_p out_n cmc_g vcm ibn ibp sawcol_ota
 Rswp out_p fbp 8k
 Rswn out_n fbn 8k
@@ -57,12 +65,12 @@ xy vdd vcm yop yon yxp yxn ygp ygn yc ycg y_bench ib={ib}
 xcm vdd vcm cmop cmon cmxp cmxn cmgp cmgn cmc cmcg az_bench ib={ib} acd=0 accm=1
 xcmy vdd vcm cyop cyon cyxp cyxn cygp cygn cyc cycg y_bench ib={ib} acd=0 accm=1
 
-.nodeset v(xaz.xota.ap)=1.0 v(xaz.xota.an)=1.0 v(xaz.xota.bp)=0.55 v(xaz.xota.bn)=0.55 v(xaz.xota.fp)=1.25 v(xaz.xota.fn)=1.25 v(xaz.xota.tail)=0.45
-.nodeset v(xhi.xota.ap)=1.0 v(xhi.xota.an)=1.0 v(xhi.xota.bp)=0.55 v(xhi.xota.bn)=0.55 v(xhi.xota.fp)=1.25 v(xhi.xota.fn)=1.25 v(xhi.xota.tail)=0.45
-.nodeset v(xlo.xota.ap)=1.0 v(xlo.xota.an)=1.0 v(xlo.xota.bp)=0.55 v(xlo.xota.bn)=0.55 v(xlo.xota.fp)=1.25 v(xlo.xota.fn)=1.25 v(xlo.xota.tail)=0.45
-.nodeset v(xy.xota.ap)=1.0 v(xy.xota.an)=1.0 v(xy.xota.bp)=0.55 v(xy.xota.bn)=0.55 v(xy.xota.fp)=1.25 v(xy.xota.fn)=1.25 v(xy.xota.tail)=0.45
-.nodeset v(xcm.xota.ap)=1.0 v(xcm.xota.an)=1.0 v(xcm.xota.bp)=0.55 v(xcm.xota.bn)=0.55 v(xcm.xota.fp)=1.25 v(xcm.xota.fn)=1.25 v(xcm.xota.tail)=0.45
-.nodeset v(xcmy.xota.ap)=1.0 v(xcmy.xota.an)=1.0 v(xcmy.xota.bp)=0.55 v(xcmy.xota.bn)=0.55 v(xcmy.xota.fp)=1.25 v(xcmy.xota.fn)=1.25 v(xcmy.xota.tail)=0.45
+.nodeset v(xaz.xota.ap)=1.25 v(xaz.xota.an)=1.25 v(xaz.xota.bp)=0.5 v(xaz.xota.bn)=0.5 v(xaz.xota.fp)=1.45 v(xaz.xota.fn)=1.45 v(xaz.xota.tail)=0.45
+.nodeset v(xhi.xota.ap)=1.25 v(xhi.xota.an)=1.25 v(xhi.xota.bp)=0.5 v(xhi.xota.bn)=0.5 v(xhi.xota.fp)=1.45 v(xhi.xota.fn)=1.45 v(xhi.xota.tail)=0.45
+.nodeset v(xlo.xota.ap)=1.25 v(xlo.xota.an)=1.25 v(xlo.xota.bp)=0.5 v(xlo.xota.bn)=0.5 v(xlo.xota.fp)=1.45 v(xlo.xota.fn)=1.45 v(xlo.xota.tail)=0.45
+.nodeset v(xy.xota.ap)=1.25 v(xy.xota.an)=1.25 v(xy.xota.bp)=0.5 v(xy.xota.bn)=0.5 v(xy.xota.fp)=1.45 v(xy.xota.fn)=1.45 v(xy.xota.tail)=0.45
+.nodeset v(xcm.xota.ap)=1.25 v(xcm.xota.an)=1.25 v(xcm.xota.bp)=0.5 v(xcm.xota.bn)=0.5 v(xcm.xota.fp)=1.45 v(xcm.xota.fn)=1.45 v(xcm.xota.tail)=0.45
+.nodeset v(xcmy.xota.ap)=1.25 v(xcmy.xota.an)=1.25 v(xcmy.xota.bp)=0.5 v(xcmy.xota.bn)=0.5 v(xcmy.xota.fp)=1.45 v(xcmy.xota.fn)=1.45 v(xcmy.xota.tail)=0.45
 .nodeset v(azop)=0.9 v(azon)=0.9 v(hiop)=1.075 v(hion)=0.725 v(loop)=0.725 v(loon)=1.075 v(yop)=0.9 v(yon)=0.9 v(cmop)=0.9 v(cmon)=0.9 v(cyop)=0.9 v(cyon)=0.9 v(azxp)=0.9 v(azxn)=0.9 v(hixp)=0.725 v(hixn)=1.075 v(loxp)=1.075 v(loxn)=0.725 v(yxp)=0.9 v(yxn)=0.9 v(cmxp)=0.9 v(cmxn)=0.9 v(cyxp)=0.9 v(cyxn)=0.9
 
 .control

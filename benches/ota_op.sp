@@ -10,6 +10,12 @@ Vcmref cmref 0 0.9
 Iibn 0 ibn {ib}
 Iibp ibp 0 {ib}
 
+* The bias block's mirrors cannot take ibp below vss or ibn above vdd, and
+* without these clamps the op found a state with ibp far below vss.
+Dibp 0 ibp dclamp
+Dibn ibn vdd dclamp
+.model dclamp d(is=1e-18)
+
 xota vdd 0 inp inn outp outn cmc cmref ibn ibp sawcol_ota
 
 * AZ shorts through the mid-level switch resistance
@@ -27,7 +33,8 @@ Csnp outp 0 0.2p
 Csnn outn 0 0.2p
 
 * start from the working state, not the one with the input pair off
-.nodeset v(outp)=0.9 v(outn)=0.9 v(inp)=0.9 v(inn)=0.9 v(xota.ap)=1.3 v(xota.an)=1.3 v(xota.bp)=0.65 v(xota.bn)=0.65 v(xota.tail)=0.5 v(xota.fp)=1.4 v(xota.fn)=1.4
+.nodeset v(outp)=0.9 v(outn)=0.9 v(inp)=0.9 v(inn)=0.9 v(xota.tail)=0.45 v(xota.fp)=1.45 v(xota.fn)=1.45
+.nodeset v(xota.ap)=1.05 v(xota.an)=1.05 v(xota.bp)=0.52 v(xota.bn)=0.52 v(xota.snp)=0.3 v(xota.snn)=0.3
 
 * CMFB stand-in, cmc - cmref = vout_cm - 0.9
 Ecm cmc 0 poly(3) cmref 0 outp 0 outn 0 -0.9 1 0.5 0.5

@@ -6,12 +6,18 @@ OTA noise transfer from a current injected at MNS1 and at M1
 .param vcm=0.9
 
 Vdd vdd 0 {vdd}
+
+* The bias block's mirrors cannot take ibp below vss or ibn above vdd, and
+* without the clamps in each bench the op found a state with ibp far below vss.
+.model dclamp d(is=1e-18)
 Vcm vcm 0 {vcm}
 
 * AZ state, outputs shorted to the inputs through the AZ switches
 .subckt az_bench vdd vcm out_p out_n ib=1u
 Iibn 0 ibn {ib}
 Iibp ibp 0 {ib}
+Dibp 0 ibp dclamp
+Dibn ibn vdd dclamp
 xota vdd 0 inp inn out_p out_n cmc vcm ibn ibp sawcol_ota
 Razp out_p inn 8k
 Razn out_n inp 8k
@@ -26,6 +32,8 @@ Ecm cmc 0 poly(3) vcm 0 out_p 0 out_n 0 -0.9 1 0.5 0.5
 .subckt y_bench vdd vcm out_p out_n ib=1u
 Iibn 0 ibn {ib}
 Iibp ibp 0 {ib}
+Dibp 0 ibp dclamp
+Dibn ibn vdd dclamp
 xota vdd 0 inp inn out_p out_n cmc vcm ibn ibp sawcol_ota
 Rswp out_p fbp 8k
 Rswn out_n fbn 8k

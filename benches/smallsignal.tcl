@@ -174,6 +174,35 @@ proc smallsignal::flat_inner_nets {text} {
     return [lsort $nets]
 }
 
+# Inner nets of the OTA in a schematic core, as paths below xcore. The held
+# decks start them at their transient values too, because at ss, -10 C in
+# slow mode the held AZ state otherwise fell into the OTA's latched state
+# with both outputs at vdd.
+proc smallsignal::ota_inner_nets {text} {
+    set nets {}
+    set inside 0
+    foreach line [split [string map [list "\n+" " "] $text] \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+sawcol_ota\s+(.*)$} $line -> ports]} {
+            set inside 1
+            set ports [regexp -all -inline {\S+} $ports]
+            continue
+        }
+        if {!$inside} continue
+        if {[regexp -nocase {^\s*\.ends} $line]} break
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0 || [string match {[*$]*} [lindex $words 0]]} continue
+        foreach net [element_nets $words] {
+            if {$net ni $ports && $net ne "0" && "xota.$net" ni $nets} {
+                lappend nets xota.$net
+            }
+        }
+    }
+    if {[llength $nets] == 0} {
+        error "the netlist holds no sawcol_ota"
+    }
+    return [lsort $nets]
+}
+
 # Pass-one lines that save the flat core's inner nets and write their
 # values at both states, as starting guesses for the held operating points
 proc smallsignal::guess_lines {nets} {
@@ -753,12 +782,14 @@ proc smallsignal::main {mode} {
     set core [core_kind [measure::read_file $netlist]]
     progress "core in the netlist: $core"
 
-    # Pass one: the column's transient. On the flat core it also records
-    # every inner net, because the held extraction at ss, -10 C in slow mode
-    # found no operating point from the checked nodes alone.
-    set inner_nets {}
+    # Pass one: the column's transient. It also records every inner net of
+    # the flat core, or of the OTA in a schematic core, because the held
+    # states at ss, -10 C in slow mode found no operating point from the
+    # checked nodes alone.
     if {$core eq "flat"} {
         set inner_nets [flat_inner_nets [measure::read_file $netlist]]
+    } else {
+        set inner_nets [ota_inner_nets [measure::read_file $netlist]]
     }
     lassign [guess_lines $inner_nets] saves writes
     set text [deck [file join $root benches smallsignal_tran.sp] $root $header $netlist [list @guess_saves@ $saves @guess_writes@ $writes] $core]
@@ -796,10 +827,7 @@ proc smallsignal::main {mode} {
     }
     measure::write_file [file join $folder column_probed.spice] [probed_column [measure::read_file [file join $root spice sawcol.spice]]]
     foreach state $states {
-        set inner {}
-        if {$core eq "flat"} {
-            set inner [read_guesses [file join $folder guess_$state.dat] $inner_nets]
-        }
+        set inner [read_guesses [file join $folder guess_$state.dat] $inner_nets]
         set holds [expand [hold_text [dict get $held $state] $state $inner] $root]
         if {$core eq "flat"} {
             set holds [flat_paths $holds]

@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 780 -800 0 0 {name=l18 lab=ibp}
 C {devices/lab_pin.sym} 820 -770 0 0 {name=l19 lab=vfn}
 C {devices/lab_pin.sym} 820 -800 0 0 {name=l20 lab=vdd}
 
-T {diode in strong inversion, puts fp about 0.35 V below vdd. W 0.6 splits the room above ap between MPS and MPC, which are tightest at ss, -10 C fast and ff, 85 C} 1040 -760 0 0 0.2 0.2 {}
+T {diode in strong inversion, puts fp about 0.35 V below vdd. W 0.68 splits the room between MPS and MPC in fast mode and MBPC at ff, 85 C in slow mode} 1040 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -800 0 0 {name=MCP L=4 W=0.68 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -830 0 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 980 -800 0 0 {name=l22 lab=vcp}
@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 580 -600 0 0 {name=l46 lab=vfp}
 C {devices/lab_pin.sym} 620 -570 0 0 {name=l47 lab=vfp}
 C {devices/lab_pin.sym} 620 -600 0 0 {name=l48 lab=vdd}
 
-T {floating source, 0.75 uA each half at tt fast, the halves within 30% of each other. MFP as MAP2, MFN in 1 um fingers as MAN2} 240 -360 0 0 0.2 0.2 {}
+T {floating source, 0.5 uA each half at tt fast, the halves within 30% of each other at tt. MFP the size of MAP2, MFN of MAN2} 240 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=MFP1 L=0.5 W=12 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -430 0 0 {name=l49 lab=ap}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l50 lab=vfp}
@@ -169,7 +169,7 @@ C {devices/lab_pin.sym} 980 -1000 0 0 {name=l90 lab=vbc}
 C {devices/lab_pin.sym} 1020 -970 0 0 {name=l91 lab=vbc}
 C {devices/lab_pin.sym} 1020 -1000 0 0 {name=l92 lab=vdd}
 
-T {cmc share of the folding source, 1.5 uA at balance, three times MPD. Four times left 56 deg of common-mode margin at ff} 240 -960 0 0 0.2 0.2 {}
+T {cmc share of the folding source, 1 uA at balance, twice MPD. A smaller share puts less current, and so less noise, through MNS} 240 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -1000 0 0 {name=MPS3 L=3 W=1.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -1030 0 0 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} 180 -1000 0 0 {name=l94 lab=vbc}
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l106 lab=ibn}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l108 lab=vss}
 
-T {folding sink 1.5 uA, three MBN fingers. 1 um fingers keep 50 mV of saturation margin at every corner, and L 12 keeps its gm below that of the input pair} 240 40 0 0 0.2 0.2 {}
+T {folding sink 1 uA, two MBN fingers. 1 um fingers keep 60 mV of saturation margin at every corner, and L 12 keeps its gm below that of the input pair} 240 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MNS1 L=12 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l109 lab=snp}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l110 lab=ibn}
@@ -236,7 +236,7 @@ C {devices/lab_pin.sym} 980 0 0 0 {name=l126 lab=xn}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l128 lab=vss}
 
-T {NMOS cascode bias diode. W 0.42 at L 20 has no DC solution in the ss models. W 0.55 splits the room under bp between MNC and MNS at ff, 85 C and 1.62 V} 1240 40 0 0 0.2 0.2 {}
+T {NMOS cascode bias diode. W 0.42 at L 20 has no DC solution in the ss models. W 0.7 splits the room under bp between MNC and MNS at ss, 85 C and ff, 85 C} 1240 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MCN L=20 W=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l129 lab=vcn}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l130 lab=vcn}
@@ -250,30 +250,30 @@ C {devices/lab_pin.sym} 1380 0 0 0 {name=l134 lab=ibn}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l136 lab=vss}
 
-T {Miller capacitors from both class-AB gates, so the noise of every device after the input pair integrates on them as the pair's own does. 2.3 pF each, 4.6 pF per side} 240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=CMA1 model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
+T {Miller capacitors from both class-AB gates, so the noise of every device after the input pair integrates on them as the pair's own does. Most of it sits on bp, because MON has most of the output gm, and a split of 0.65 and 2.9 pF gave 70 deg in slow mode at ss, -10 C where an even split gave 54. The total is as large as the 100 kHz row rate lets it settle at ss, 85 C} 240 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=CMA1 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 170 0 0 {name=l141 lab=ap}
 C {devices/lab_pin.sym} 200 230 0 0 {name=l142 lab=zp}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=CMA2 model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=CMA2 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 170 0 0 {name=l143 lab=an}
 C {devices/lab_pin.sym} 400 230 0 0 {name=l144 lab=zn}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=CMB1 model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=CMB1 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 170 0 0 {name=l324 lab=bp}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l325 lab=zp}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=CMB2 model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=CMB2 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 170 0 0 {name=l326 lab=bn}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l327 lab=zn}
 
-T {nulling resistor, about 100 kOhm, above 1/gm of the output pair in both modes, so the Miller zero lies in the left half-plane and lifts the slow-mode margin at ss, -10 C} 1040 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1000 200 0 0 {name=RZ1 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {nulling resistor, about 36 kOhm. A larger one raises the fast-mode margin but leaves a slow settling tail, which the 100 kHz row rate does not allow at ss, 85 C} 1040 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1000 200 0 0 {name=RZ1 L=25 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 170 0 0 {name=l328 lab=zp}
 C {devices/lab_pin.sym} 1000 230 0 0 {name=l329 lab=outp}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l330 lab=vss}
 
-C {sky130_fd_pr/res_high_po_0p69.sym} 1200 200 0 0 {name=RZ2 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1200 200 0 0 {name=RZ2 L=25 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 170 0 0 {name=l331 lab=zn}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=l332 lab=outn}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l333 lab=vss}
