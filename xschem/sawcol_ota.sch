@@ -162,21 +162,21 @@ C {devices/lab_pin.sym} 580 -200 0 0 {name=l86 lab=vfn}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l87 lab=xn}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l88 lab=vss}
 
-T {common-mode mirror diode, density of MBP} 1040 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -1000 0 0 {name=MPD L=3 W=0.75 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {common-mode mirror diode. W 1.5 L 6 keeps its offset against MPDY small, because in slow mode that offset was most of the output common mode spread (10 mV at L 3, 7 mV now, one sigma)} 1040 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -1000 0 0 {name=MPD L=6 W=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -1030 0 0 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 980 -1000 0 0 {name=l90 lab=vbc}
 C {devices/lab_pin.sym} 1020 -970 0 0 {name=l91 lab=vbc}
 C {devices/lab_pin.sym} 1020 -1000 0 0 {name=l92 lab=vdd}
 
 T {cmc share of the folding source, 1 uA at balance, twice MPD. A smaller share puts less current, and so less noise, through MNS} 240 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -1000 0 0 {name=MPS3 L=3 W=1.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -1000 0 0 {name=MPS3 L=6 W=3 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -1030 0 0 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} 180 -1000 0 0 {name=l94 lab=vbc}
 C {devices/lab_pin.sym} 220 -970 0 0 {name=l95 lab=fp}
 C {devices/lab_pin.sym} 220 -1000 0 0 {name=l96 lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -1000 0 0 {name=MPS4 L=3 W=1.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -1000 0 0 {name=MPS4 L=6 W=3 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -1030 0 0 {name=l153 lab=vdd}
 C {devices/lab_pin.sym} 380 -1000 0 0 {name=l154 lab=vbc}
 C {devices/lab_pin.sym} 420 -970 0 0 {name=l155 lab=fn}
@@ -323,7 +323,7 @@ C {devices/lab_pin.sym} 1580 0 0 0 {name=l321 lab=ibn}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l322 lab=vss}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l323 lab=vss}
 T {load of MCY at the density of MPD, so both devices of the common-mode pair see the same drain voltage} 1840 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -400 0 0 {name=MPDY L=3 W=0.75 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -400 0 0 {name=MPDY L=6 W=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -430 0 0 {name=l334 lab=vdd}
 C {devices/lab_pin.sym} 1780 -400 0 0 {name=l335 lab=vby}
 C {devices/lab_pin.sym} 1820 -370 0 0 {name=l336 lab=vby}
