@@ -224,8 +224,8 @@ proc smallsignal::guess_lines {nets} {
 # The extracted core as sawcol_core_probe, with the loop probes between the
 # OTA's outputs and the core's. An element joined to an output belongs to
 # the OTA when every other net it has is an inner net of the OTA (xota_*) or
-# a supply, as are the output devices, Cc and their fringe. Everything else
-# on an output stays on the core's side.
+# a supply, as are the output devices, the nulling resistors and their
+# fringe. Everything else on an output stays on the core's side.
 proc smallsignal::probed_flat_core {text} {
     set lines {}
     set inside 0

@@ -8,7 +8,8 @@ namespace eval datasheet {
         column extracted settle extracted inl extracted offset extracted
         idd extracted startup extracted modes extracted overexposure extracted
         noise extracted loop extracted
-        ota_op schematic ota_ac schematic switch schematic
+        ota_op schematic ota_ac schematic class_ab schematic ota_transfer schematic
+        switch schematic
         model model
         seq_bench rtl seq_reset rtl
         seq_flow flow

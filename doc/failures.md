@@ -78,6 +78,22 @@ The sequencer now runs the gap after R, TG and the gap before S at one clock a t
 
 **Common-mode margin 56 deg at ff, 85 C.** The common-mode pair with a cmc share of four times MPD gave the common-mode loop five times its former transconductance, and its crossover reached 1.9 MHz. Fix: a share of three (67 deg at ff, 85 C).
 
+**Quiescent current set by replicas of a few square microns.** With the class-AB replicas and their mirrors one finger of W 1 and L 2 each, 30 samples at tt gave the output devices' quiescent current a sigma of 23% in slow mode and 12% in fast mode. A fit of the samples to each device's threshold put most of it on the replica current's path (MAN1, its copy MAS and the ibp copy MANS), not on the output devices. Fix: the replicas are single fingers of the output devices (MAP1 W 1 L 4 of MOP, MAN1 W 2 L 4 of MON), MAS and MCPS are copies of MAN1, and the ibp unit is W 1.5 L 6 for MBP, MPS, MANS and MCNS. The sigma is now 12% in slow mode and 6% in fast mode at tt, still above the 3% aimed for.
+
+**A sink on ibn had no room under vfp.** MAS as a copy of the ibn diode (nfet_01v8, L 12) matched better than a copy of MAN1, but it needs 0.3 V and had -32 mV of margin at ss, -10 C in fast mode. Fix: MAS stays an lvt copy of MAN1.
+
+**A longer copy did not track in slow mode.** MANS at L 12 against the L 3 unit of MBP carried 491 nA against 506 nA for MAS in fast mode, but 36 against 53 nA in slow mode, where the threshold difference between the two lengths acts exponentially. Fix: every copy keeps the finger of the device it copies.
+
+**PMOS cascodes in triode at ff, 85 C.** Once the output PMOS was W 12, L 2 its source-gate voltage fell to 0.40 V at ff, 85 C, and MPC1, MPC2 had -119 mV of margin in fast mode. Fix: MOP at L 4 and a W/L of 1.5 per finger, which raises its source-gate voltage by about 0.15 V.
+
+**No room under vfp at ss, -10 C.** With MOP at L 4, vfp sat at 0.07 V at ss, -10 C in fast mode and MAS was in triode. Fix: MFP and its replica MAP2 are wide and short (W 12 in six fingers, L 0.5), which lowers their source-gate voltage. MAS now has 69 mV or more.
+
+**Slow-mode margin with the Miller capacitance split evenly.** With 1.8 pF from each class-AB gate to the output through the nulling resistor, the slow-mode margin at ss, -10 C was 54 deg. A larger resistor raised it but left a slow settling tail in fast mode (next entry). Fix: most of the capacitance sits on bp, whose device MON has most of the output transconductance (0.65 pF from ap and 2.9 pF from bp), which gave 70 deg in slow mode and 62 deg in fast mode at ss, -10 C on the loop bench.
+
+**Settling at a 100 kHz row rate.** The settle_100k row (0.5 mV) held on main, but 6.9 pF of Miller capacitance per side read 4.2 mV at tt, and 4.1 pF with a 100 kOhm nulling resistor read 1.4 mV at ss, 85 C. The input pair slews the capacitance with half its tail current, and a resistor far above 1/gm of the output devices puts a zero well below the crossover, which leaves a slow tail (0.23 to 1.37 mV at ss, 85 C as the resistor went from L 55 to L 100). Fix: 3.55 pF per side and a nulling resistor of L 25, 0.36 mV at ss, 85 C. This caps the Miller capacitance, and with it the OTA's noise terms, at today's tail current.
+
+**Output common mode spread in slow mode.** The common-mode pair's loads MPD and MPDY (W 0.75, L 3) run in weak inversion in slow mode, where their offset reaches the output in full, and the output common mode had a sigma of 10.3 mV over 30 samples at tt with the ideal CMFB stand-in (5.1 mV in fast mode). A larger pair (MCX, MCY W 8 L 2) did not move it. Fix: MPD, MPDY at W 1.5 L 6 and MPS3, MPS4 as two such fingers. The sigma is 7.0 mV in slow mode and 4.0 mV in fast mode, with 2 mV of standing error.
+
 ## Simulation
 
 **Common mode rang at 6.5 MHz in slow mode.** Through every slow-mode Y the outputs swung 30 to 60 mV peak to peak at 6.5 to 8 MHz, the INL bench read 64 mV, and the small-signal benches found no DC state to hold. A held operating point kicked by 2 fC grew into the same ring with 5 ns steps, so it was the circuit, through the OTA's shared bias nodes vcp and vfn, which carry only 0.1 uA in slow mode. The return ratio at the OTA outputs did not show it, because that loop does not pass through the probes. Fix: 1 pF MIM decoupling on vcp (to vdd) and on vfn (to vss). Gear integration had hidden the ring at first, so every run keeps the trapezoidal rule.
@@ -87,6 +103,10 @@ The sequencer now runs the gap after R, TG and the gap before S at one clock a t
 **Comparison in `let` wrote a file.** In ngspice, `let x = a > b` redirects output to a file named after b, so a check in the mode bench always read false. Fix: the `gt` operator.
 
 **Held Y state with no operating point.** After the output stage changed, the noise bench's held Y state at tt in fast mode failed every operating-point method and stopped. Fix: the held decks start every checked node from its transient value with `.nodeset`.
+
+**False operating points of the OTA benches.** At ss, -10 C in fast mode, 11 of 30 samples of ota_op found a state with ibp near -2e7 V and both outputs at vdd. The benches' bias sources are ideal, so nothing stops ibp from falling once MBPC is off, which the bias block's mirrors would. Fix: a diode from vss to ibp and from ibn to vdd in every OTA bench, which leaves the working point untouched. The OTA benches' starting guesses now follow the class-AB gates of the Miller version (ap between 1.05 and 1.25 V, bp near 0.5 V).
+
+**Held AZ state latched at vdd.** On the schematic core at ss, -10 C in slow mode the held AZ state of the loop bench found no operating point, and ngspice's transient operating point ended with both outputs at vdd and the class-AB gates near 0.2 V, 713 mV from the transient. The start-up bench at the same corner reached the working state from both of its starts. Fix: pass one records every inner net of the OTA as it does for the extracted core, and the held decks start there. The class-AB gates ap, an, bp and bn are also among the nodes that the held decks compare with the transient.
 
 ## Sequencer and co-simulation
 
@@ -140,6 +160,21 @@ The noise row (at most 300 uV at 85 C, both modes, every corner) is not met. The
 **On the extracted core (commit 4550f2d).** The noise bench now simulates the drawn core's extraction. It reads 606 uV fast and 699 uV slow at tt, 580 and 673 uV at ss and 1.62 V, and 620 and 700 uV at ff and 1.98 V, against 615 to 758 uV for the schematic of the same commit. The extracted output load lowers the slow Y-state terms, and the leaders are the same MNS, MPC and MREF devices, so the row stays pending for the reasons below.
 
 The best figure on the schematic is 610 to 754 uV, so noise work stops here. What is left comes from MNS and MPC above the loop's crossover, where their noise current enters the class-AB gates outside the path that Cc compensates, and from MREF through the sink in fast mode. A filter on the sink's gate below the row rate would leave the sink settling between R and S of the first fast row after a speed change, which the modes row does not allow.
+
+**Attempt 4: Miller compensation from the class-AB gates (branch wt12-ota).** Cc from the folding node gave way to capacitors from ap and bp through a nulling resistor to each output, so that the current of MNS integrates as the input pair's does (its noise bandwidth fell from 32 to 2 MHz in fast mode in the AZ state, see the noise guide). Each step below was run on the schematic with `--schematic`, at ff_85C_1v98 unless marked tt (tt_27C_1v80), at 85 C, slow and fast, with the Y-output and held-input terms in uV.
+
+| Step | y_output | az_held | Largest devices of y_output (uV) |
+|---|---|---|---|
+| 1.8 pF from ap and from bp, nulling resistor L 40 (commit 58327c4 with its first resizing) | 186, 168 | 172, 159 | ota.mns 60, ota.m 60, ota.rz 47, ota.mon 44 |
+| 2.3 pF from each gate, resistor L 70, larger replicas | 174, 168 | 168, 160 | ota.mns 75 slow, ota.rz 52 fast |
+| 3.5 pF from each gate, resistor L 50 | 151, 146 | 155, 150 | ota.mns 62, ota.m 48, ota.mon 50 fast |
+| the same, cmc share and MNS at 1 uA, resistor L 40 | 140, 138 | 150, 148 | ota.mns 53, ota.m 47, ota.mon 50 fast |
+| tt, the same | 134, 134 | 172, 167 | ota.mns 50, ota.m 45, ota.mon 48 fast |
+| 2.05 pF from each gate, resistor L 70 | 168, 167 | 165, 160 | ota.mns 67, ota.m 60, ota.rz 53 fast |
+| kept: 0.65 pF from ap and 2.9 pF from bp, resistor L 25 (commit 418e335) | 169, 157 | 162, 156 | ota.m 67, ota.mns 64, ota.mon 43 to 51 |
+| tt, kept | 162, 151 | 181, 174 | ota.m 64, ota.mns 61, ota.mon 40 to 49 |
+
+The third to fifth rows reached the Y-output budget of 130 uV most closely, but their capacitance left the 100 kHz row rate 4.2 mV from its final value at tt, and the sixth left it 1.4 mV at ss, 85 C, against 0.5 mV (see the OTA's entries above). The kept circuit is the largest capacitance that settles there. The cascodes MPC have left the ranking, and the resistor's noise fell with its length. What remains in the Y-output term is the input pair and MNS integrating on the Miller capacitance, and the output devices, whose noise reaches the outputs over their own bandwidth. Both fall only with more capacitance, which needs more tail current to slew, and the slow mode's 3 uA has about 0.15 uA of room at tt. The held-input term is led by the network's AZ and feedback switches (42 to 58 uV each). Totals on the kept circuit: 420 and 476 uV at ff, 85 C, 418 and 466 uV at tt, 85 C, with the column term (340 to 421 uV, led by bias.mref in fast mode) the largest.
 
 ## Core layout
 

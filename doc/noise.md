@@ -93,9 +93,42 @@ The extraction adds 290 to 306 fF to each output and 80 fF of fringe to each Cc.
 
 In the extracted run, `core.x65` and `core.x100` are MPC1 and MPC2, `core.x40`, `x166` and `x180` are the three fingers of MNS1, `core.x18`, `x74` and `x90` those of MNS2, `core.x61` is MPD and `core.x139` is the NMOS of the S switch. They were matched by their nets and sizes in the extracted netlist.
 
+## Noise transfer of the OTA
+
+The OTA's noise terms depend on how the noise current of each device reaches the outputs. The bench `ota_transfer` injects a current at one side of the OTA, across MNS1 (from snp to vss) and across M1 (from fp to tail), and prints the differential output per ampere at 1 kHz, how far the transfer peaks above that, and its noise bandwidth, the integral of |H|² over frequency divided by the 1 kHz value squared. It runs the OTA alone in the AZ connection (feedback factor near 1) and in the Y state (feedback factor β near 0.45, through 2 pF), with the ideal common-mode stand-in of `ota_ac`.
+
+    signoff sim signoff/sawcol.toml ota_transfer --corner tt_27C_1v80 --schematic --at fast=0,1
+
+For a current that integrates on the compensation capacitance C, the 1 kHz transfer is 1/(β gm1) and the noise bandwidth is β gm1 / (4 C). The input pair runs in weak inversion at 1 uA a side (0.1 uA in slow mode), so gm1 is about 29.7 uS fast and 2.97 uS slow at 27 C. Main's OTA (commit 2ca4d88) compensates through the folding node with 1.8 pF from fp to each output, so its input pair integrates on that capacitance, but the current of MNS must pass MPC and reaches the outputs through a flat 1/gm_pc (47 kOhm fast, 420 kOhm slow) up to the inner loop's crossover (13 to 20 MHz fast, about 3 MHz slow). This branch's OTA takes its Miller capacitance from both class-AB gates (0.65 pF from ap and 2.9 pF from bp to each output through a nulling resistor), and the current of MNS enters bp, where it integrates as the input pair's does.
+
+Runs at tt_27C_1v80, main's OTA against this branch's (commit 418e335):
+
+| OTA | Mode | State | Source | 1 kHz (kOhm) | Hand (kOhm) | Peak (dB) | Noise bandwidth (MHz) | Hand (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| main | fast | AZ | M1 | 36.3 | 33.7 | 1.85 | 6.92 | 4.1 |
+| main | fast | AZ | MNS1 | 37.5 | 33.7 | 4.90 | 31.9 | 35 to 54 |
+| main | fast | Y | M1 | 77.8 | 74.8 | 0.00 | 2.17 | 1.86 |
+| main | fast | Y | MNS1 | 80.6 | 74.8 | 0.00 | 8.26 | 7.4 to 11 |
+| main | slow | AZ | M1 | 334 | 337 | 0.00 | 0.531 | 0.41 |
+| main | slow | AZ | MNS1 | 340 | 337 | 0.85 | 3.52 | 7.4 |
+| main | slow | Y | M1 | 713 | 748 | 0.00 | 0.225 | 0.19 |
+| main | slow | Y | MNS1 | 727 | 748 | 0.00 | 1.42 | 1.6 |
+| branch | fast | AZ | M1 | 36.4 | 33.7 | 1.21 | 2.25 | 2.09 |
+| branch | fast | AZ | MNS1 | 37.6 | 33.7 | 0.90 | 2.03 | 2.09 |
+| branch | fast | Y | M1 | 78.0 | 74.8 | 0.00 | 0.929 | 0.94 |
+| branch | fast | Y | MNS1 | 80.9 | 74.8 | 0.00 | 0.861 | 0.94 |
+| branch | slow | AZ | M1 | 330 | 337 | 0.00 | 0.244 | 0.209 |
+| branch | slow | AZ | MNS1 | 338 | 337 | 0.00 | 0.205 | 0.209 |
+| branch | slow | Y | M1 | 706 | 748 | 0.00 | 0.108 | 0.094 |
+| branch | slow | Y | MNS1 | 724 | 748 | 0.00 | 0.096 | 0.094 |
+
+The hand figures for main's MNS add the shelf, (π/2) f_inner times the square of its level over the 1 kHz value, to the integrator's bandwidth. In main's OTA the noise bandwidth of MNS is four to fifteen times that of the input pair, with a 4.9 dB peak in fast mode in the AZ state. In this branch it is at most that of the input pair in every state and mode, and the peaking stays under 1.4 dB at all four corners (runs at ss_m10C_1v62, ss_85C_1v62 and ff_85C_1v98 with the same command). The Y-state noise bandwidth of 0.9 MHz in fast mode is still three times the 0.3 MHz that settling alone would need.
+
+The Miller capacitance cannot grow further at today's currents. The input pair slews it with half the tail current, and 4.7 pF per side left the 100 kHz row rate 2.9 mV from its final value at ss, 85 C (the settle_100k row allows 0.5 mV). The noise bench's terms on this branch and the attempts that led to it are in the failures record.
+
 ## What limits the estimate
 
-The Y-state and held terms come from the folding sinks MNS1 and MNS2 and the PMOS cascodes MPC1 and MPC2, well above the loop's crossover. In fast mode the output spectrum has a shelf of about 50 nV/√Hz from 3 MHz to about 50 MHz, and 83% of the term's power lies above 1 MHz. In slow mode it has a peak between 1 and 10 MHz, which gives 71% of the term's power. The input pair gives less than either. The noise current of these devices enters the class-AB gates ap and bp directly, outside the path that Cc compensates, so doubling Cc lowered the input pair's share and left theirs unchanged. Their shares fell in slow mode when the output devices were made longer at the same W/L, and rose when their own current was cut, which points at the output stage's response at high frequency rather than at the sinks' own current. Filters on the bias lines do not touch these terms.
+In main's OTA the Y-state and held terms come from the folding sinks MNS1 and MNS2 and the PMOS cascodes MPC1 and MPC2, well above the loop's crossover, because their noise current enters the class-AB gates outside the path that Cc compensates (see the noise transfer above). With the Miller compensation of this branch the cascodes have left the ranking, and the Y-state term is led by the input pair and MNS, which integrate on the Miller capacitance, and by the output devices and the nulling resistor, whose noise reaches the outputs directly. The held term is led by the switch-capacitor network's AZ and feedback switches (45 to 60 uV each), which the OTA does not set.
 
 The column term in fast mode is now led by the reference diode MREF, whose noise reaches the column line through the sink (a mirror ratio of four), and by the pixel's source follower. A filter on the sink's gate well below the row rate would remove MREF's share, but the sink's current would then still be settling at R and S of the first fast row after a speed change, which the modes row (at most 2 mV) does not allow. The sink itself runs in weak inversion to stay saturated down to 0.09 V, so its own noise is set by its current.
 
