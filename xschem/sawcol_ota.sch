@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 1180 -800 0 0 {name=l26 lab=ibp}
 C {devices/lab_pin.sym} 1220 -770 0 0 {name=l27 lab=vcn}
 C {devices/lab_pin.sym} 1220 -800 0 0 {name=l28 lab=vdd}
 
-T {class-AB output, six fingers of MAP1, 3.1 uA fast and 0.46 uA slow at tt. L 4 raises its Vsg, so ap leaves MPS and MPC saturated at ff, 85 C} 1440 -760 0 0 0.2 0.2 {}
+T {class-AB output, six fingers of MAP1, 3.25 uA fast and 0.46 uA slow at tt. L 4 raises its Vsg, so ap leaves MPS and MPC saturated at ff, 85 C} 1440 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -800 0 0 {name=MOP1 L=4 W=6 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -830 0 0 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 1380 -800 0 0 {name=l30 lab=ap}
@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 580 -600 0 0 {name=l46 lab=vfp}
 C {devices/lab_pin.sym} 620 -570 0 0 {name=l47 lab=vfp}
 C {devices/lab_pin.sym} 620 -600 0 0 {name=l48 lab=vdd}
 
-T {floating source, 0.5 uA each half at tt fast, the halves within 30% of each other at tt. MFP the size of MAP2, MFN of MAN2} 240 -360 0 0 0.2 0.2 {}
+T {floating source, 0.5 uA each half at tt fast. The halves differ by 2% in fast mode and 40% in slow mode at tt. MFP the size of MAP2, MFN of MAN2} 240 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=MFP1 L=0.5 W=12 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -430 0 0 {name=l49 lab=ap}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l50 lab=vfp}
@@ -135,7 +135,7 @@ C {devices/lab_pin.sym} 1180 -400 0 0 {name=l70 lab=inn}
 C {devices/lab_pin.sym} 1220 -370 0 0 {name=l71 lab=tail}
 C {devices/lab_pin.sym} 1220 -400 0 0 {name=l72 lab=vss}
 
-T {common-mode pair, weak inversion, balances at cmc = cmref whatever the speed. Its offset is most of the output common mode spread, hence W 8 and L 2} 1440 -360 0 0 0.2 0.2 {}
+T {common-mode pair, weak inversion, balances at cmc = cmref whatever the speed. W 8 L 2 keeps its share of the output common mode spread below that of MPD and MPDY} 1440 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -400 0 0 {name=MCX L=2 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -430 0 0 {name=l73 lab=vbc}
 C {devices/lab_pin.sym} 1380 -400 0 0 {name=l74 lab=cmc}
@@ -267,7 +267,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=CMB2 model=cap_mim_m3_1 W=38
 C {devices/lab_pin.sym} 800 170 0 0 {name=l326 lab=bn}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l327 lab=zn}
 
-T {nulling resistor, about 36 kOhm. A larger one raises the fast-mode margin but leaves a slow settling tail, which the 100 kHz row rate does not allow at ss, 85 C} 1040 240 0 0 0.2 0.2 {}
+T {nulling resistor, about 12 kOhm at 325 Ohm a square. A larger one raises the fast-mode margin but leaves a slow settling tail, which the 100 kHz row rate does not allow at ss, 85 C} 1040 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1000 200 0 0 {name=RZ1 L=25 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 170 0 0 {name=l328 lab=zp}
 C {devices/lab_pin.sym} 1000 230 0 0 {name=l329 lab=outp}
