@@ -484,6 +484,15 @@ test flat-probe-ota {output devices, Cc and their fringe move to the OTA side} -
     lmap name {X14 X23 X53 X37 X85 X156 Cw287 Cw244} {regexp {out[pn]_ota} [dict get $lines $name]}
 } -result {1 1 1 1 1 1 1 1}
 
+test flat-probe-miller {nulling resistors and their fringe move to the OTA side, the Miller capacitors stay inside} -body {
+    set text ".subckt sawcol_core vdd vss outp outn\nX23 vdd xota_ap outp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4\nX90 outp xota_zp vss sky130_fd_pr__res_high_po_0p69 l=25\nR91 outn xota_zn 12k\nX92 xota_bp xota_zp sky130_fd_pr__cap_mim_m3_1 l=38 w=38\nCw300 outp xota_zp 2e-15\nX47 inn az outp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15\n.ends sawcol_core\n"
+    set lines {}
+    foreach line [split [smallsignal::probed_flat_core $text] \n] {
+        dict set lines [lindex $line 0] $line
+    }
+    list [dict get $lines X90] [dict get $lines R91] [dict get $lines X92] [dict get $lines Cw300] [dict get $lines X47]
+} -result {{X90 outp_ota xota_zp vss sky130_fd_pr__res_high_po_0p69 l=25} {R91 outn_ota xota_zn 12k} {X92 xota_bp xota_zp sky130_fd_pr__cap_mim_m3_1 l=38 w=38} {Cw300 outp_ota xota_zp 2e-15} {X47 inn az outp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15}}
+
 test flat-probe-core {switches, sense capacitors and loads stay on the core side} -body {
     set lines [probed_lines]
     lmap name {X9 X47 X13 X17 X25 Cw270 Cw231} {regexp {out[pn]_ota} [dict get $lines $name]}

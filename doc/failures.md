@@ -86,7 +86,7 @@ The sequencer now runs the gap after R, TG and the gap before S at one clock a t
 
 **PMOS cascodes in triode at ff, 85 C.** Once the output PMOS was W 12, L 2 its source-gate voltage fell to 0.40 V at ff, 85 C, and MPC1, MPC2 had -119 mV of margin in fast mode. Fix: MOP at L 4 and a W/L of 1.5 per finger, which raises its source-gate voltage by about 0.15 V.
 
-**No room under vfp at ss, -10 C.** With MOP at L 4, vfp sat at 0.07 V at ss, -10 C in fast mode and MAS was in triode. Fix: MFP and its replica MAP2 are wide and short (W 12 in six fingers, L 0.5), which lowers their source-gate voltage. MAS now has 69 mV or more.
+**No room under vfp at ss, -10 C.** With MOP at L 4, vfp sat at 0.07 V at ss, -10 C in fast mode and MAS was in triode. Fix: MFP and its replica MAP2 are wide and short (W 12 in six fingers, L 0.5), which lowers their source-gate voltage. MAS now has 76 mV there, and 56 mV in the worst of 30 samples.
 
 **Slow-mode margin with the Miller capacitance split evenly.** With 1.8 pF from each class-AB gate to the output through the nulling resistor, the slow-mode margin at ss, -10 C was 54 deg. A larger resistor raised it but left a slow settling tail in fast mode (next entry). Fix: most of the capacitance sits on bp, whose device MON has most of the output transconductance (0.65 pF from ap and 2.9 pF from bp), which gave 70 deg in slow mode and 62 deg in fast mode at ss, -10 C on the loop bench.
 
