@@ -16,21 +16,21 @@ C {devices/ipin.sym} -400 -520 0 0 {name=p8 lab=cmref}
 C {devices/iopin.sym} -400 -480 0 0 {name=p9 lab=ibn}
 C {devices/iopin.sym} -400 -440 0 0 {name=p10 lab=ibp}
 
-T {ibp diode, two 1.5 um fingers at L 6, the unit of MPS, MANS and MCNS. A unit this large keeps the spread of the replica current, and so of the quiescent current, near 6% in fast mode} 40 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -800 0 0 {name=MBP L=6 W=3 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {ibp diode, two 3 um fingers at L 12, the unit of MPS, MANS and MCNS. A unit this large keeps the spread of the replica current, and so of the quiescent current, near 5.5% in fast mode and 10% in slow mode, and its source-gate voltage gives MBPC 60 mV of margin at ff, 85 C in slow mode} 40 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -800 0 0 {name=MBP L=12 W=6 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -830 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -800 0 0 {name=l2 lab=ibp}
 C {devices/lab_pin.sym} 20 -770 0 0 {name=l3 lab=ibpx}
 C {devices/lab_pin.sym} 20 -800 0 0 {name=l4 lab=vdd}
 
 T {fixed share of the folding source, 1 uA, two MBP fingers} 240 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -800 0 0 {name=MPS1 L=6 W=3 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -800 0 0 {name=MPS1 L=12 W=6 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -830 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 180 -800 0 0 {name=l6 lab=ibp}
 C {devices/lab_pin.sym} 220 -770 0 0 {name=l7 lab=fp}
 C {devices/lab_pin.sym} 220 -800 0 0 {name=l8 lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -800 0 0 {name=MPS2 L=6 W=3 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -800 0 0 {name=MPS2 L=12 W=6 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -830 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 380 -800 0 0 {name=l10 lab=ibp}
 C {devices/lab_pin.sym} 420 -770 0 0 {name=l11 lab=fn}
@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 620 -770 0 0 {name=l15 lab=xp}
 C {devices/lab_pin.sym} 620 -800 0 0 {name=l16 lab=vdd}
 
 T {vfn stack source, one MBP finger, 0.5 uA fast} 840 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -800 0 0 {name=MANS L=6 W=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -800 0 0 {name=MANS L=12 W=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -830 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 780 -800 0 0 {name=l18 lab=ibp}
 C {devices/lab_pin.sym} 820 -770 0 0 {name=l19 lab=vfn}
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 1020 -770 0 0 {name=l23 lab=vcp}
 C {devices/lab_pin.sym} 1020 -800 0 0 {name=l24 lab=vdd}
 
 T {NMOS cascode bias source} 1240 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -800 0 0 {name=MCNS L=6 W=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -800 0 0 {name=MCNS L=12 W=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -830 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 1180 -800 0 0 {name=l26 lab=ibp}
 C {devices/lab_pin.sym} 1220 -770 0 0 {name=l27 lab=vcn}

@@ -78,7 +78,7 @@ The sequencer now runs the gap after R, TG and the gap before S at one clock a t
 
 **Common-mode margin 56 deg at ff, 85 C.** The common-mode pair with a cmc share of four times MPD gave the common-mode loop five times its former transconductance, and its crossover reached 1.9 MHz. Fix: a share of three (67 deg at ff, 85 C).
 
-**Quiescent current set by replicas of a few square microns.** With the class-AB replicas and their mirrors one finger of W 1 and L 2 each, 30 samples at tt gave the output devices' quiescent current a sigma of 23% in slow mode and 12% in fast mode. A fit of the samples to each device's threshold put most of it on the replica current's path (MAN1, its copy MAS and the ibp copy MANS), not on the output devices. Fix: the replicas are single fingers of the output devices (MAP1 W 1 L 4 of MOP, MAN1 W 2 L 4 of MON), MAS and MCPS are copies of MAN1, and the ibp unit is W 1.5 L 6 for MBP, MPS, MANS and MCNS. The sigma is now 12% in slow mode and 6% in fast mode at tt, still above the 3% aimed for.
+**Quiescent current set by replicas of a few square microns.** With the class-AB replicas and their mirrors one finger of W 1 and L 2 each, 30 samples at tt gave the output devices' quiescent current a sigma of 23% in slow mode and 12% in fast mode. A fit of the samples to each device's threshold put most of it on the replica current's path (MAN1, its copy MAS and the ibp copy MANS), not on the output devices. Fix: the replicas are single fingers of the output devices (MAP1 W 1 L 4 of MOP, MAN1 W 2 L 4 of MON), MAS and MCPS are copies of MAN1, and the ibp unit is W 3 L 12 for MBP, MPS, MANS and MCNS. The sigma is now 10% in slow mode and 5.5% in fast mode at tt, still above the 3% aimed for.
 
 **A sink on ibn had no room under vfp.** MAS as a copy of the ibn diode (nfet_01v8, L 12) matched better than a copy of MAN1, but it needs 0.3 V and had -32 mV of margin at ss, -10 C in fast mode. Fix: MAS stays an lvt copy of MAN1.
 
