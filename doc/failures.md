@@ -174,7 +174,7 @@ The best figure on the schematic is 610 to 754 uV, so noise work stops here. Wha
 | kept: 0.65 pF from ap and 2.9 pF from bp, resistor L 25 (commit 418e335) | 169, 157 | 162, 156 | ota.m 67, ota.mns 64, ota.mon 43 to 51 |
 | tt, kept | 162, 151 | 181, 174 | ota.m 64, ota.mns 61, ota.mon 40 to 49 |
 
-The third to fifth rows reached the Y-output budget of 130 uV most closely, but their capacitance left the 100 kHz row rate 4.2 mV from its final value at tt, and the sixth left it 1.4 mV at ss, 85 C, against 0.5 mV (see the OTA's entries above). The kept circuit is the largest capacitance that settles there. The cascodes MPC have left the ranking, and the resistor's noise fell with its length. What remains in the Y-output term is the input pair and MNS integrating on the Miller capacitance, and the output devices, whose noise reaches the outputs over their own bandwidth. Both fall only with more capacitance, which needs more tail current to slew, and the slow mode's 3 uA has about 0.15 uA of room at tt. The held-input term is led by the network's AZ and feedback switches (42 to 58 uV each). Totals on the kept circuit: 420 and 476 uV at ff, 85 C, 418 and 466 uV at tt, 85 C, with the column term (340 to 421 uV, led by bias.mref in fast mode) the largest.
+The third to fifth rows reached the Y-output budget of 130 uV most closely, but their capacitance left the 100 kHz row rate 4.2 mV from its final value at tt, and the sixth left it 1.4 mV at ss, 85 C, against 0.5 mV (see the OTA's entries above). The kept circuit is the largest capacitance that settles there. The cascodes MPC have left the ranking, and the resistor's noise fell with its length. What remains in the Y-output term is the input pair and MNS integrating on the Miller capacitance, and the output devices, whose noise reaches the outputs over their own bandwidth. Both fall only with more capacitance, which needs more tail current to slew, and the slow mode's 3 uA has about 0.15 uA of room at tt. The held-input term is led by the network's AZ and feedback switches (42 to 58 uV each). Totals on the kept circuit: 422 and 501 uV at ff, 85 C, 419 and 486 uV at tt, 85 C (slow, fast), with the column term (342 to 449 uV, led by bias.mref in fast mode) the largest. The ibp unit's lengthening to L 12 (commit 57cc38c) raised bias.mref's share of the fast column term from 258 to 294 uV at tt, against 420 and 476 uV at ff and 418 and 466 uV at tt with the L 6 unit. That share reaches the column through the sink, and a held sink gate is planned to remove it.
 
 ## Core layout
 
