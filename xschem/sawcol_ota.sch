@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 580 -200 0 0 {name=l86 lab=vfn}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l87 lab=xn}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l88 lab=vss}
 
-T {common-mode mirror diode. W 1.5 L 6 keeps its offset against MPDY small, because in slow mode that offset was most of the output common mode spread (10 mV at L 3, 7 mV now, one sigma)} 1040 -960 0 0 0.2 0.2 {}
+T {common-mode mirror diode. W 1.5 L 6 keeps its offset against MPDY small, because in slow mode that offset was most of the output common mode spread (10 mV at L 3, 6 mV now, one sigma)} 1040 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -1000 0 0 {name=MPD L=6 W=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -1030 0 0 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 980 -1000 0 0 {name=l90 lab=vbc}

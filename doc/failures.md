@@ -92,7 +92,7 @@ The sequencer now runs the gap after R, TG and the gap before S at one clock a t
 
 **Settling at a 100 kHz row rate.** The settle_100k row (0.5 mV) held on main, but 6.9 pF of Miller capacitance per side read 4.2 mV at tt, and 4.1 pF with a nulling resistor of L 70 (about 33 kOhm) read 1.4 mV at ss, 85 C. The input pair slews the capacitance with half its tail current, and a resistor well above 1/gm of the output devices (about 10 kOhm in fast mode) puts a zero below the crossover, which leaves a slow tail (0.23 to 1.37 mV at ss, 85 C as the resistor went from L 55 to L 100). Fix: 3.55 pF per side and a nulling resistor of L 25 (about 12 kOhm), 0.36 mV at ss, 85 C. This caps the Miller capacitance, and with it the OTA's noise terms, at today's tail current.
 
-**Output common mode spread in slow mode.** The common-mode pair's loads MPD and MPDY (W 0.75, L 3) run in weak inversion in slow mode, where their offset reaches the output in full, and the output common mode had a sigma of 10.3 mV over 30 samples at tt with the ideal CMFB stand-in (5.1 mV in fast mode). A larger pair (MCX, MCY W 8 L 2) did not move it. Fix: MPD, MPDY at W 1.5 L 6 and MPS3, MPS4 as two such fingers. The sigma is 7.0 mV in slow mode and 4.0 mV in fast mode, with 2 mV of standing error.
+**Output common mode spread in slow mode.** The common-mode pair's loads MPD and MPDY (W 0.75, L 3) run in weak inversion in slow mode, where their offset reaches the output in full, and the output common mode had a sigma of 10.3 mV over 30 samples at tt with the ideal CMFB stand-in (5.1 mV in fast mode). A larger pair (MCX, MCY W 8 L 2) did not move it. Fix: MPD, MPDY at W 1.5 L 6 and MPS3, MPS4 as two such fingers. The sigma is 7.0 mV in slow mode and 4.0 mV in fast mode, with 2 mV of standing error, and 5.7 and 3.5 mV once the ibp unit is L 12 (first entry).
 
 ## Simulation
 

@@ -101,7 +101,7 @@ The OTA's noise terms depend on how the noise current of each device reaches the
 
 For a current that integrates on the compensation capacitance C, the 1 kHz transfer is 1/(β gm1) and the noise bandwidth is β gm1 / (4 C). The input pair runs in weak inversion at 1 uA a side (0.1 uA in slow mode), so gm1 is about 29.7 uS fast and 2.97 uS slow at 27 C. Main's OTA (commit 2ca4d88) compensates through the folding node with 1.8 pF from fp to each output, so its input pair integrates on that capacitance, but the current of MNS must pass MPC and reaches the outputs through a flat 1/gm_pc (47 kOhm fast, 420 kOhm slow) up to the inner loop's crossover (13 to 20 MHz fast, about 3 MHz slow). This branch's OTA takes its Miller capacitance from both class-AB gates (0.65 pF from ap and 2.9 pF from bp to each output through a nulling resistor), and the current of MNS enters bp, where it integrates as the input pair's does.
 
-Runs at tt_27C_1v80, main's OTA against this branch's (commit 418e335):
+Runs at tt_27C_1v80, main's OTA against this branch's (commit 57cc38c):
 
 | OTA | Mode | State | Source | 1 kHz (kOhm) | Hand (kOhm) | Peak (dB) | Noise bandwidth (MHz) | Hand (MHz) |
 |---|---|---|---|---|---|---|---|---|
@@ -113,10 +113,10 @@ Runs at tt_27C_1v80, main's OTA against this branch's (commit 418e335):
 | main | slow | AZ | MNS1 | 340 | 337 | 0.85 | 3.52 | 7.4 |
 | main | slow | Y | M1 | 713 | 748 | 0.00 | 0.225 | 0.19 |
 | main | slow | Y | MNS1 | 727 | 748 | 0.00 | 1.42 | 1.6 |
-| branch | fast | AZ | M1 | 36.4 | 33.7 | 1.21 | 2.25 | 2.09 |
-| branch | fast | AZ | MNS1 | 37.6 | 33.7 | 0.90 | 2.03 | 2.09 |
+| branch | fast | AZ | M1 | 36.4 | 33.7 | 1.22 | 2.25 | 2.09 |
+| branch | fast | AZ | MNS1 | 37.6 | 33.7 | 0.91 | 2.03 | 2.09 |
 | branch | fast | Y | M1 | 78.0 | 74.8 | 0.00 | 0.929 | 0.94 |
-| branch | fast | Y | MNS1 | 80.9 | 74.8 | 0.00 | 0.861 | 0.94 |
+| branch | fast | Y | MNS1 | 80.8 | 74.8 | 0.00 | 0.862 | 0.94 |
 | branch | slow | AZ | M1 | 330 | 337 | 0.00 | 0.244 | 0.209 |
 | branch | slow | AZ | MNS1 | 338 | 337 | 0.00 | 0.205 | 0.209 |
 | branch | slow | Y | M1 | 706 | 748 | 0.00 | 0.108 | 0.094 |
