@@ -65,7 +65,7 @@ Figures from the clean-clone .ci/run of commit 1302d2c on 2026-12-24. The sign-o
 | Model, slow mode: input-referred noise of its rows, from the noise estimate at the same corner | at most 300 | 670.35 | uV | tt_27C_1v80 | 670.35 | 670.35 | missed on the schematic |
 <!-- results end -->
 
-The column benches (column, settle, inl, offset, idd, startup, modes, overexposure) simulate the extracted core: `sawcol_core` as drawn in Magic and extracted by the sign-off command with capacitance only, together with the pixel, the bias and the kit buffers from their schematics. The sign-off table marks their rows "met on the schematic" all the same. Each run's folder holds the netlists it used, and there `sawcol_core.spice` is the one extracted by Magic while the pixel, the bias and the buffers are schematics. The switch, ota_op and ota_ac benches judge leaf blocks on their schematics. The loop and noise benches run the extracted core as well. The noise bench reaches the core's inner nodes under their extracted names, and the loop bench writes the extraction again with its probes between the OTA's output devices and Cc on one side and the rest of the core on the other. Because the extraction renumbers its devices, the noise estimate's tables by device come from a run with `--schematic`. The model bench's gain, offset and noise rows are figures of the real-number model, described below. The seq_bench and seq_reset rows judge the sequencer's RTL in Icarus, and the seq_setup, seq_hold and seq_route rows its netlist as the kit's flow routed it. Rows that miss are listed with their best figures in `signoff/pending`; no part is left unbuilt.
+The column benches (column, settle, inl, offset, idd, startup, modes, overexposure) simulate the extracted core: `sawcol_core` as drawn in Magic and extracted by the sign-off command with capacitance only, together with the pixel, the bias and the kit buffers from their schematics. The sign-off table marks their rows "met on the schematic" all the same. Each run's folder holds the netlists it used, and there `sawcol_core.spice` is the one extracted by Magic while the pixel, the bias and the buffers are schematics. The switch, ota_op and ota_ac benches judge leaf blocks on their schematics, and ota_op and ota_ac close the OTA's common mode with an ideal source in place of the CMFB. The loop and noise benches run the extracted core as well. The noise bench reaches the core's inner nodes under their extracted names, and the loop bench writes the extraction again with its probes between the OTA's output devices and Cc on one side and the rest of the core on the other. Because the extraction renumbers its devices, the noise estimate's tables by device come from a run with `--schematic`. The model bench's gain, offset and noise rows are figures of the real-number model, described below. The seq_bench and seq_reset rows judge the sequencer's RTL in Icarus, and the seq_setup, seq_hold and seq_route rows its netlist as the kit's flow routed it. Rows that miss are listed with their best figures in `signoff/pending`; no part is left unbuilt.
 
 ## How the testbenches run the column
 
@@ -122,7 +122,7 @@ The slow figure is well above the architecture's estimate of 0.6 uA with gating:
 
 You need the tools of this machine's image: ngspice 45 with d_cosim, xschem, Icarus Verilog, Magic, Netgen, KLayout with its Python module under `$PYTHON_EXE`, tclsh with tcllib, the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which is installed apart from this project. `make deps` installs the one Debian package that the plots need (gnuplot-nox) where it is missing.
 
-The main job simulates the whole column at the typical corner and draws its waveform into `build/column_tt.png`. Its three fast rows are lit for about 0, 175 and 350 mV of swing, and the pixel's lag and a one-step calibration of the light bring them to about 25, 200 and 425 mV:
+The main job simulates the whole column at the typical corner and draws its waveform into `build/column_tt.png`. Its three fast rows are lit for about 0, 175 and 350 mV of swing, and the pixel's lag and a one-step calibration of the light bring them to about 24, 200 and 425 mV:
 
     make deps column
 

@@ -142,7 +142,7 @@ The sign-off command labels every row of the column "met on the schematic" or "m
 | Source | Meaning |
 |---|---|
 | extracted core | `sawcol_core` as drawn in Magic and extracted with capacitance only, together with the pixel, the bias block and the kit buffers from their schematics (column, settle, inl, offset, idd, startup, modes, overexposure, noise and loop) |
-| schematic | a leaf block alone on its xschem schematic (ota_op, ota_ac and switch) |
+| schematic | a leaf block alone on its xschem schematic (ota_op, ota_ac and switch); ota_op and ota_ac close the OTA's common mode with an ideal source in place of the CMFB |
 | model | the real-number model against the extracted column |
 | RTL in Icarus | the sequencer's SystemVerilog in Icarus Verilog (seq_bench, seq_reset) |
 | routed netlist | the sequencer through the sky130_fd_sc_hd flow (seq_flow) |
