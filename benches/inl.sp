@@ -25,7 +25,7 @@ vclken clk_en 0 {vdd}
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(col) v(r) v(s) v(smp) v(held_reset) v(held_signal) v(held2_reset) v(held2_signal)
+save v(outp) v(outn) v(col) v(r) v(s) v(smp) v(xcolumn.xbias.sink_gate) v(held_reset) v(held_signal) v(held2_reset) v(held2_signal)
 tran 100n 4347u 0 200n
 
 * Check the calibration rows, which set the light of every later row
@@ -67,6 +67,15 @@ while row <= 11
     let row = 6
   end
 end
+
+* Droop of the held sink gate from R's fall to S's fall of the dark row,
+* where the column hardly moves and couples nothing onto the gate
+meas tran t_r when v(r)=0.8 fall=2
+meas tran t_s when v(s)=0.8 fall=2
+meas tran gate_reset find v(xcolumn.xbias.sink_gate) at=t_r
+meas tran gate_signal find v(xcolumn.xbias.sink_gate) at=t_s
+let hold_droop_uv = abs(gate_reset - gate_signal) * 1e6
+echo "hold_droop_uv = $&hold_droop_uv"
 
 * Report the lowest column level over the measured rows
 meas tran col_min_v min v(col) from=420u to=4347u

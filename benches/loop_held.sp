@@ -40,6 +40,8 @@ foreach node rpt rpb rnt rnb
   let value = v(xcolumn.xcore.xcmfb.$node)
   echo "$node $&value" >> op_@state@.dat
 end
+let value = v(xcolumn.xbias.sink_gate)
+echo "sink_gate $&value" >> op_@state@.dat
 
 * Inject at both OTA outputs, in antiphase for the differential loop and in
 * phase for the common-mode loop. Each alter takes one parameter, because a

@@ -40,6 +40,8 @@ foreach node rpt rpb rnt rnb
   let value = v(xcolumn.xcore.xcmfb.$node)
   echo "$node $&value" >> op_@state@.dat
 end
+let value = v(xcolumn.xbias.sink_gate)
+echo "sink_gate $&value" >> op_@state@.dat
 
 * Write the spectrum of each sampled difference, and every device's share
 * of it as an ASCII raw file

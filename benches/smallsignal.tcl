@@ -9,12 +9,12 @@ namespace eval smallsignal {
     # Nodes that pass one records in each state
     variable held_nodes {
         outp outn col rs tg r s y az c1 c2 spd smp photodiode
-        cmc vcn inp inn lr ls fp fn rpt rpb rnt rnb fd
+        cmc vcn inp inn lr ls fp fn rpt rpb rnt rnb fd sink_gate
     }
 
     # Nodes that pass two compares with the transient
     variable checked_nodes {
-        outp outn col photodiode fd cmc vcn inp inn lr ls fp fn rpt rpb rnt rnb
+        outp outn col photodiode fd cmc vcn inp inn lr ls fp fn rpt rpb rnt rnb sink_gate
     }
 
     # Lines of an ngspice log that void its results
@@ -349,6 +349,7 @@ proc smallsignal::node_path {node} {
         lr - ls - fp - fn { return xcolumn.xcore.xsc.$node }
         rpt - rpb - rnt - rnb { return xcolumn.xcore.xcmfb.$node }
         vcn { return xcolumn.xcore.xota.vcn }
+        sink_gate { return xcolumn.xbias.sink_gate }
     }
     error "no path for held node $node"
 }

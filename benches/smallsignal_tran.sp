@@ -27,7 +27,7 @@ save v(outp) v(outn) v(col) v(vdd) v(rs) v(tg) v(r) v(s) v(y) v(az) v(c1) v(c2) 
 + v(xcolumn.xcore.cmc) v(xcolumn.xcore.xota.vcn) v(xcolumn.xcore.inp) v(xcolumn.xcore.inn)
 + v(xcolumn.xcore.xsc.lr) v(xcolumn.xcore.xsc.ls) v(xcolumn.xcore.xsc.fp) v(xcolumn.xcore.xsc.fn)
 + v(xcolumn.xcore.xcmfb.rpt) v(xcolumn.xcore.xcmfb.rpb) v(xcolumn.xcore.xcmfb.rnt) v(xcolumn.xcore.xcmfb.rnb)
-+ v(xpixel.fd) v(photodiode)
++ v(xpixel.fd) v(photodiode) v(xcolumn.xbias.sink_gate)
 @guess_saves@
 run
 
@@ -66,6 +66,7 @@ let rpt = v(xcolumn.xcore.xcmfb.rpt)
 let rpb = v(xcolumn.xcore.xcmfb.rpb)
 let rnt = v(xcolumn.xcore.xcmfb.rnt)
 let rnb = v(xcolumn.xcore.xcmfb.rnb)
+let sink_gate = v(xcolumn.xbias.sink_gate)
 
 * Write the held values of each state. Every analog node also gets the
 * means of both halves of the window before the state and its lowest and
@@ -85,7 +86,7 @@ foreach record held_az.dat held_y.dat
     meas tran value find v($node) at=$&t_state
     echo "$node $&value" >> $record
   end
-  foreach node outp outn col photodiode fd cmc vcn inp inn lr ls fp fn rpt rpb rnt rnb
+  foreach node outp outn col photodiode fd cmc vcn inp inn lr ls fp fn rpt rpb rnt rnb sink_gate
     meas tran value find v($node) at=$&t_state
     meas tran early avg v($node) from=$&t_start to=$&t_middle
     meas tran late avg v($node) from=$&t_middle to=$&t_state

@@ -32,7 +32,7 @@ fphotodiode_leak_b 0 photodiode_b vphotodiode_replica 1
 cline_pixel_b col_pixel_b 0 0.5p
 rline_b col_pixel_b col_b 500
 cline_column_b col_b 0 0.5p
-xcolumn_b vdd_b 0 col_b outp_b outn_b vcm_b iref_b r s y az c1 c2 spd sawcol
+xcolumn_b vdd_b 0 col_b outp_b outn_b vcm_b iref_b rs_seq r s y az c1 c2 spd sawcol
 cadc_p_b outp_b 0 2p
 cadc_n_b outn_b 0 2p
 .ic v(photodiode_b)={0.7*vdd} v(xpixel_b.fd)={0.75*vdd}

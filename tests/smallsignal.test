@@ -98,7 +98,7 @@ test worse-none {no states fail} -body {
 test held-good {a full record reads every node} -body {
     set held [smallsignal::read_held [file join $cases held_good.dat]]
     list [dict size $held] [dict get $held cmc] [dict get $held s]
-} -result {27 1.03478 1.8}
+} -result {28 1.03478 1.8}
 
 test held-missing {a record without cmc fails} -body {
     smallsignal::read_held [file join $cases held_missing.dat]
@@ -169,7 +169,7 @@ test window-ringing {the AZ state of a ringing slow-mode run at tt} -body {
     set ripples [smallsignal::window_ripples [measure::read_records $path] $smallsignal::checked_nodes]
     lassign [lindex $ripples 0] node ripple drift
     list [dict size $held] $node [near $ripple 32.489 0.001] [near $drift 2.686 0.001] [expr {[lindex $ripples end 1] < 0.01}]
-} -result {27 inn 1 1 1}
+} -result {28 inn 1 1 1}
 
 test window-missing {a node without a window fails} -body {
     smallsignal::window_ripples [window_records {"window.outp 0.85 0.85 0.85 0.85"}] {outp outn}

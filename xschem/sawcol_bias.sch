@@ -11,6 +11,8 @@ C {devices/ipin.sym} -400 -220 0 0 {name=p_spd lab=spd}
 C {devices/iopin.sym} -400 -200 0 0 {name=p_col lab=col}
 C {devices/iopin.sym} -400 -180 0 0 {name=p_ibn lab=ibn}
 C {devices/iopin.sym} -400 -160 0 0 {name=p_ibp lab=ibp}
+C {devices/ipin.sym} -400 -140 0 0 {name=p_rs lab=rs}
+C {devices/ipin.sym} -400 -120 0 0 {name=p_y lab=y}
 T {Unit: W 4 L 1 carries iref in fast mode, near weak inversion so the sink stays saturated to 0.09 V} 0 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MREF L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=iref}
@@ -83,25 +85,25 @@ C {devices/lab_pin.sym} 1220 -530 0 0 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 1220 -500 0 0 {name=l20 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MSINK1 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l137 lab=col}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=l138 lab=iref}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l138 lab=sink_gate}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l140 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=MSINK2 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 970 0 0 {name=l141 lab=col}
-C {devices/lab_pin.sym} 180 1000 0 0 {name=l142 lab=iref}
+C {devices/lab_pin.sym} 180 1000 0 0 {name=l142 lab=sink_gate}
 C {devices/lab_pin.sym} 220 1030 0 0 {name=l143 lab=vss}
 C {devices/lab_pin.sym} 220 1000 0 0 {name=l144 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1000 0 0 {name=MSINK3 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 970 0 0 {name=l145 lab=col}
-C {devices/lab_pin.sym} 380 1000 0 0 {name=l146 lab=iref}
+C {devices/lab_pin.sym} 380 1000 0 0 {name=l146 lab=sink_gate}
 C {devices/lab_pin.sym} 420 1030 0 0 {name=l147 lab=vss}
 C {devices/lab_pin.sym} 420 1000 0 0 {name=l148 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=MSINK4 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 970 0 0 {name=l149 lab=col}
-C {devices/lab_pin.sym} 580 1000 0 0 {name=l150 lab=iref}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l150 lab=sink_gate}
 C {devices/lab_pin.sym} 620 1030 0 0 {name=l151 lab=vss}
 C {devices/lab_pin.sym} 620 1000 0 0 {name=l152 lab=vss}
-T {column sink: 1 uA fast, 0.1 uA slow before the slow units below join it, four instances so its spread is that of four units} 0 920 0 0 0.2 0.2 {}
+T {column sink: 1 uA fast, 0.1 uA slow before the slow units below join it, four instances so its spread is that of four units. The gate is sink_gate, which follows iref during RS and Y only} 0 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MIBP1 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=l153 lab=ibp}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l154 lab=iref}
@@ -164,42 +166,87 @@ C {devices/lab_pin.sym} 1020 1000 0 0 {name=l304 lab=vss}
 T {switch: the eight units below join the sink in slow mode only} 1060 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MSINKS1 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2170 0 0 {name=l305 lab=sinkslow}
-C {devices/lab_pin.sym} -20 2200 0 0 {name=l306 lab=iref}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l306 lab=sink_gate}
 C {devices/lab_pin.sym} 20 2230 0 0 {name=l307 lab=vss}
 C {devices/lab_pin.sym} 20 2200 0 0 {name=l308 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2200 0 0 {name=MSINKS2 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 2170 0 0 {name=l309 lab=sinkslow}
-C {devices/lab_pin.sym} 180 2200 0 0 {name=l310 lab=iref}
+C {devices/lab_pin.sym} 180 2200 0 0 {name=l310 lab=sink_gate}
 C {devices/lab_pin.sym} 220 2230 0 0 {name=l311 lab=vss}
 C {devices/lab_pin.sym} 220 2200 0 0 {name=l312 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2200 0 0 {name=MSINKS3 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 2170 0 0 {name=l313 lab=sinkslow}
-C {devices/lab_pin.sym} 380 2200 0 0 {name=l314 lab=iref}
+C {devices/lab_pin.sym} 380 2200 0 0 {name=l314 lab=sink_gate}
 C {devices/lab_pin.sym} 420 2230 0 0 {name=l315 lab=vss}
 C {devices/lab_pin.sym} 420 2200 0 0 {name=l316 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 2200 0 0 {name=MSINKS4 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 2170 0 0 {name=l317 lab=sinkslow}
-C {devices/lab_pin.sym} 580 2200 0 0 {name=l318 lab=iref}
+C {devices/lab_pin.sym} 580 2200 0 0 {name=l318 lab=sink_gate}
 C {devices/lab_pin.sym} 620 2230 0 0 {name=l319 lab=vss}
 C {devices/lab_pin.sym} 620 2200 0 0 {name=l320 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2200 0 0 {name=MSINKS5 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 2170 0 0 {name=l321 lab=sinkslow}
-C {devices/lab_pin.sym} 780 2200 0 0 {name=l322 lab=iref}
+C {devices/lab_pin.sym} 780 2200 0 0 {name=l322 lab=sink_gate}
 C {devices/lab_pin.sym} 820 2230 0 0 {name=l323 lab=vss}
 C {devices/lab_pin.sym} 820 2200 0 0 {name=l324 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 2200 0 0 {name=MSINKS6 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 2170 0 0 {name=l325 lab=sinkslow}
-C {devices/lab_pin.sym} 980 2200 0 0 {name=l326 lab=iref}
+C {devices/lab_pin.sym} 980 2200 0 0 {name=l326 lab=sink_gate}
 C {devices/lab_pin.sym} 1020 2230 0 0 {name=l327 lab=vss}
 C {devices/lab_pin.sym} 1020 2200 0 0 {name=l328 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2200 0 0 {name=MSINKS7 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2170 0 0 {name=l329 lab=sinkslow}
-C {devices/lab_pin.sym} 1180 2200 0 0 {name=l330 lab=iref}
+C {devices/lab_pin.sym} 1180 2200 0 0 {name=l330 lab=sink_gate}
 C {devices/lab_pin.sym} 1220 2230 0 0 {name=l331 lab=vss}
 C {devices/lab_pin.sym} 1220 2200 0 0 {name=l332 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 2200 0 0 {name=MSINKS8 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 2170 0 0 {name=l333 lab=sinkslow}
-C {devices/lab_pin.sym} 1380 2200 0 0 {name=l334 lab=iref}
+C {devices/lab_pin.sym} 1380 2200 0 0 {name=l334 lab=sink_gate}
 C {devices/lab_pin.sym} 1420 2230 0 0 {name=l335 lab=vss}
 C {devices/lab_pin.sym} 1420 2200 0 0 {name=l336 lab=vss}
 T {slow sink: eight more units, 0.3 uA in all, so the column settles in the shortened slow sampling window} 0 2120 0 0 0.2 0.2 {}
+T {Held sink gate} 0 2520 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=MTRACK L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2670 0 0 {name=l401 lab=iref}
+C {devices/lab_pin.sym} -20 2700 0 0 {name=l402 lab=track}
+C {devices/lab_pin.sym} 20 2730 0 0 {name=l403 lab=sink_gate}
+C {devices/lab_pin.sym} 20 2700 0 0 {name=l404 lab=vss}
+T {smallest switch: its charge and leakage land on the hold capacitor, 7 kOhm at ss is still far faster than iref} 60 2690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2700 0 0 {name=CHOLD1 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 2670 0 0 {name=l405 lab=sink_gate}
+C {devices/lab_pin.sym} 400 2730 0 0 {name=l406 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 2700 0 0 {name=CHOLD2 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 2670 0 0 {name=l407 lab=sink_gate}
+C {devices/lab_pin.sym} 500 2730 0 0 {name=l408 lab=vss}
+T {hold, two 500 fF units: keeps the sinks' drain overlap to a fraction of a percent of the column's swing, and tracks within RS} 560 2690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2900 0 0 {name=MNORP1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2870 0 0 {name=l411 lab=vdd}
+C {devices/lab_pin.sym} -20 2900 0 0 {name=l412 lab=rs}
+C {devices/lab_pin.sym} 20 2930 0 0 {name=l413 lab=nor_mid}
+C {devices/lab_pin.sym} 20 2900 0 0 {name=l414 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2900 0 0 {name=MNORP2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 2870 0 0 {name=l415 lab=nor_mid}
+C {devices/lab_pin.sym} 180 2900 0 0 {name=l416 lab=y}
+C {devices/lab_pin.sym} 220 2930 0 0 {name=l417 lab=track_b}
+C {devices/lab_pin.sym} 220 2900 0 0 {name=l418 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2900 0 0 {name=MNORN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2870 0 0 {name=l419 lab=track_b}
+C {devices/lab_pin.sym} 380 2900 0 0 {name=l420 lab=rs}
+C {devices/lab_pin.sym} 420 2930 0 0 {name=l421 lab=vss}
+C {devices/lab_pin.sym} 420 2900 0 0 {name=l422 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2900 0 0 {name=MNORN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2870 0 0 {name=l423 lab=track_b}
+C {devices/lab_pin.sym} 580 2900 0 0 {name=l424 lab=y}
+C {devices/lab_pin.sym} 620 2930 0 0 {name=l425 lab=vss}
+C {devices/lab_pin.sym} 620 2900 0 0 {name=l426 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2900 0 0 {name=MTRKP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 2870 0 0 {name=l427 lab=vdd}
+C {devices/lab_pin.sym} 780 2900 0 0 {name=l428 lab=track_b}
+C {devices/lab_pin.sym} 820 2930 0 0 {name=l429 lab=track}
+C {devices/lab_pin.sym} 820 2900 0 0 {name=l430 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2900 0 0 {name=MTRKN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2870 0 0 {name=l431 lab=track}
+C {devices/lab_pin.sym} 980 2900 0 0 {name=l432 lab=track_b}
+C {devices/lab_pin.sym} 1020 2930 0 0 {name=l433 lab=vss}
+C {devices/lab_pin.sym} 1020 2900 0 0 {name=l434 lab=vss}
+T {track = rs or y, a NOR and an inverter at minimum size: the gate follows the mirror during RS and Y only} 0 2820 0 0 0.2 0.2 {}

@@ -77,7 +77,7 @@ rline col_pixel col 500
 cline_column col 0 0.5p
 
 * Column under test
-xcolumn vdd 0 col outp outn vcm iref r s y az c1 c2 spd sawcol
+xcolumn vdd 0 col outp outn vcm iref rs_seq r s y az c1 c2 spd sawcol
 
 * ADC sampling capacitors
 cadc_p outp 0 2p

@@ -31,3 +31,9 @@ lh_fd xpixel.fd hs_fd {hold_l}
 vh_fd hs_fd 0 {hold_fd}
 lh_photodiode photodiode hs_photodiode {hold_l}
 vh_photodiode hs_photodiode 0 {hold_photodiode}
+
+* Column sink's gate, held on its capacitors from the fall of RS to the
+* rise of Y. In the Y state the switch joins it to iref, and the hold only
+* restates that node's own level.
+lh_sink_gate xcolumn.xbias.sink_gate hs_sink_gate {hold_l}
+vh_sink_gate hs_sink_gate 0 {hold_sink_gate}

@@ -42,6 +42,10 @@ What remains is the time between the two samples, so the sequencer now shortens 
 
 The sequencer now runs the gap after R, TG and the gap before S at one clock a tick (2.5 us) and S at two clocks a tick (6 us), so the samples are 8.5 us apart, and tick 9, between RS and R, takes up the clocks saved, so the row stays 400 us long. The column sink adds eight units through a switch in slow mode, 0.3 uA in all, which slews a full-scale row within the first half of S. The dark slow row then read 0.79 mV at ss, 85 C, 0.54 mV at ff, 85 C, -0.03 mV at ss, -10 C and -0.03 mV at the typical corner, with INL of 0.11 mV at most, and at the end of a full-scale S the column moved 0.17 mV/us at ss, -10 C and 0.52 mV/us at ss, 85 C (each run `signoff sim signoff/sawcol.toml inl` at one corner). A run that saved the floating diffusion too showed that most of that slope is the diffusion itself, which keeps falling after a bright row as the bench photodiode's last charge crosses the closed TG (0.65 of 0.88 mV/us at ss, 85 C), and not the column line settling. Fast rows have the same tail. The slow supply current rose from 2.54 to 2.75 uA at the typical corner.
 
+**Reference noise through the column sink.** The sink's gate sat on iref, so the reference diode's noise, four times larger on the sink, moved the column between the R and S samples and gave 266 to 274 uV of the fast column term at 85 C. A plain filter on the gate would have left the sink settling after a speed change. Fix: the sink's gate is held on 1 pF through a small switch that follows iref during RS and Y only, so it is refreshed in every row and a speed change settles during RS of the row that it starts. The reference now gives 27 to 32 uV of that term.
+
+**Mode rows read as not measured.** With the sink's gate held, the modes bench's row errors fell to 0.02 to 0.11 mV, and signoff took a figure that small against a 2 mV limit for one printed in volts. Fix: the bench lists error_mv as printed in mV.
+
 ## Switches and switch-capacitor network
 
 **Offset spread from the autozero switch race.** With the offset capacitors' VCM switches driven by AZ itself, the charge they inject when opening reached INN and INP while the AZ shorts still conducted, and the switching-time mismatch made the two sides differ (sigma 412 uV). Fix: those two switches take a delayed AZ from inside `sawcol_sc`, so they open 9 to 25 ns after the shorts. Sigma fell to 70 uV.
