@@ -1,7 +1,7 @@
 * sawcol column
 
 .subckt sawcol vdd vss col outp outn vcm iref rs r s y az c1 c2 spd
-xbias vdd vss iref spd_buf col ibn ibp rs_buf y_buf sawcol_bias
+xbias vdd vss iref spd_buf col ibn ibp rs_buf y_buf r_buf c2_buf sawcol_bias
 xcore vdd vss col vcm outp outn r_buf s_buf y_buf az_buf c1_buf c2_buf ibn ibp sawcol_core
 
 * phase buffers from the kit

@@ -13,6 +13,8 @@ C {devices/iopin.sym} -400 -180 0 0 {name=p_ibn lab=ibn}
 C {devices/iopin.sym} -400 -160 0 0 {name=p_ibp lab=ibp}
 C {devices/ipin.sym} -400 -140 0 0 {name=p_rs lab=rs}
 C {devices/ipin.sym} -400 -120 0 0 {name=p_y lab=y}
+C {devices/ipin.sym} -400 -100 0 0 {name=p_r lab=r}
+C {devices/ipin.sym} -400 -80 0 0 {name=p_c2 lab=c2}
 T {Unit: W 4 L 1 carries iref in fast mode, near weak inversion so the sink stays saturated to 0.09 V} 0 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MREF L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=iref}
@@ -103,7 +105,7 @@ C {devices/lab_pin.sym} 620 970 0 0 {name=l149 lab=col}
 C {devices/lab_pin.sym} 580 1000 0 0 {name=l150 lab=sink_gate}
 C {devices/lab_pin.sym} 620 1030 0 0 {name=l151 lab=vss}
 C {devices/lab_pin.sym} 620 1000 0 0 {name=l152 lab=vss}
-T {column sink: 1 uA fast, 0.1 uA slow before the slow units below join it, four instances so its spread is that of four units. The gate is sink_gate, which follows iref during RS and Y only} 0 920 0 0 0.2 0.2 {}
+T {column sink: 1 uA fast, 0.1 uA slow before the slow units below join it, four instances so its spread is that of four units. The gate is sink_gate, which follows iref during RS, Y and the C2 refreshes outside R, and is held across R and S} 0 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MIBP1 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=l153 lab=ibp}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l154 lab=iref}
@@ -219,34 +221,75 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 2700 0 0 {name=CHOLD2 model=cap_mim_m3_1 W
 C {devices/lab_pin.sym} 500 2670 0 0 {name=l407 lab=sink_gate}
 C {devices/lab_pin.sym} 500 2730 0 0 {name=l408 lab=vss}
 T {hold, two 500 fF units: keeps the sinks' drain overlap to a fraction of a percent of the column's swing, and tracks within RS} 560 2690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2900 0 0 {name=MNORP1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2870 0 0 {name=l411 lab=vdd}
-C {devices/lab_pin.sym} -20 2900 0 0 {name=l412 lab=rs}
-C {devices/lab_pin.sym} 20 2930 0 0 {name=l413 lab=nor_mid}
-C {devices/lab_pin.sym} 20 2900 0 0 {name=l414 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 2900 0 0 {name=MNORP2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 2870 0 0 {name=l415 lab=nor_mid}
-C {devices/lab_pin.sym} 180 2900 0 0 {name=l416 lab=y}
-C {devices/lab_pin.sym} 220 2930 0 0 {name=l417 lab=track_b}
-C {devices/lab_pin.sym} 220 2900 0 0 {name=l418 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2900 0 0 {name=MNORN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 2870 0 0 {name=l419 lab=track_b}
-C {devices/lab_pin.sym} 380 2900 0 0 {name=l420 lab=rs}
-C {devices/lab_pin.sym} 420 2930 0 0 {name=l421 lab=vss}
-C {devices/lab_pin.sym} 420 2900 0 0 {name=l422 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 2900 0 0 {name=MNORN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 2870 0 0 {name=l423 lab=track_b}
-C {devices/lab_pin.sym} 580 2900 0 0 {name=l424 lab=y}
-C {devices/lab_pin.sym} 620 2930 0 0 {name=l425 lab=vss}
-C {devices/lab_pin.sym} 620 2900 0 0 {name=l426 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2900 0 0 {name=MTRKP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 2870 0 0 {name=l427 lab=vdd}
-C {devices/lab_pin.sym} 780 2900 0 0 {name=l428 lab=track_b}
-C {devices/lab_pin.sym} 820 2930 0 0 {name=l429 lab=track}
-C {devices/lab_pin.sym} 820 2900 0 0 {name=l430 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2900 0 0 {name=MTRKN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 2870 0 0 {name=l431 lab=track}
-C {devices/lab_pin.sym} 980 2900 0 0 {name=l432 lab=track_b}
-C {devices/lab_pin.sym} 1020 2930 0 0 {name=l433 lab=vss}
-C {devices/lab_pin.sym} 1020 2900 0 0 {name=l434 lab=vss}
-T {track = rs or y, a NOR and an inverter at minimum size: the gate follows the mirror during RS and Y only} 0 2820 0 0 0.2 0.2 {}
+T {refresh = c2 and not r, from an inverter and a NOR at minimum size: the CMFB's C2 pulses outside R, which also run while reset is held} 0 2820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2900 0 0 {name=MC2P L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2870 0 0 {name=l601 lab=vdd}
+C {devices/lab_pin.sym} -20 2900 0 0 {name=l602 lab=c2}
+C {devices/lab_pin.sym} 20 2930 0 0 {name=l603 lab=c2_b}
+C {devices/lab_pin.sym} 20 2900 0 0 {name=l604 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2900 0 0 {name=MC2N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 2870 0 0 {name=l605 lab=c2_b}
+C {devices/lab_pin.sym} 180 2900 0 0 {name=l606 lab=c2}
+C {devices/lab_pin.sym} 220 2930 0 0 {name=l607 lab=vss}
+C {devices/lab_pin.sym} 220 2900 0 0 {name=l608 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2900 0 0 {name=MRFP1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2870 0 0 {name=l609 lab=vdd}
+C {devices/lab_pin.sym} 380 2900 0 0 {name=l610 lab=c2_b}
+C {devices/lab_pin.sym} 420 2930 0 0 {name=l611 lab=refresh_mid}
+C {devices/lab_pin.sym} 420 2900 0 0 {name=l612 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2900 0 0 {name=MRFP2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2870 0 0 {name=l613 lab=refresh_mid}
+C {devices/lab_pin.sym} 580 2900 0 0 {name=l614 lab=r}
+C {devices/lab_pin.sym} 620 2930 0 0 {name=l615 lab=refresh}
+C {devices/lab_pin.sym} 620 2900 0 0 {name=l616 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2900 0 0 {name=MRFN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 2870 0 0 {name=l617 lab=refresh}
+C {devices/lab_pin.sym} 780 2900 0 0 {name=l618 lab=c2_b}
+C {devices/lab_pin.sym} 820 2930 0 0 {name=l619 lab=vss}
+C {devices/lab_pin.sym} 820 2900 0 0 {name=l620 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2900 0 0 {name=MRFN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2870 0 0 {name=l621 lab=refresh}
+C {devices/lab_pin.sym} 980 2900 0 0 {name=l622 lab=r}
+C {devices/lab_pin.sym} 1020 2930 0 0 {name=l623 lab=vss}
+C {devices/lab_pin.sym} 1020 2900 0 0 {name=l624 lab=vss}
+T {track = rs or y or refresh, a NOR and an inverter at minimum size: the gate follows the mirror during RS, Y and refresh, and is held from the fall of RS to the rise of Y} 0 3020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3100 0 0 {name=MNORP1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3070 0 0 {name=l625 lab=vdd}
+C {devices/lab_pin.sym} -20 3100 0 0 {name=l626 lab=rs}
+C {devices/lab_pin.sym} 20 3130 0 0 {name=l627 lab=nor_mid}
+C {devices/lab_pin.sym} 20 3100 0 0 {name=l628 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 3100 0 0 {name=MNORP2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 3070 0 0 {name=l629 lab=nor_mid}
+C {devices/lab_pin.sym} 180 3100 0 0 {name=l630 lab=y}
+C {devices/lab_pin.sym} 220 3130 0 0 {name=l631 lab=nor_mid2}
+C {devices/lab_pin.sym} 220 3100 0 0 {name=l632 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 400 3100 0 0 {name=MNORP3 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 3070 0 0 {name=l633 lab=nor_mid2}
+C {devices/lab_pin.sym} 380 3100 0 0 {name=l634 lab=refresh}
+C {devices/lab_pin.sym} 420 3130 0 0 {name=l635 lab=track_b}
+C {devices/lab_pin.sym} 420 3100 0 0 {name=l636 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 3100 0 0 {name=MNORN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 3070 0 0 {name=l637 lab=track_b}
+C {devices/lab_pin.sym} 580 3100 0 0 {name=l638 lab=rs}
+C {devices/lab_pin.sym} 620 3130 0 0 {name=l639 lab=vss}
+C {devices/lab_pin.sym} 620 3100 0 0 {name=l640 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 3100 0 0 {name=MNORN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 3070 0 0 {name=l641 lab=track_b}
+C {devices/lab_pin.sym} 780 3100 0 0 {name=l642 lab=y}
+C {devices/lab_pin.sym} 820 3130 0 0 {name=l643 lab=vss}
+C {devices/lab_pin.sym} 820 3100 0 0 {name=l644 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3100 0 0 {name=MNORN3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 3070 0 0 {name=l645 lab=track_b}
+C {devices/lab_pin.sym} 980 3100 0 0 {name=l646 lab=refresh}
+C {devices/lab_pin.sym} 1020 3130 0 0 {name=l647 lab=vss}
+C {devices/lab_pin.sym} 1020 3100 0 0 {name=l648 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 3100 0 0 {name=MTRKP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3070 0 0 {name=l649 lab=vdd}
+C {devices/lab_pin.sym} 1180 3100 0 0 {name=l650 lab=track_b}
+C {devices/lab_pin.sym} 1220 3130 0 0 {name=l651 lab=track}
+C {devices/lab_pin.sym} 1220 3100 0 0 {name=l652 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 3100 0 0 {name=MTRKN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 3070 0 0 {name=l653 lab=track}
+C {devices/lab_pin.sym} 1380 3100 0 0 {name=l654 lab=track_b}
+C {devices/lab_pin.sym} 1420 3130 0 0 {name=l655 lab=vss}
+C {devices/lab_pin.sym} 1420 3100 0 0 {name=l656 lab=vss}

@@ -5,6 +5,7 @@
 .param supply_start=1 supply_rise=1
 .param clock_fast=0 clock_switch=1
 .param tg_enable=1
+.param rs_start=1
 
 * Supply and references, ramping from supply_start of their final values
 vsupply vdd 0 pwl(0 {supply_start*vdd} {supply_rise} {vdd})
@@ -76,8 +77,17 @@ cline_pixel col_pixel 0 0.5p
 rline col_pixel col 500
 cline_column col 0 0.5p
 
+* Hold the column's RS input high for the operating point and the first
+* microsecond, so the sink's held gate starts at its tracking level, as
+* earlier rows would leave it. Otherwise the operating point leaves that
+* gate near 0 V, and the column and the floating diffusion move under the
+* first rows. A deck that ramps the supply from 0 V gets no such pulse, nor
+* does one that sets rs_start to 0.
+vrs_start rs_start_drive 0 pwl(0 {rs_start*supply_start*vdd} 1u {rs_start*supply_start*vdd} 1.001u 0)
+brs_column rs_column 0 v = max(v(rs_seq), v(rs_start_drive))
+
 * Column under test
-xcolumn vdd 0 col outp outn vcm iref rs_seq r s y az c1 c2 spd sawcol
+xcolumn vdd 0 col outp outn vcm iref rs_column r s y az c1 c2 spd sawcol
 
 * ADC sampling capacitors
 cadc_p outp 0 2p

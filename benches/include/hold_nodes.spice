@@ -34,6 +34,8 @@ vh_photodiode hs_photodiode 0 {hold_photodiode}
 
 * Column sink's gate, held on its capacitors from the fall of RS to the
 * rise of Y. In the Y state the switch joins it to iref, and the hold only
-* restates that node's own level.
+* restates that node's own level. RS stays at its held level from the
+* start, with no priming pulse.
 lh_sink_gate xcolumn.xbias.sink_gate hs_sink_gate {hold_l}
 vh_sink_gate hs_sink_gate 0 {hold_sink_gate}
+.param rs_start=0

@@ -44,6 +44,8 @@ The sequencer now runs the gap after R, TG and the gap before S at one clock a t
 
 **Reference noise through the column sink.** The sink's gate sat on iref, so the reference diode's noise, four times larger on the sink, moved the column between the R and S samples and gave 266 to 274 uV of the fast column term at 85 C. A plain filter on the gate would have left the sink settling after a speed change. Fix: the sink's gate is held on 1 pF through a small switch that follows iref during RS and Y only, so it is refreshed in every row and a speed change settles during RS of the row that it starts. The reference now gives 27 to 32 uV of that term.
 
+**Settling rows 388 mV after the sink's gate was held.** With the gate following iref during RS and Y only, the operating point left it near 0 V, because only leakage reaches a held node, and the 20 us of reset never refreshed it. The column sat at 1.08 V through reset and fell when the first RS turned the sink on, which dragged the floating diffusion down through the follower and then bootstrapped it to 1.64 V at the next reset. The calibration rows read 0.42 and 0.29 V in place of 0.35 and 0.37 V, and the settling rows reached 388 mV against their 380 mV. Fix: the gate also follows iref during the CMFB's C2 pulses outside R, which keep running while reset is held, so a column after power-up has its sink before the first row. The column benches also hold the column's RS input high for their operating point and first microsecond, so the gate starts where earlier rows would leave it, as the floating diffusion's `.ic` does. The calibration rows then read 0.351 and 0.373 V at the typical corner.
+
 **Mode rows read as not measured.** With the sink's gate held, the modes bench's row errors fell to 0.02 to 0.11 mV, and signoff took a figure that small against a 2 mV limit for one printed in volts. Fix: the bench lists error_mv as printed in mV.
 
 ## Switches and switch-capacitor network
