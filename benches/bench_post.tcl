@@ -45,6 +45,19 @@ proc run {mode path} {
             foreach {record figure_name} {settle_4m error_mv settle_8m error_100k_mv} {
                 figure $figure_name [measure::worst_difference_mv [measure::records_of $records $record 2]]
             }
+
+            # time from Y's rise to within 0.5 mV of the final value
+            set trace [measure::read_trace [file join [file dirname $path] settle_trace.dat]]
+            foreach {clock figure_name} {4m settle_time_us 8m settle_time_100k_us} {
+                set windows [measure::records_of $records window_$clock 2]
+                set pairs [measure::records_of $records settle_$clock 2]
+                if {[llength $windows] != 1 || [llength $pairs] != 1} {
+                    error "expected one window and one sample of the $clock row"
+                }
+                lassign [lindex $windows 0] start end
+                set final [lindex $pairs 0 1]
+                figure $figure_name [measure::settle_time_us $trace $start $end $final 0.5e-3]
+            }
         }
     }
 }

@@ -187,3 +187,77 @@ proc measure::require_swing {what value_mv low_mv high_mv} {
     }
     return $value_mv
 }
+
+# Read a trace that wrdata wrote, one time and one value a line, in
+# non-decreasing time. Any other line is an error.
+proc measure::read_trace {path} {
+    set trace {}
+    set number 0
+    set last_time {}
+    foreach line [split [read_file $path] \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} continue
+        if {[llength $words] != 2} {
+            error "$path:$number: expected a time and a value, got [llength $words] words"
+        }
+        foreach word $words {
+            if {![string is double -strict $word] || [string match -nocase *nan* $word] || [string match -nocase *inf* $word]} {
+                error "$path:$number: '$word' is not a number"
+            }
+        }
+        lassign $words time value
+        if {$last_time ne "" && $time < $last_time} {
+            error "$path:$number: time runs backwards"
+        }
+        set last_time $time
+        lappend trace [list [expr {double($time)}] [expr {double($value)}]]
+    }
+    if {[llength $trace] < 2} {
+        error "trace $path holds [llength $trace] points"
+    }
+    return $trace
+}
+
+# Time in us after start from which a trace stays within band of its final
+# value, up to end. The last crossing into the band is interpolated between
+# the two points around it.
+proc measure::settle_time_us {trace start end final band} {
+    if {!($end > $start)} {
+        error "the settling window ends before it starts"
+    }
+    set window {}
+    foreach point $trace {
+        lassign $point time value
+        if {$time >= $start && $time <= $end} {
+            lappend window $point
+        }
+    }
+    if {[llength $window] < 2} {
+        error "the trace holds [llength $window] points in the settling window"
+    }
+
+    # find the last point outside the band
+    set last_outside -1
+    for {set index 0} {$index < [llength $window]} {incr index} {
+        if {abs([lindex $window $index 1] - $final) > $band} {
+            set last_outside $index
+        }
+    }
+    if {$last_outside < 0} {
+        return 0.0
+    }
+    if {$last_outside == [llength $window] - 1} {
+        error "the trace is still outside the band at the end of the window"
+    }
+
+    # interpolate the crossing into the band
+    lassign [lindex $window $last_outside] time_out value_out
+    lassign [lindex $window [expr {$last_outside + 1}]] time_in value_in
+    set offset_out [expr {$value_out - $final}]
+    set offset_in [expr {$value_in - $final}]
+    set edge [expr {$offset_out > 0.0 ? $band : -$band}]
+    set fraction [expr {($offset_out - $edge) / ($offset_out - $offset_in)}]
+    set crossing [expr {$time_out + $fraction * ($time_in - $time_out)}]
+    return [expr {($crossing - $start) * 1e6}]
+}

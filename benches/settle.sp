@@ -68,10 +68,12 @@ while index < 2
   let t_smp_rise = 0
   let t_r_fall = 0
   let t_s_fall = 0
+  let t_y_rise = 0
   meas tran t_smp_fall when v(smp)=0.8 fall=$&row
   meas tran t_smp_rise when v(smp)=0.8 rise=$&row
   meas tran t_r_fall when v(r)=0.8 fall=$&row
   meas tran t_s_fall when v(s)=0.8 fall=$&row
+  meas tran t_y_rise when v(y)=0.8 rise=$&row
   * Read the column 2 ns ahead of the fall, before the switch's own kick
   let t_reset_read = t_r_fall - 2n
   let t_signal_read = t_s_fall - 2n
@@ -93,9 +95,11 @@ while index < 2
   if index = 0
     let width_expected = 4.75
     set record = settle_4m
+    set window = window_4m
   else
     let width_expected = 2.375
     set record = settle_8m
+    set window = window_8m
   end
   if abs(width_us - width_expected) > 0.05
     echo "error: row $&row has smp high for $&width_us us, expected $&width_expected us"
@@ -112,8 +116,14 @@ while index < 2
   echo "row $&row: swing $&swing V, Y stretched $&stretch_us us, sampled $&sampled V, final $&final V, difference $&deviation_mv mV"
   echo "$record $&sampled $&final" >> settle.dat
   echo "swing $&swing" >> settle.dat
+  echo "$window $&t_y_rise $&t_final" >> settle.dat
   let index = index + 1
 end
+
+* Write the differential output for the settling time
+let output = v(outp) - v(outn)
+set wr_singlescale
+wrdata settle_trace.dat output
 
 * Leave no record for the post step when a check failed
 if good = 0

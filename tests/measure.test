@@ -168,4 +168,91 @@ test post-settle-short {a settle record without the 8 MHz pair fails} -body {
     lindex [post post_settle_short settle] 0
 } -result 1
 
+test post-settle-time {settling times from Y's rise, for an undershoot and an overshoot} -body {
+    lassign [post post_settle_good settle] status output
+    list $status [regexp {settle_time_us = 1.5\M} $output] [regexp {settle_time_100k_us = 1.75\M} $output]
+} -result {0 1 1}
+
+test post-settle-no-trace {a settling record without its trace fails} -body {
+    lassign [post post_settle_no_trace settle] status output
+    list $status [regexp {settle_trace.dat is missing} $output]
+} -result {1 1}
+
+test post-settle-unsettled {a row still outside the band at the end of its window fails} -body {
+    lassign [post post_settle_unsettled settle] status output
+    list $status [regexp {settle_time_100k_us} $output] [regexp {still outside the band} $output]
+} -result {1 0 1}
+
+# Settling time
+proc exponential_trace {start final step tau} {
+    set trace [list [list [expr {$start - 1e-6}] 0.0]]
+    for {set index 0} {$index <= 1000} {incr index} {
+        set time [expr {$index * 5e-9}]
+        lappend trace [list [expr {$start + $time}] [expr {$final - $step * exp(-$time / $tau)}]]
+    }
+    return $trace
+}
+
+test settle-exponential {a 350 mV step with a 0.25 us time constant settles to 0.5 mV in 0.25 ln 700 us} -body {
+    set value [measure::settle_time_us [exponential_trace 2e-6 0.35 0.35 0.25e-6] 2e-6 7e-6 0.35 0.5e-3]
+    near $value [expr {0.25 * log(700.0)}] 0.005
+} -result 1
+
+test settle-falling {a falling step settles in the same time as a rising one} -body {
+    set rising [measure::settle_time_us [exponential_trace 2e-6 0.35 0.35 0.25e-6] 2e-6 7e-6 0.35 0.5e-3]
+    set falling [measure::settle_time_us [exponential_trace 2e-6 -0.35 -0.35 0.25e-6] 2e-6 7e-6 -0.35 0.5e-3]
+    near $rising $falling 1e-9
+} -result 1
+
+test settle-late-excursion {a trace that leaves the band again settles at its last entry} -body {
+    set trace {{0 0.0} {1e-6 0.35} {2e-6 0.35} {3e-6 0.352} {4e-6 0.35} {5e-6 0.35}}
+    near [measure::settle_time_us $trace 0 5e-6 0.35 0.5e-3] 3.75 1e-9
+} -result 1
+
+test settle-already {a trace inside the band from the start settles at once} -body {
+    measure::settle_time_us {{0 0.35} {1e-6 0.3502}} 0 1e-6 0.35 0.5e-3
+} -result 0.0
+
+test settle-window-start {points before the window are left out and time counts from its start} -body {
+    set trace {{0 0.0} {1e-6 0.0} {2e-6 0.35} {3e-6 0.35}}
+    near [measure::settle_time_us $trace 1e-6 3e-6 0.35 0.5e-3] [expr {0.9985714285714286}] 1e-9
+} -result 1
+
+test settle-unsettled {a trace outside the band at the end of the window fails} -body {
+    measure::settle_time_us {{0 0.0} {1e-6 0.34}} 0 1e-6 0.35 0.5e-3
+} -returnCodes error -result "the trace is still outside the band at the end of the window"
+
+test settle-empty-window {a window with one point fails} -body {
+    measure::settle_time_us {{0 0.0} {1e-6 0.35}} 0.5e-6 2e-6 0.35 0.5e-3
+} -returnCodes error -result "the trace holds 1 points in the settling window"
+
+test settle-reversed-window {a window that ends before it starts fails} -body {
+    measure::settle_time_us {{0 0.0} {1e-6 0.35}} 1e-6 0 0.35 0.5e-3
+} -returnCodes error -result "the settling window ends before it starts"
+
+proc trace_file {text} {
+    makeFile $text trace.dat
+}
+
+test trace-good {a wrdata trace reads as time and value pairs} -body {
+    set trace [measure::read_trace [trace_file " 0.0e+00  1.0e-01\n 1.0e-06  2.0e-01\n"]]
+    list [llength $trace] [near [lindex $trace 1 0] 1e-6] [near [lindex $trace 1 1] 0.2]
+} -cleanup {removeFile trace.dat} -result {2 1 1}
+
+test trace-garbled {a value that is not a number fails} -body {
+    measure::read_trace [trace_file " 0.0e+00  1.0e-01\n 1.0e-06  nan\n"]
+} -cleanup {removeFile trace.dat} -returnCodes error -match glob -result "*'nan' is not a number"
+
+test trace-wide {a line with three words fails} -body {
+    measure::read_trace [trace_file " 0.0e+00  1.0e-01 2.0\n 1.0e-06  2.0e-01\n"]
+} -cleanup {removeFile trace.dat} -returnCodes error -match glob -result "*expected a time and a value, got 3 words"
+
+test trace-backwards {time that runs backwards fails} -body {
+    measure::read_trace [trace_file " 1.0e-06  1.0e-01\n 0.0e+00  2.0e-01\n"]
+} -cleanup {removeFile trace.dat} -returnCodes error -match glob -result "*time runs backwards"
+
+test trace-missing {a missing trace fails} -body {
+    measure::read_trace [file join [temporaryDirectory] absent_trace.dat]
+} -returnCodes error -match glob -result "*is missing"
+
 cleanupTests
