@@ -15,7 +15,7 @@ C {devices/ipin.sym} -400 -140 0 0 {name=p_rs lab=rs}
 C {devices/ipin.sym} -400 -120 0 0 {name=p_y lab=y}
 C {devices/ipin.sym} -400 -100 0 0 {name=p_r lab=r}
 C {devices/ipin.sym} -400 -80 0 0 {name=p_c2 lab=c2}
-T {Unit: W 4 L 1 carries iref in fast mode, near weak inversion so the sink stays saturated to 0.09 V} 0 -420 0 0 0.25 0.25 {}
+T {Unit: W 4 L 1 carries iref in fast mode, near weak inversion so the sink keeps 98% of its current down to 0.11 to 0.12 V of column level} 0 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MREF L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=iref}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=iref}
