@@ -12,7 +12,7 @@ sawcol is the column readout of a 4T-pixel fluorescence imager in SKY130 at 1.8 
                                                    +---------------------------+
 ```
 
-The column (`sawcol`) contains the bias block, the drawn core and one sky130_fd_sc_hd__buf_1 on each phase input. The bias block mirrors iref into the column's current sink and into two bias currents (ibn, ibp), and each block of the core makes its own gate voltages from diode devices. The core holds the folded-cascode OTA with its class-AB output stage, the switched-capacitor CMFB, and the switch-capacitor network with C_R, C_S, C_FP and C_FN. The phase sequencer (`sawcol_seq`) is synthesisable SystemVerilog. One sequencer drives every column of an array.
+The column (`sawcol`) contains the bias block, the drawn core and one sky130_fd_sc_hd__buf_1 on each phase input. The bias block mirrors iref into the column's current sink and into two bias currents (ibn, ibp). The sink's gate is held on 1 pF across the R and S samples and follows iref through a small switch during RS, Y and the C2 pulses outside R, so the reference's noise is common to both samples and a speed change settles during RS of the row that it starts. Each block of the core makes its own gate voltages from diode devices. The core holds the folded-cascode OTA with its class-AB output stage, the switched-capacitor CMFB, and the switch-capacitor network with C_R, C_S, C_FP and C_FN. The phase sequencer (`sawcol_seq`) is synthesisable SystemVerilog. One sequencer drives every column of an array.
 
 During AZ the OTA is a unity-gain buffer and the offset capacitors store its offset. During Y the left plates of C_R and C_S are shorted and the offset capacitors close the feedback, so the output is the difference of the two samples with the offset removed. Capacitor mismatch moves the gain and never the offset. The shorted left plates float at the mean of the two samples, so the column's own level (about 0.1 to 1.2 V over the corners) never reaches the OTA, whose inputs stay near vcm.
 
@@ -25,6 +25,7 @@ During AZ the OTA is a unity-gain buffer and the offset capacitors store its off
 | outp, outn | analog out | differential output to the ADC, common mode at vcm |
 | vcm | analog in | common-mode reference from the ADC |
 | iref | analog in | reference current, sourced from vdd into the pin |
+| rs | digital in | pixel reset phase from the sequencer, ahead of the row drivers, which refreshes the sink's held gate |
 | r, s, y, az | digital in | sample, readout and autozero phases from the sequencer |
 | c1, c2 | digital in | CMFB refresh phases from the sequencer |
 | spd | digital in | registered speed from the sequencer, high in fast mode |
@@ -36,7 +37,7 @@ The sequencer has these pins:
 | clk | in | 4 MHz clock, one tick a period |
 | rst_n | in | synchronous reset, active low |
 | fast | in | speed pin, high for fast mode, synchronised by two flip-flops |
-| rs, tg | out | pixel reset and transfer, to the row drivers |
+| rs, tg | out | pixel reset and transfer, to the row drivers, and rs also to every column |
 | r, s, y, az, c1, c2, spd | out | to every column |
 | smp | out | sampling phase of the ADC, which samples at its falling edge |
 
@@ -54,7 +55,7 @@ The sequencer has these pins:
 | ADC load | 2 per side | pF |
 | Column line | 1 | pF |
 
-The testbenches drive vcm through 200 Ohm with 5 pF to ground, model the column line as 0.5 pF, 500 Ohm and 0.5 pF, and feed the sequencer's phases to the column with 1 ns edges. The column sink in the bias block carries about 1 uA in fast mode and 0.3 uA in slow mode, where eight more units join the tenth that the speed switch leaves, so the column line settles inside the shorter slow S phase. At full scale each output swings from about 0.725 to 1.075 V.
+The testbenches drive vcm through 200 Ohm with 5 pF to ground, model the column line as 0.5 pF, 500 Ohm and 0.5 pF, and feed the sequencer's phases to the column with 1 ns edges. The column sink in the bias block carries about 1 uA in fast mode and 0.3 uA in slow mode, where eight more units join the tenth that the speed switch leaves, so the column line settles inside the shorter slow S phase. The sink keeps 98% of its current down to a column level of 108 to 121 mV over the corners (sink bench), so the lowest rows at ss, -10 C take it just out of saturation. At full scale each output swings from about 0.725 to 1.075 V.
 
 ## Modes and phases
 
@@ -169,7 +170,7 @@ The column testbench runs fast rows at every corner. The plot shows the Y phase 
 
 ![Noise terms at 85 C, each corner and mode](noise_terms.png)
 
-The noise estimate adds three terms in power: the OTA's noise in Y (`y_output`), the noise held on the inputs when AZ opens (`az_held`), and the difference of the column's two samples (`column_samples`). Each term is weighted by the instants at which the readout stores it and reads it again, as the [Noise estimate](noise.md) page explains under Terms. Every run is at 85 C, so the two ss corners give the same figures. The column term leads in fast mode. At the typical corner it comes mostly from the bias tree's reference device, with the pixel's source follower and the column sink next, because their noise reaches the column line and the OTA's output common mode and does not cancel between the R and S samples, 5.5 us apart. In slow mode the OTA's own terms (y_output and az_held) are larger than in fast mode. The estimate misses the specification's 300 uV in both modes (see Open items).
+The noise estimate adds three terms in power: the OTA's noise in Y (`y_output`), the noise held on the inputs when AZ opens (`az_held`), and the difference of the column's two samples (`column_samples`). Each term is weighted by the instants at which the readout stores it and reads it again, as the [Noise estimate](noise.md) page explains under Terms. Every run is at 85 C, so the two ss corners give the same figures. The column term leads in fast mode. Its noise reaches the column line and the OTA's output common mode and does not cancel between the R and S samples, 5.5 us apart. With the sink's gate held across both samples the bias tree's reference device has left it, and at the typical corner the pixel's source follower, the S switch and the column sink's own devices lead. In slow mode the OTA's own terms (y_output and az_held) are larger than in fast mode. The estimate misses the specification's 300 uV in both modes (see Open items).
 
 ### SNR against swing
 
@@ -232,7 +233,7 @@ These rows are still open. Noise and model_noise are listed in the project's pen
 
 | Item | Reason |
 |---|---|
-| noise | The estimate is more than twice the specification's 300 uV at 85 C after three recorded attempts on the OTA's common-mode control, compensation and output stage, because the OTA's NMOS sinks and PMOS cascodes add noise above the loop's crossover outside the path that Cc compensates, and the bias reference reaches the column term through the sink. |
+| noise | The estimate is more than twice the specification's 300 uV at 85 C after three recorded attempts on the OTA's common-mode control, compensation and output stage, because the OTA's NMOS sinks and PMOS cascodes add noise above the loop's crossover outside the path that Cc compensates, and the column term (320 to 398 uV) is spread over the pixel's follower, the S switch, the sink's own devices and the OTA's common-mode devices. |
 | noise_stretch | The stretch goal of 200 uV is missed for the same reason, and it gates nothing. |
 | model_noise | The model carries the transistors' noise estimate in slow mode, so its noise misses for the reason the noise row misses. |
 

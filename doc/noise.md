@@ -93,10 +93,25 @@ The extraction adds 290 to 306 fF to each output and 80 fF of fringe to each Cc.
 
 In the extracted run, `core.x65` and `core.x100` are MPC1 and MPC2, `core.x40`, `x166` and `x180` are the three fingers of MNS1, `core.x18`, `x74` and `x90` those of MNS2, `core.x61` is MPD and `core.x139` is the NMOS of the S switch. They were matched by their nets and sizes in the extracted netlist.
 
+## Held sink gate
+
+The column sink's gate is held on 1 pF from the fall of RS to the rise of Y, so the reference diode's noise and the tracking switch's charge are common to the R and S samples. The noise bench holds that node (`sink_gate`) in the AZ state through the same 1e14 H path as the other floating nodes, and its operating point is checked against the transient. Run with `--schematic` at each corner, both ss corners at 85 C giving nearly the same figures:
+
+| Corner | Mode | y_output | az_held | column_samples | Total, schematic (uV) |
+|---|---|---|---|---|---|
+| tt | fast | 277 | 254 | 320 | 493 |
+| tt | slow | 423 | 379 | 385 | 687 |
+| ss, 1.62 V | fast | 273 | 266 | 326 | 501 |
+| ss, 1.62 V | slow | 414 | 382 | 386 | 683 |
+| ff, 1.98 V | fast | 276 | 246 | 329 | 495 |
+| ff, 1.98 V | slow | 401 | 349 | 399 | 664 |
+
+Before the gate was held, the same schematic runs at tt gave a column term of 396 uV in fast mode and 408 uV in slow mode. MREF now gives 27 to 32 uV of the fast column term, down from 266 to 274 uV. The fast column term at tt is led by pixel.msf 106, sc.s.m1 100 and the four sink units at 65 uV each (130 uV together), then ota.mcx 64 and ota.mcy 63. In slow mode it is led by ota.mns2 119, ota.mct 111, sc.s.m1 96 and pixel.msf 96. The column term therefore stays about twice its 200 uV budget at every corner.
+
 ## What limits the estimate
 
 The Y-state and held terms come from the folding sinks MNS1 and MNS2 and the PMOS cascodes MPC1 and MPC2, well above the loop's crossover. In fast mode the output spectrum has a shelf of about 50 nV/√Hz from 3 MHz to about 50 MHz, and 83% of the term's power lies above 1 MHz. In slow mode it has a peak between 1 and 10 MHz, which gives 71% of the term's power. The input pair gives less than either. The noise current of these devices enters the class-AB gates ap and bp directly, outside the path that Cc compensates, so doubling Cc lowered the input pair's share and left theirs unchanged. Their shares fell in slow mode when the output devices were made longer at the same W/L, and rose when their own current was cut, which points at the output stage's response at high frequency rather than at the sinks' own current. Filters on the bias lines do not touch these terms.
 
-The column term in fast mode is now led by the reference diode MREF, whose noise reaches the column line through the sink (a mirror ratio of four), and by the pixel's source follower. A filter on the sink's gate well below the row rate would remove MREF's share, but the sink's current would then still be settling at R and S of the first fast row after a speed change, which the modes row (at most 2 mV) does not allow. The sink itself runs in weak inversion to stay saturated down to 0.09 V, so its own noise is set by its current.
+The column term no longer holds the reference diode, whose noise is frozen on the sink's held gate across both samples. What remains is spread over the pixel's source follower, the S switch, the sink's own four units and, in slow mode, the OTA's common-mode devices. The sink runs in weak inversion so that it keeps its current down to a low column level, so its own noise is set by its current and falls only with a smaller sink current or a longer time between the samples.
 
 The failures record lists each attempt with its figures.
