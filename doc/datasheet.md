@@ -55,7 +55,7 @@ The sequencer has these pins:
 | ADC load | 2 per side | pF |
 | Column line | 1 | pF |
 
-The testbenches drive vcm through 200 Ohm with 5 pF to ground, model the column line as 0.5 pF, 500 Ohm and 0.5 pF, and feed the sequencer's phases to the column with 1 ns edges. The column sink in the bias block carries about 1 uA in fast mode and 0.3 uA in slow mode, where eight more units join the tenth that the speed switch leaves, so the column line settles inside the shorter slow S phase. The sink keeps 98% of its current down to a column level of 108 to 121 mV over the corners (sink bench), so the lowest rows at ss, -10 C take it just out of saturation. At full scale each output swings from about 0.725 to 1.075 V.
+The testbenches drive vcm through 200 Ohm with 5 pF to ground, model the column line as 0.5 pF, 500 Ohm and 0.5 pF, and feed the sequencer's phases to the column with 1 ns edges. The column sink in the bias block carries about 1 uA in fast mode and 0.3 uA in slow mode, where eight more units join the tenth that the speed switch leaves, so the column line settles inside the shorter slow S phase. The sink keeps 98% of its current down to a column level of 108 to 121 mV over the corners (sink bench), so at ss, -10 C, where the column bench's lowest level is 65 mV, the sink carries 93% of its saturated current there. At full scale each output swings from about 0.725 to 1.075 V.
 
 ## Modes and phases
 

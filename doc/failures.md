@@ -48,7 +48,7 @@ The sequencer now runs the gap after R, TG and the gap before S at one clock a t
 
 **Sink below saturation at the lowest column level.** The column bench's lowest level at ss, -10 C in fast mode is 65 mV, where the sink carries 93% of its saturated current. The sink bench puts the level below which it keeps less than 98% at 108 to 121 mV over the corners. In weak inversion that level cannot fall much below four thermal voltages (88 mV at -10 C), so a wider sink would gain little. Not fixed. The CDS reads the column as it moves, so the function row holds there (0.058 mV), and only the lowest fast rows at that corner lose a few percent of the sink's current.
 
-**Rows over mismatch.** With 30 mismatch samples, the slow supply current at tt reached 3.48 uA (11 of 30 above 3 uA, sigma 0.33 uA on 2.84 uA), and at ss, -10 C the output common mode reached 42.5 mV at start-up in slow mode (3 of 30 above 30 mV), 32.4 mV after a mode change (1 of 30) and 35.2 mV in an overexposed slow row (2 of 30). Holding the sink's gate did not move the nominal slow current (2.841 uA before, 2.836 uA after). Not fixed. The OTA's class-AB replicas and common-mode devices set these spreads, and the rows stay listed as pending with their figures.
+**Rows over mismatch.** With 30 mismatch samples, the slow supply current at tt reached 3.48 uA (11 of 30 above 3 uA, sigma 0.33 uA on 2.84 uA), and at ss, -10 C the output common mode reached 42.5 mV at start-up in slow mode (3 of 30 above 30 mV), 32.4 mV after a mode change (1 of 30) and 35.2 mV in an overexposed slow row (2 of 30). Holding the sink's gate did not move the nominal slow current (2.841 uA before, 2.836 uA after). Not fixed. The OTA alone spreads its slow current and its output common mode by about as much over mismatch (sigmas of 0.265 uA and 9.9 mV in slow mode), so the fix most likely lies in its class-AB replicas and common-mode devices. The rows stay listed as pending with their figures.
 
 **Mode rows read as not measured.** With the sink's gate held, the modes bench's row errors fell to 0.02 to 0.11 mV, and signoff took a figure that small against a 2 mV limit for one printed in volts. Fix: the bench lists error_mv as printed in mV.
 
