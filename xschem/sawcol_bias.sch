@@ -213,14 +213,14 @@ C {devices/lab_pin.sym} 20 2670 0 0 {name=l401 lab=iref}
 C {devices/lab_pin.sym} -20 2700 0 0 {name=l402 lab=track}
 C {devices/lab_pin.sym} 20 2730 0 0 {name=l403 lab=sink_gate}
 C {devices/lab_pin.sym} 20 2700 0 0 {name=l404 lab=vss}
-T {smallest switch: its charge and leakage land on the hold capacitor, 7 kOhm at ss is still far faster than iref} 60 2690 0 0 0.2 0.2 {}
+T {smallest switch: its charge and leakage land on the hold capacitor, and a few kOhm at ss still outpaces iref charging it} 60 2690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2700 0 0 {name=CHOLD1 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 2670 0 0 {name=l405 lab=sink_gate}
 C {devices/lab_pin.sym} 400 2730 0 0 {name=l406 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 2700 0 0 {name=CHOLD2 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 2670 0 0 {name=l407 lab=sink_gate}
 C {devices/lab_pin.sym} 500 2730 0 0 {name=l408 lab=vss}
-T {hold, two 500 fF units: keeps the sinks' drain overlap to a fraction of a percent of the column's swing, and tracks within RS} 560 2690 0 0 0.2 0.2 {}
+T {hold, two 500 fF units: the sinks' drain overlap couples under 1% of the column's swing onto the held gate, and iref recharges it within RS} 560 2690 0 0 0.2 0.2 {}
 T {refresh = c2 and not r, from an inverter and a NOR at minimum size: the CMFB's C2 pulses outside R, which also run while reset is held} 0 2820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2900 0 0 {name=MC2P L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2870 0 0 {name=l601 lab=vdd}
