@@ -42,6 +42,16 @@ What remains is the time between the two samples, so the sequencer now shortens 
 
 The sequencer now runs the gap after R, TG and the gap before S at one clock a tick (2.5 us) and S at two clocks a tick (6 us), so the samples are 8.5 us apart, and tick 9, between RS and R, takes up the clocks saved, so the row stays 400 us long. The column sink adds eight units through a switch in slow mode, 0.3 uA in all, which slews a full-scale row within the first half of S. The dark slow row then read 0.79 mV at ss, 85 C, 0.54 mV at ff, 85 C, -0.03 mV at ss, -10 C and -0.03 mV at the typical corner, with INL of 0.11 mV at most, and at the end of a full-scale S the column moved 0.17 mV/us at ss, -10 C and 0.52 mV/us at ss, 85 C (each run `signoff sim signoff/sawcol.toml inl` at one corner). A run that saved the floating diffusion too showed that most of that slope is the diffusion itself, which keeps falling after a bright row as the bench photodiode's last charge crosses the closed TG (0.65 of 0.88 mV/us at ss, 85 C), and not the column line settling. Fast rows have the same tail. The slow supply current rose from 2.54 to 2.75 uA at the typical corner.
 
+**Reference noise through the column sink.** The sink's gate sat on iref, so the reference diode's noise, four times larger on the sink, moved the column between the R and S samples and gave 266 to 274 uV of the fast column term at 85 C. A plain filter on the gate would have left the sink settling after a speed change. Fix: the sink's gate is held on 1 pF through a small switch that follows iref during RS and Y only, so it is refreshed in every row and a speed change settles during RS of the row that it starts. The reference now gives 27 to 32 uV of that term.
+
+**Settling rows 388 mV after the sink's gate was held.** With the gate following iref during RS and Y only, the operating point left it near 0 V, because only leakage reaches a held node, and the 20 us of reset never refreshed it. The column sat at 1.08 V through reset and fell when the first RS turned the sink on, which dragged the floating diffusion down through the follower and then bootstrapped it to 1.64 V at the next reset. The calibration rows read 0.42 and 0.29 V in place of 0.35 and 0.37 V, and the settling rows reached 388 mV against their 380 mV. Fix: the gate also follows iref during the CMFB's C2 pulses outside R, which keep running while reset is held, so a column after power-up has its sink before the first row. The column benches also hold the column's RS input high for their operating point and first microsecond, so the gate starts where earlier rows would leave it, as the floating diffusion's `.ic` does. The calibration rows then read 0.351 and 0.373 V at the typical corner.
+
+**Sink below saturation at the lowest column level.** The column bench's lowest level at ss, -10 C in fast mode is 65 mV, where the sink carries 93% of its saturated current. The sink bench puts the level below which it keeps less than 98% at 108 to 121 mV over the corners. In weak inversion that level cannot fall much below four thermal voltages (88 mV at -10 C), so a wider sink would gain little. Not fixed. The CDS reads the column as it moves, so the function row holds there (0.058 mV), and only the lowest fast rows at that corner lose a few percent of the sink's current.
+
+**Rows over mismatch.** With 30 mismatch samples, the slow supply current at tt reached 3.48 uA (11 of 30 above 3 uA, sigma 0.33 uA on 2.84 uA), and at ss, -10 C the output common mode reached 42.5 mV at start-up in slow mode (3 of 30 above 30 mV), 32.4 mV after a mode change (1 of 30) and 35.2 mV in an overexposed slow row (2 of 30). Holding the sink's gate did not move the nominal slow current (2.841 uA before, 2.836 uA after). Not fixed. The OTA alone spreads its slow current and its output common mode by about as much over mismatch (sigmas of 0.265 uA and 9.9 mV in slow mode), so the fix most likely lies in its class-AB replicas and common-mode devices. The rows stay listed as pending with their figures.
+
+**Mode rows read as not measured.** With the sink's gate held, the modes bench's row errors fell to 0.02 to 0.11 mV, and signoff took a figure that small against a 2 mV limit for one printed in volts. Fix: the bench lists error_mv as printed in mV.
+
 ## Switches and switch-capacitor network
 
 **Offset spread from the autozero switch race.** With the offset capacitors' VCM switches driven by AZ itself, the charge they inject when opening reached INN and INP while the AZ shorts still conducted, and the switching-time mismatch made the two sides differ (sigma 412 uV). Fix: those two switches take a delayed AZ from inside `sawcol_sc`, so they open 9 to 25 ns after the shorts. Sigma fell to 70 uV.

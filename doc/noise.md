@@ -126,10 +126,25 @@ The hand figures for main's MNS add the shelf, (π/2) f_inner times the square o
 
 The Miller capacitance cannot grow further at today's currents. The input pair slews it with half the tail current, and 4.7 pF per side left the 100 kHz row rate 2.9 mV from its final value at ss, 85 C (the settle_100k row allows 0.5 mV). The noise bench's terms on this branch and the attempts that led to it are in the failures record.
 
+## Held sink gate
+
+The column sink's gate is held on 1 pF from the fall of RS to the rise of Y, so the reference diode's noise and the tracking switch's charge are common to the R and S samples. The noise bench holds that node (`sink_gate`) in the AZ state through the same 1e14 H path as the other floating nodes, and its operating point is checked against the transient. Run with `--schematic` at each corner, both ss corners at 85 C giving nearly the same figures:
+
+| Corner | Mode | y_output | az_held | column_samples | Total, schematic (uV) |
+|---|---|---|---|---|---|
+| tt | fast | 277 | 254 | 320 | 493 |
+| tt | slow | 423 | 379 | 385 | 687 |
+| ss, 1.62 V | fast | 273 | 266 | 326 | 501 |
+| ss, 1.62 V | slow | 414 | 382 | 386 | 683 |
+| ff, 1.98 V | fast | 276 | 246 | 329 | 495 |
+| ff, 1.98 V | slow | 401 | 349 | 399 | 664 |
+
+Before the gate was held, the same schematic runs at tt gave a column term of 396 uV in fast mode and 408 uV in slow mode. MREF now gives 27 to 32 uV of the fast column term, down from 266 to 274 uV. The fast column term at tt is led by pixel.msf 106, sc.s.m1 100 and the four sink units at 65 uV each (130 uV together), then ota.mcx 64 and ota.mcy 63. In slow mode it is led by ota.mns2 119, ota.mct 111, sc.s.m1 96 and pixel.msf 96. The column term therefore stays about twice its 200 uV budget at every corner.
+
 ## What limits the estimate
 
 In main's OTA the Y-state and held terms come from the folding sinks MNS1 and MNS2 and the PMOS cascodes MPC1 and MPC2, well above the loop's crossover, because their noise current enters the class-AB gates outside the path that Cc compensates (see the noise transfer above). With the Miller compensation of this branch the cascodes have left the ranking, and the Y-state term is led by the input pair and MNS, which integrate on the Miller capacitance, and by the output devices and the nulling resistor, whose noise reaches the outputs directly. The held term is led by the switch-capacitor network's AZ and feedback switches (45 to 60 uV each), which the OTA does not set.
 
-The column term in fast mode is now led by the reference diode MREF, whose noise reaches the column line through the sink (a mirror ratio of four), and by the pixel's source follower. A filter on the sink's gate well below the row rate would remove MREF's share, but the sink's current would then still be settling at R and S of the first fast row after a speed change, which the modes row (at most 2 mV) does not allow. The sink itself runs in weak inversion to stay saturated down to 0.09 V, so its own noise is set by its current.
+The column term no longer holds the reference diode, whose noise is frozen on the sink's held gate across both samples. What remains is spread over the pixel's source follower, the S switch, the sink's own four units and, in slow mode, the OTA's common-mode devices. The sink runs in weak inversion so that it keeps its current down to a low column level, so its own noise is set by its current and falls only with a smaller sink current or a longer time between the samples.
 
 The failures record lists each attempt with its figures.
