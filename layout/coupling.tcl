@@ -23,6 +23,7 @@ namespace eval coupling {
         xota_ap          xota_an
         xota_bp          xota_bn
         xota_snp         xota_snn
+        xota_zp          xota_zn
     }
 
     # Each output or input is compared with its partner in the other half

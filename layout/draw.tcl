@@ -13,7 +13,9 @@ namespace eval draw {
     variable pins {}
     variable channels [dict create]
     variable spines [dict create]
+    variable spine_ends [dict create]
     variable caps {}
+    variable shared {}
     variable pitch 0.8
 }
 
@@ -70,6 +72,8 @@ proc draw::probe {model params} {
     close $handle
     if {[string match *cap_mim* $model]} {
         set shape [geometry::mim_shape $layers]
+    } elseif {[string match *res_* $model]} {
+        set shape [geometry::res_shape $layers]
     } else {
         set shape [geometry::mos_shape $layers]
     }
@@ -82,8 +86,29 @@ proc draw::probe {model params} {
 # Place a generated device by its origin. The generators draw at the
 # origin of the edit cell whatever the box, so each is drawn once in its
 # own cell and placed as an instance, and the top cell is flattened later.
-proc draw::place {shape x y} {
-    getcell [dict get $shape cell] child 0 0 parent [geometry::snap $x]um [geometry::snap $y]um
+# A flipped device is mirrored left to right about its origin.
+proc draw::place {shape x y {flip 0}} {
+    set orientation {}
+    if {$flip} {
+        set orientation h
+    }
+    getcell [dict get $shape cell] {*}$orientation child 0 0 parent [geometry::snap $x]um [geometry::snap $y]um
+}
+
+# Paint a rectangle given relative to a device's centre, mirrored with it
+proc draw::local_rect {layer x y flip x1 y1 x2 y2} {
+    if {$flip} {
+        lassign [list [expr {-$x2}] [expr {-$x1}]] x1 x2
+    }
+    rect $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
+}
+
+# Absolute x of an offset from a device's centre
+proc draw::local_x {x flip offset} {
+    if {$flip} {
+        return [expr {$x - $offset}]
+    }
+    return [expr {$x + $offset}]
 }
 
 # Generator parameters of one drawn MOS
@@ -99,17 +124,17 @@ proc draw::pin {net channel x y layer} {
 
 # Draw a MOS centred on a point, with pads for its drain, gate, source and
 # body. Drains and the gate leave upwards, sources and the body downwards.
-proc draw::mos {model params x y nets up down} {
+proc draw::mos {model params x y nets up down {flip 0}} {
     lassign $nets drain gate source body
     set shape [probe $model $params]
-    place $shape $x $y
+    place $shape $x $y $flip
     lassign [dict get $shape ring] ring_left ring_bottom ring_right ring_top
 
     # Drain and source pads
     set index 0
     foreach strip [dict get $shape diffusion] {
         lassign $strip strip_x strip_bottom strip_top
-        set column [expr {$x + $strip_x}]
+        set column [local_x $x $flip $strip_x]
         if {$index % 2 == 0} {
             set via_y [expr {$y + $strip_top - 0.18}]
             via via1v $column $via_y
@@ -123,18 +148,18 @@ proc draw::mos {model params x y nets up down} {
     }
 
     # Gate band over the gate contacts, and its riser past the ring
-    set gate_y [expr {$y + [dict get $shape gate_y]}]
-    set column [expr {$x + [geometry::gate_column [dict get $shape diffusion]]}]
-    set left [expr {$x + [dict get $shape gate_left]}]
-    set right [expr {max($x + [dict get $shape gate_right], $column + 0.115)}]
-    rect metal1 $left [expr {$gate_y - 0.115}] $right [expr {$gate_y + 0.115}]
-    set via_y [expr {$y + $ring_top + 0.3}]
-    rect metal1 [expr {$column - 0.115}] $gate_y [expr {$column + 0.115}] $via_y
-    via via1 $column $via_y
-    pin $gate $up $column $via_y metal2
+    set gate_y [expr {[dict get $shape gate_y]}]
+    set column [geometry::gate_column [dict get $shape diffusion]]
+    set right [expr {max([dict get $shape gate_right], $column + 0.115)}]
+    local_rect metal1 $x $y $flip [dict get $shape gate_left] [expr {$gate_y - 0.115}] $right [expr {$gate_y + 0.115}]
+    set via_y [expr {$ring_top + 0.3}]
+    local_rect metal1 $x $y $flip [expr {$column - 0.115}] $gate_y [expr {$column + 0.115}] $via_y
+    set column [local_x $x $flip $column]
+    via via1 $column [expr {$y + $via_y}]
+    pin $gate $up $column [expr {$y + $via_y}] metal2
 
     # Body tap on the ring's lower side
-    set tap_x [expr {$x + $ring_left + 0.3}]
+    set tap_x [local_x $x $flip [expr {$ring_left + 0.3}]]
     set tap_y [expr {$y + $ring_bottom + 0.085}]
     via mcon $tap_x $tap_y
     rect metal1 [expr {$tap_x - 0.18}] [expr {$tap_y - 0.145}] [expr {$tap_x + 0.18}] [expr {$tap_y + 0.145}]
@@ -145,44 +170,69 @@ proc draw::mos {model params x y nets up down} {
 # Draw a MIM capacitor centred on a point. The top plate leaves downwards
 # and the bottom plate upwards, each on metal4. A dummy has its plates
 # shorted by a metal4 loop over its upper edge, and leaves upwards only.
-proc draw::mim {params x y nets up down} {
+proc draw::mim {params x y nets up down {flip 0}} {
     variable caps
     lassign $nets top_net bottom_net
     set shape [probe sky130_fd_pr__cap_mim_m3_1 $params]
-    place $shape $x $y
+    place $shape $x $y $flip
     lassign [dict get $shape top] top_left top_bottom top_right top_top
     lassign [dict get $shape strip] strip_left strip_bottom strip_right strip_top
     lassign [dict get $shape outline] left bottom right top
-    lappend caps [list [expr {$x + $left}] [expr {$y + $bottom}] [expr {$x + $right}] [expr {$y + $top}]]
+    set x1 [local_x $x $flip $left]
+    set x2 [local_x $x $flip $right]
+    lappend caps [list [expr {min($x1, $x2)}] [expr {$y + $bottom}] [expr {max($x1, $x2)}] [expr {$y + $top}]]
 
-    set top_x [expr {$x + $top_left + 0.8}]
-    set strip_x [expr {$x + ($strip_left + $strip_right) / 2.0}]
+    set top_x [expr {$top_left + 0.8}]
+    set strip_x [expr {($strip_left + $strip_right) / 2.0}]
     if {$top_net eq "dummy"} {
-        set loop [expr {$y + $top + 0.5}]
-        rect metal4 [expr {$top_x - 0.3}] [expr {$y + $top_top - 0.3}] [expr {$top_x + 0.3}] [expr {$loop + 0.3}]
-        rect metal4 [expr {$top_x - 0.3}] [expr {$loop - 0.3}] [expr {$x + $strip_right}] [expr {$loop + 0.3}]
-        rect metal4 [expr {$x + $strip_left}] [expr {$y + $strip_top - 0.3}] [expr {$x + $strip_right}] [expr {$loop + 0.3}]
+        set loop [expr {$top + 0.5}]
+        local_rect metal4 $x $y $flip [expr {$top_x - 0.3}] [expr {$top_top - 0.3}] [expr {$top_x + 0.3}] [expr {$loop + 0.3}]
+        local_rect metal4 $x $y $flip [expr {$top_x - 0.3}] [expr {$loop - 0.3}] $strip_right [expr {$loop + 0.3}]
+        local_rect metal4 $x $y $flip $strip_left [expr {$strip_top - 0.3}] $strip_right [expr {$loop + 0.3}]
     } else {
-        pin $top_net $down $top_x [expr {$y + $top_bottom + 0.3}] metal4
+        pin $top_net $down [local_x $x $flip $top_x] [expr {$y + $top_bottom + 0.3}] metal4
     }
-    pin $bottom_net $up $strip_x [expr {$y + $strip_top - 0.2}] metal4
+    pin $bottom_net $up [local_x $x $flip $strip_x] [expr {$y + $strip_top - 0.2}] metal4
+}
+
+# Draw a poly resistor centred on a point, standing upright. Its upper
+# terminal leaves upwards and its lower one downwards, on metal2. The guard
+# ring taps the substrate, which is vss.
+proc draw::res {model params x y nets up down {flip 0}} {
+    lassign $nets top_net bottom_net
+    set shape [probe $model $params]
+    place $shape $x $y $flip
+    foreach {terminal net channel} [list upper $top_net $up lower $bottom_net $down] {
+        set terminal_y [expr {$y + [dict get $shape $terminal]}]
+        via via1 $x $terminal_y
+        pin $net $channel $x $terminal_y metal2
+    }
 }
 
 # Declare a channel: its tracks from the bottom up, each a list of nets
-# that share it side by side
+# that share it side by side. A shield (=NET) runs the whole width of the
+# channel, and a bridge (*NET) joins every spine of its net, as does the
+# track of every shared net.
 proc draw::channel {name bottom tracks {margin 0.6}} {
     variable channels
     variable pitch
     set index 0
     set nets [dict create]
     set shields {}
+    set bridges {}
     set plain {}
     foreach track $tracks {
         set names {}
         foreach net $track {
-            if {[string index $net 0] eq "="} {
-                set net [string range $net 1 end]
-                lappend shields $net
+            switch -- [string index $net 0] {
+                = {
+                    set net [string range $net 1 end]
+                    lappend shields $net
+                }
+                * {
+                    set net [string range $net 1 end]
+                    lappend bridges $net
+                }
             }
             if {[dict exists $nets $net]} {
                 error "net $net twice in channel $name"
@@ -193,7 +243,7 @@ proc draw::channel {name bottom tracks {margin 0.6}} {
         lappend plain $names
         incr index
     }
-    dict set channels $name [dict create nets $nets tracks $plain shields $shields]
+    dict set channels $name [dict create nets $nets tracks $plain shields $shields bridges $bridges]
     return [expr {$bottom + 2 * $margin + 0.4 + max(0, $index - 1) * $pitch}]
 }
 
@@ -211,12 +261,16 @@ proc draw::channel_height {count {margin 0.6}} {
     return [expr {2 * $margin + 0.4 + max(0, $count - 1) * $pitch}]
 }
 
-# Draw every column, trunk and spine, and check them on the way
+# Draw every column, trunk and spine, and check them on the way. A trunk
+# meets the spines of its net that lie within its pins' span, or else the
+# nearest one, so each half of the core reaches its own spines.
 proc draw::route {} {
     variable pins
     variable channels
     variable spines
+    variable spine_ends
     variable caps
+    variable shared
 
     # Group connection points by channel and net
     set points [dict create]
@@ -249,28 +303,50 @@ proc draw::route {} {
         }
     }
 
-    # Spines reach every trunk of their net
-    set trunk_y [dict create]
+    # Shields span every pin of their channel
     dict for {channel info} $channels {
-        dict for {net y} [dict get $info nets] {
-            dict lappend trunk_y $net $y
+        set all {}
+        dict for {key xs} $points {
+            if {[lindex $key 0] eq $channel} {
+                lappend all {*}$xs
+            }
+        }
+        foreach net [dict get $info shields] {
+            if {[llength $all] == 0} {
+                error "shield $net in channel $channel has nothing to span"
+            }
+            dict set points [list $channel $net] [geometry::trunk_span $all 0]
         }
     }
-    dict for {net xs} $spines {
-        if {![dict exists $trunk_y $net]} {
-            error "spine of $net meets no trunk"
-        }
-        dict for {channel info} $channels {
-            if {[dict exists $info nets $net]} {
-                foreach x $xs {
-                    dict lappend points [list $channel $net] $x
-                }
+
+    # Attach spines to trunks
+    set attached [dict create]
+    set trunk_count [dict create]
+    dict for {channel info} $channels {
+        dict for {net y} [dict get $info nets] {
+            dict incr trunk_count $net
+            set key [list $channel $net]
+            if {![dict exists $spines $net]} {
+                continue
+            }
+            set xs [dict get $spines $net]
+            set chosen {}
+            if {$net in [dict get $info bridges] || $net in $shared} {
+                set chosen $xs
+            } elseif {[dict exists $points $key]} {
+                set chosen [geometry::spines_met [dict get $points $key] $xs]
+            } else {
+                error "track for $net in channel $channel has no connection"
+            }
+            foreach x $chosen {
+                dict lappend points $key $x
+                dict lappend attached [list $net $x] $y
             }
         }
     }
-    dict for {net ys} $trunk_y {
-        if {[llength $ys] > 1 && ![dict exists $spines $net]} {
-            error "net $net has trunks in [llength $ys] channels and no spine"
+    dict for {net count} $trunk_count {
+        if {$count > 1 && ![dict exists $spines $net]} {
+            error "net $net has trunks in $count channels and no spine"
         }
     }
 
@@ -290,15 +366,8 @@ proc draw::route {} {
         }
     }
 
-    # Trunks, checked for overlap within each track. A shield runs the
-    # whole width of its channel.
+    # Trunks, checked for overlap within each track
     dict for {channel info} $channels {
-        set all {}
-        dict for {key xs} $points {
-            if {[lindex $key 0] eq $channel} {
-                lappend all {*}$xs
-            }
-        }
         foreach track [dict get $info tracks] {
             set spans {}
             foreach net $track {
@@ -306,11 +375,7 @@ proc draw::route {} {
                 if {![dict exists $points $key]} {
                     error "track for $net in channel $channel has no connection"
                 }
-                set xs [dict get $points $key]
-                if {$net in [dict get $info shields]} {
-                    set xs $all
-                }
-                lassign [geometry::trunk_span $xs] left right
+                lassign [geometry::trunk_span [dict get $points $key]] left right
                 set y [dict get $info nets $net]
                 rect metal3 $left [expr {$y - 0.2}] $right [expr {$y + 0.2}]
                 lappend spans [list $net $left $right]
@@ -324,12 +389,18 @@ proc draw::route {} {
         }
     }
 
-    # Spines, kept clear of the capacitors' metal4
+    # Spines between their lowest and highest trunk, kept clear of the
+    # capacitors' metal4. A spine that meets no trunk is left out.
+    set spine_ends [dict create]
     dict for {net xs} $spines {
-        set ys [lsort -real [dict get $trunk_y $net]]
-        set bottom [expr {[lindex $ys 0] - 0.5}]
-        set top [expr {[lindex $ys end] + 0.5}]
         foreach x $xs {
+            if {![dict exists $attached [list $net $x]]} {
+                puts "note: spine of $net at $x meets no trunk and is left out"
+                continue
+            }
+            set ys [lsort -real [dict get $attached [list $net $x]]]
+            set bottom [expr {[lindex $ys 0] - 0.5}]
+            set top [expr {[lindex $ys end] + 0.5}]
             foreach cap $caps {
                 lassign $cap left cap_bottom right cap_top
                 if {$x + 0.9 > $left && $x - 0.9 < $right && $top > $cap_bottom && $bottom < $cap_top} {
@@ -340,21 +411,18 @@ proc draw::route {} {
             foreach y $ys {
                 via via3 $x $y
             }
+            dict lappend spine_ends $net [list $x [lindex $ys end]]
         }
     }
 }
 
-# Label a port on the top end of its first spine
+# Label a port on the top end of its net's first drawn spine
 proc draw::port {net index} {
-    variable spines
-    variable channels
-    set x [lindex [dict get $spines $net] 0]
-    set top -1e9
-    dict for {channel info} $channels {
-        if {[dict exists $info nets $net]} {
-            set top [expr {max($top, [dict get $info nets $net])}]
-        }
+    variable spine_ends
+    if {![dict exists $spine_ends $net]} {
+        error "port $net has no spine"
     }
+    lassign [lindex [dict get $spine_ends $net] 0] x top
     box values [geometry::snap [expr {$x - 0.2}]]um [geometry::snap [expr {$top - 0.2}]]um \
         [geometry::snap [expr {$x + 0.2}]]um [geometry::snap [expr {$top + 0.2}]]um
     magic::label $net center metal4

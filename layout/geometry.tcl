@@ -131,6 +131,29 @@ proc geometry::mim_shape {layers} {
         bottom [bbox [dict get $layers metal3]] outline [bbox [dict get $layers metal3]]]
 }
 
+# Describe a generated poly resistor: the centres of its upper and lower
+# terminal contacts, and its outline
+proc geometry::res_shape {layers} {
+    foreach layer {viali locali} {
+        if {![dict exists $layers $layer]} {
+            error "generated resistor has no $layer"
+        }
+    }
+    set terminals [lsort -real -index 1 [dict get $layers viali]]
+    if {[llength $terminals] != 2} {
+        error "generated resistor has [llength $terminals] terminal contacts"
+    }
+    set centres [lmap rect $terminals {
+        lassign $rect x1 y1 x2 y2
+        expr {($y1 + $y2) / 2.0}
+    }]
+    set outline [bbox [dict get $layers locali]]
+    if {[dict exists $layers pwell]} {
+        set outline [bbox [dict get $layers pwell]]
+    }
+    return [dict create lower [lindex $centres 0] upper [lindex $centres 1] outline $outline]
+}
+
 # Report columns of different nets in one channel that are too close.
 # Each column is {net x}.
 proc geometry::column_clashes {columns {clearance 0.55}} {
@@ -157,7 +180,45 @@ proc geometry::trunk_span {xs {margin 0.25}} {
         error "trunk with no connection"
     }
     set xs [lsort -real $xs]
-    return [list [snap [expr {[lindex $xs 0] - $margin}]] [snap [expr {[lindex $xs end] + $margin}]]]
+    set left [expr {[lindex $xs 0] - $margin}]
+    set right [expr {[lindex $xs end] + $margin}]
+
+    # Lengthen a short trunk to the least metal3 area (m3.6)
+    set short [expr {0.8 - ($right - $left)}]
+    if {$short > 0} {
+        set left [expr {$left - $short / 2.0}]
+        set right [expr {$right + $short / 2.0}]
+    }
+    return [list [snap $left] [snap $right]]
+}
+
+# Spines that a trunk meets: those within its points' span, or else the
+# nearest one
+proc geometry::spines_met {points spines} {
+    if {[llength $points] == 0 || [llength $spines] == 0} {
+        error "spines_met needs points and spines"
+    }
+    set points [lsort -real $points]
+    set left [lindex $points 0]
+    set right [lindex $points end]
+    set inside {}
+    foreach x $spines {
+        if {$x >= $left && $x <= $right} {
+            lappend inside $x
+        }
+    }
+    if {[llength $inside] > 0} {
+        return $inside
+    }
+    set nearest ""
+    foreach x $spines {
+        set distance [expr {min(abs($x - $left), abs($x - $right))}]
+        if {$nearest eq "" || $distance < $best} {
+            set nearest $x
+            set best $distance
+        }
+    }
+    return [list $nearest]
 }
 
 # Report nets that share a track with overlapping spans. Each entry is

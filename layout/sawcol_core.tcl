@@ -45,6 +45,8 @@ proc netlist_sizes {cell} {
             }
             if {[string match cap_* $model]} {
                 dict set sizes $name [list [dict get $values w] [dict get $values l]]
+            } elseif {[string match res_* $model]} {
+                dict set sizes $name [list $model [dict get $values l]]
             } else {
                 dict set sizes $name [list $model [dict get $values w] [dict get $values l] [dict get $values nf]]
             }
@@ -56,10 +58,9 @@ proc netlist_sizes {cell} {
     return $sizes
 }
 
-# Device sizes, keyed PART.DEVICE, as the schematics give them. The class-AB
-# output pairs and the common-mode pair are drawn in two fingers each, one
-# more than in the schematic, so that they interleave. LVS merges the
-# fingers.
+# Device sizes, keyed PART.DEVICE, as the schematics give them. The
+# common-mode pair is drawn in two fingers each, one more than in the
+# schematic, so that it interleaves. LVS merges the fingers.
 foreach {prefix cell} {tgate sawcol_tgate mid sawcol_tgate_mid sc sawcol_sc cmfb sawcol_cmfb ota sawcol_ota} {
     dict for {name value} [netlist_sizes $cell] {
         set size($prefix.$name) $value
@@ -71,7 +72,7 @@ foreach prefix {tgate mid} {
     }
 }
 set size(sc.unit) $size(sc.C1)
-foreach key {ota.MCX ota.MCY ota.MON1 ota.MON2 ota.MOP1 ota.MOP2} {
+foreach key {ota.MCX ota.MCY} {
     lset size($key) 3 2
 }
 
@@ -88,6 +89,12 @@ proc cap {name key top bottom} {
     global devices joined
     set nets [geometry::rename_nets [list $top $bottom] $joined]
     dict set devices $name [list cap $key $nets]
+}
+
+proc res {name key top bottom} {
+    global devices joined
+    set nets [geometry::rename_nets [list $top $bottom] $joined]
+    dict set devices $name [list res $key $nets]
 }
 
 # Add a transmission gate with its own inverter. With "turned", the PMOS
@@ -152,7 +159,7 @@ foreach {name drain gate source body} {
     MPC1 o.ap o.vcp o.fp vdd    MPC2 o.an o.vcp o.fn vdd    MAP2 o.vfp o.vfp o.xp vdd
     MFP1 o.bp o.vfp o.ap vdd    MFP2 o.bn o.vfp o.an vdd    MFN1 o.ap o.vfn o.bp vss
     MFN2 o.an o.vfn o.bn vss    M1 o.fp inp o.tail vss      M2 o.fn inn o.tail vss
-    MCX o.vbc cmc o.ctail vss   MCY vdd cmref o.ctail vss   MCT vss ibn o.ctail vss
+    MCX o.vbc cmc o.ctail vss   MCY o.vby cmref o.ctail vss   MCT vss ibn o.ctail vss
     MNC1 o.bp o.vcn o.snp vss   MNC2 o.bn o.vcn o.snn vss
     MAN2 o.vfn o.vfn o.xn vss   MPD o.vbc o.vbc vdd vdd     MPS3 o.fp o.vbc vdd vdd
     MPS4 o.fn o.vbc vdd vdd     MON1 outp o.bp vss vss      MON2 outn o.bn vss vss
@@ -163,8 +170,13 @@ foreach {name drain gate source body} {
 } {
     mos ota.$name ota.$name $drain $gate $source $body
 }
-cap ota.CC1 ota.CC1 o.fp outp
-cap ota.CC2 ota.CC2 o.fn outn
+cap ota.CMA1 ota.CMA1 o.ap o.zp
+cap ota.CMA2 ota.CMA2 o.an o.zn
+cap ota.CMB1 ota.CMB1 o.bp o.zp
+cap ota.CMB2 ota.CMB2 o.bn o.zn
+res ota.RZ1 ota.RZ1 o.zp outp
+res ota.RZ2 ota.RZ2 o.zn outn
+mos ota.MPDY ota.MPDY o.vby o.vby vdd vdd
 cap ota.CDCP ota.CDCP o.vcp vdd
 cap ota.CDFN ota.CDFN o.vfn vss
 
@@ -183,6 +195,10 @@ proc params {name} {
         }
         return [list sky130_fd_pr__$model [draw::mos_params $width $length $fingers]]
     }
+    if {$kind eq "res"} {
+        lassign $size($key) model length
+        return [list sky130_fd_pr__$model [list l $length]]
+    }
     lassign $size($key) width length
     return [list sky130_fd_pr__cap_mim_m3_1 [list w $width l $length]]
 }
@@ -193,68 +209,188 @@ proc outline {name} {
     return [dict get [draw::probe $model $generator] outline]
 }
 
-# Place one row of devices from left to right on a common lower edge, with
-# a channel below and above it. Entries are device names, "gap WIDTH",
-# "at X" or "spine NET" (a spine column here, taking no room). The track
-# lists of both channels run outward from the row. Returns the lower edge
-# of the next row.
-proc row {name y x gap entries down up {margin 0.6}} {
+# Mirror partners. A device or net of one half maps onto its partner in the
+# other half, and anything not listed is shared and maps onto itself.
+set partners [dict create]
+foreach {first second} {
+    sc.r sc.s  sc.azn sc.azp  sc.fnv sc.fpv  sc.fno sc.fpo
+    cmfb.pbv cmfb.nbv  cmfb.ptr cmfb.ntr  cmfb.pbo cmfb.nbo  cmfb.ptc cmfb.ntc
+    cmfb.C1 cmfb.C2  cmfb.C3 cmfb.C4
+    ota.M1 ota.M2  ota.MPS1 ota.MPS2  ota.MPS3 ota.MPS4  ota.MPC1 ota.MPC2
+    ota.MFP1 ota.MFP2  ota.MFN1 ota.MFN2  ota.MNC1 ota.MNC2  ota.MNS1 ota.MNS2
+    ota.MR1 ota.MR2  ota.MON1 ota.MON2  ota.MOP1 ota.MOP2
+    ota.CMA1 ota.CMA2  ota.CMB1 ota.CMB2  ota.RZ1 ota.RZ2  ota.CDCP ota.CDFN
+    lr ls  fn fp  inn inp  outp outn  rpt rnt  rpb rnb
+    o.fp o.fn  o.ap o.an  o.bp o.bn  o.snp o.snn  o.zp o.zn
+} {
+    dict set partners $first $second
+    dict set partners $second $first
+}
+foreach unit {1 2 3 4} {
+    foreach {first second} {R S FN FP} {
+        dict set partners sc.$first$unit sc.$second$unit
+        dict set partners sc.$second$unit sc.$first$unit
+    }
+}
+
+# Partner of a device, a finger (NAME/K), a gate's member (NAME.M1) or a
+# gate's inverted enable (NAME.enb)
+proc partner {name} {
+    global partners
+    if {[regexp {^(.*)(/\d+|\.M\d|\.enb)$} $name -> base suffix]} {
+        return [partner $base]$suffix
+    }
+    if {[dict exists $partners $name]} {
+        return [dict get $partners $name]
+    }
+    return $name
+}
+
+# Lay entries out from zero, with half the gap on each side of a device so
+# that a reversed list mirrors exactly. Entries are device names, "gap
+# WIDTH" or "spine NET" (a spine column 0.4 wide). Returns the width and a
+# list of {device NAME X} and {spine NET X}.
+proc lay_out {entries gap} {
+    set x 0.0
+    set items {}
+    foreach entry $entries {
+        switch [lindex $entry 0] {
+            gap {
+                set x [expr {$x + [lindex $entry 1]}]
+            }
+            spine {
+                lappend items [list spine [lindex $entry 1] [expr {$x + 0.2}]]
+                set x [expr {$x + 0.4}]
+            }
+            default {
+                lassign [outline $entry] left bottom right top
+                set centre [expr {$x + $gap / 2.0 - $left}]
+                lappend items [list device $entry $centre]
+                set x [expr {$centre + $right + $gap / 2.0}]
+            }
+        }
+    }
+    return [list $x $items]
+}
+
+# Width of a row's entries
+proc row_width {entries gap} {
+    return [lindex [lay_out $entries $gap] 0]
+}
+
+# Move laid-out items by an offset
+proc shift_items {items offset} {
+    lmap item $items {
+        lassign $item kind name x
+        list $kind $name [expr {$x + $offset}]
+    }
+}
+
+# Place one row about the axis: LEFT from the outside in, its mirror on the
+# right with every device flipped and replaced by its partner, CENTRE on the
+# axis (at least WIDTH wide), and shared devices outside the mirrored part
+# (OUTER, a list of the left and the right list). Returns the items, each
+# {device NAME X FLIP} or {spine NET X}.
+proc mirrored {axis gap left {centre {}} {width 0} {outer {{} {}}}} {
+    lassign [lay_out $left $gap] left_width left_items
+    lassign [lay_out $centre $gap] centre_width centre_items
+    set centre_width [expr {max($centre_width, $width)}]
+    set half [expr {$centre_width / 2.0}]
+    set start [expr {$axis - $half - $left_width}]
+    set pad [expr {($centre_width - [lindex [lay_out $centre $gap] 0]) / 2.0}]
+
+    set items {}
+    foreach item [shift_items $left_items $start] {
+        lappend items [concat $item 0]
+    }
+    foreach item [shift_items $centre_items [expr {$axis - $half + $pad}]] {
+        lappend items [concat $item 0]
+    }
+    foreach item [lreverse $left_items] {
+        lassign $item kind name x
+        set x [expr {2.0 * $axis - ($x + $start)}]
+        lappend items [list $kind [partner $name] $x 1]
+    }
+
+    # Shared devices outside the mirrored part
+    lassign $outer outer_left outer_right
+    lassign [lay_out $outer_left $gap] outer_width outer_items
+    foreach item [shift_items $outer_items [expr {$start - $outer_width}]] {
+        lappend items [concat $item 0]
+    }
+    lassign [lay_out $outer_right $gap] outer_width outer_items
+    foreach item [shift_items $outer_items [expr {2.0 * $axis - $start}]] {
+        lappend items [concat $item 0]
+    }
+    return $items
+}
+
+# Place a plain list of shared devices centred on the axis
+proc centred {axis gap entries} {
+    lassign [lay_out $entries $gap] width items
+    lmap item [shift_items $items [expr {$axis - $width / 2.0}]] {
+        concat $item 0
+    }
+}
+
+# Draw one row of placed items on a common lower edge, with a channel below
+# and above it. The track lists of both channels run outward from the row.
+# Returns the lower edge of the next row.
+proc row {name y items down up {margin 0.6}} {
     global devices joined
     set down [geometry::merge_tracks $down $joined]
     set up [geometry::merge_tracks $up $joined]
     set y_row [expr {$y + [draw::channel_height [llength $down] $margin]}]
     draw::channel $name.down $y [lreverse $down] $margin
     set height 0
-    foreach entry $entries {
-        switch [lindex $entry 0] {
-            gap {
-                set x [expr {$x + [lindex $entry 1]}]
-                continue
-            }
-            at {
-                set x [lindex $entry 1]
-                continue
-            }
-            spine {
-                draw::spine [lindex $entry 1] [expr {$x + 0.2}]
-                continue
-            }
+    foreach item $items {
+        lassign $item kind device x flip
+        if {$kind eq "spine"} {
+            draw::spine $device $x
+            continue
         }
-        set device [lindex $entry 0]
         lassign [outline $device] left bottom right top
-        set centre_x [expr {$x - $left}]
         set centre_y [expr {$y_row - $bottom}]
         lassign [params $device] model generator
         set entry [dict get $devices [regsub {/\d+$} $device {}]]
         set nets [lindex $entry 2]
-        if {[lindex $entry 0] eq "mos"} {
-            draw::mos $model $generator $centre_x $centre_y $nets $name.up $name.down
-        } else {
-            draw::mim $generator $centre_x $centre_y $nets $name.up $name.down
+        switch [lindex $entry 0] {
+            mos {
+                draw::mos $model $generator $x $centre_y $nets $name.up $name.down $flip
+            }
+            res {
+                draw::res $model $generator $x $centre_y $nets $name.up $name.down $flip
+            }
+            default {
+                draw::mim $generator $x $centre_y $nets $name.up $name.down $flip
+            }
         }
-        set x [expr {$centre_x + $right + $gap}]
-        set ::right_edge [expr {max($::right_edge, $centre_x + $right)}]
+        if {$flip} {
+            lassign [list [expr {-$right}] [expr {-$left}]] left right
+        }
+        set ::left_edge [expr {min($::left_edge, $x + $left)}]
+        set ::right_edge [expr {max($::right_edge, $x + $right)}]
         set height [expr {max($height, $top - $bottom)}]
     }
     set y_up [expr {$y_row + $height}]
     return [draw::channel $name.up $y_up $up $margin]
 }
 
-# Width of a row's entries
-proc row_width {entries gap} {
-    set width 0
-    foreach entry $entries {
-        if {[lindex $entry 0] eq "gap"} {
-            set width [expr {$width + [lindex $entry 1]}]
-        } else {
-            lassign [outline $entry] left bottom right top
-            set width [expr {$width + $right - $left + $gap}]
-        }
+# Fingers of two devices of N fingers each for the left half of a mirrored
+# row, A B B A A B ... The mirror completes the pattern with the other
+# device's fingers, so the pair stays interdigitated across the axis.
+proc interleave_half {first second count} {
+    set entries {}
+    set index [dict create $first 0 $second 0]
+    for {set position 0} {$position < $count} {incr position} {
+        set device [expr {($position % 4 == 0 || $position % 4 == 3) ? $first : $second}]
+        lappend entries $device/[dict get $index $device]
+        dict incr index $device
     }
-    return [expr {$width - $gap}]
+    return $entries
 }
 
-# Fingers of two devices interleaved in pairs, A B B A A B B A
+# Fingers of two shared devices interleaved in pairs, A B B A A B B A
 proc interleave {first second} {
     global devices size
     set fingers [lindex $size([lindex [dict get $devices $first] 1]) 3]
@@ -268,17 +404,23 @@ proc interleave {first second} {
     return $entries
 }
 
-# Transistors of transmission gates in slots of equal width, n-row and
+# Transistors of transmission gates in slots of equal width, as n-row and
 # p-row entries. The p-row keeps each slot's well apart from the next.
-proc gate_rows {x slot names} {
+proc gate_slots {names {slot 6.0}} {
     set n {}
     set p {}
     foreach name $names {
-        lappend n [list at $x] $name.M1 $name.M4 [list spine $name.enb]
-        lappend p [list at $x] $name.M2 $name.M3
-        set x [expr {$x + $slot}]
+        set n_entries [list $name.M1 $name.M4 [list spine $name.enb]]
+        set p_entries [list $name.M2 $name.M3]
+        set n_width [row_width $n_entries 0.3]
+        set p_width [row_width $p_entries 0.0]
+        if {max($n_width, $p_width) > $slot} {
+            error "gate $name is wider than its slot"
+        }
+        lappend n {*}$n_entries [list gap [expr {$slot - $n_width}]]
+        lappend p {*}$p_entries [list gap [expr {$slot - $p_width}]]
     }
-    return [list $n $p $x]
+    return [list $n $p]
 }
 
 # Start the cell that holds the placed devices
@@ -286,132 +428,124 @@ load sawcol_placed_$part
 set draw::top sawcol_placed_$part
 set draw::probe_dir [file join $out_dir probe_$part]
 
-# Capacitor array: R, S, FN and FP units in a common centroid, ringed by
-# dummies. Each active row has its top plates below and bottom plates above.
-# ls moves during S while lr holds its sample, so no R unit sits beside an S
-# unit, lr and ls take the outer tracks with vss between them, and a vcm
-# shield keeps the lr trunk off the edges of the row's plates. A shield
-# (=NET) runs the whole width of its channel. The AZ delay capacitor sits in
-# the lowest row, away from INN and INP. Trunks keep 1.34 um from the
-# capacitors (capm.11).
-proc cap_array {x y} {
-    set pattern {
-        {R1 FN1 S1 FP1}
-        {S2 FP2 R2 FN2}
-        {FN3 R3 FP3 S3}
-        {FP4 S4 FN4 R4}
+# Capacitor array, mirrored about the axis and ringed by dummies. The
+# columns hold C_R, C_FN, C_FP and C_S from left to right, so no unit of C_R
+# sits beside one of C_S, and every plate trunk shares its track with its
+# partner's. Each active row has its top plates below and bottom plates
+# above. A vcm shield keeps the plate trunks off the next row's plates.
+# The AZ delay capacitor sits below the ring, away from INN and INP.
+# Trunks keep 1.34 um from the capacitors (capm.11).
+proc cap_array {axis y} {
+    set y [row delay $y [centred $axis 1.6 {sc.C17}] {az_b} {vss} 1.6]
+    set y [row array0 $y [mirrored $axis 1.6 {dummy dummy dummy}] {} {vss} 1.6]
+    foreach index {1 2 3 4} {
+        set left [list dummy sc.R$index sc.FN$index]
+        set y [row array$index $y [mirrored $axis 1.6 $left] {{inn inp}} {{lr ls} {fn fp} vss =vcm} 1.6]
     }
-    set ring [lrepeat 6 dummy]
-    set y [row array0 $y $x 1.6 [concat $ring {{gap 2.0} sc.C17}] {az_b} {vss} 1.6]
-    set index 1
-    foreach units $pattern {
-        set entries [concat dummy [lmap unit $units {string cat sc. $unit}] dummy]
-        set y [row array$index $y $x 1.6 $entries {inn inp} {=vcm lr fn vss fp ls} 1.6]
-        incr index
-    }
-    return [row array5 $y $x 1.6 $ring {} {vss} 1.6]
+    return [row array5 $y [mirrored $axis 1.6 {dummy dummy dummy}] {} {vss} 1.6]
 }
 
-# Switch rows of the switch-capacitor network. C_R's left plate (lr) holds
-# its sample while the column and ls move during S, so its tracks lie
-# between quiet nets, and each pair of nets mirrors about a quiet track.
-# INN and INP float from the end of AZ, when the delayed AZ switches, so no
-# track of az_late or az_b runs beside them. The column keeps away from the
-# phase lines, whose edges would reach the samples through it. The inverter
-# outputs take the p row's nearest track, so that no gate column climbs
-# past lr or ls and both samples take the same kick when R and S open.
-proc sc_switches {x y} {
-    set names {sc.r sc.s sc.y sc.azn sc.azp sc.fnv sc.fpv sc.fno sc.fpo}
-    lassign [gate_rows $x 6.0 $names] n p x_end
-    lappend n [list at $x_end] sc.M2 sc.M4
-    lappend p [list at $x_end] sc.M1 sc.M3
-    set enb [lmap name $names {string cat $name .enb}]
-    set y [row sc_n $y $x 0.3 $n \
-        {lr fn inn vss inp fp ls} \
-        [list lr vcm az_b outp outn col y r s az $enb az_late]]
-    return [row sc_p $y $x 0.0 $p \
-        {ls vdd vcm outp outn col} \
-        [list $enb lr fn inn r inp fp ls y s az az_late az_b]]
+# Switch rows of the switch-capacitor network, mirrored about the axis with
+# the shared Y gate, the AZ delay and its capacitor on it. The outputs keep
+# to tracks between nets that run the whole width or mirror across it.
+proc sc_switches {axis y} {
+    lassign [gate_slots {sc.fno sc.azn sc.fnv sc.r}] n p
+    lassign [gate_slots {sc.y}] n_centre p_centre
+    lappend n_centre sc.M2 sc.M4
+    lappend p_centre sc.M1 sc.M3
+    set width [expr {max([row_width $n_centre 0.3], [row_width $p_centre 0.0])}]
+    set enb [lmap name {sc.fno sc.azn sc.fnv sc.r sc.y sc.s sc.fpv sc.azp sc.fpo} {string cat $name .enb}]
+    set y [row sc_n $y [mirrored $axis 0.3 $n $n_centre $width] \
+        {{lr ls} {fn fp} {inn inp} vss} \
+        [list lr $enb col r s y {outp outn} vcm az az_late az_b vss]]
+    return [row sc_p $y [mirrored $axis 0.0 $p $p_centre $width] \
+        {ls vdd {outp outn} vcm col} \
+        [list $enb {lr ls} {inn inp} {fn fp} r s y az az_late az_b]]
 }
 
 # Common-mode feedback: sense and refresh capacitors mirrored about the
-# middle, then the switch rows in the same mirrored order
-proc cmfb {x y} {
-    set y [row cmfb_caps $y $x 2.0 {cmfb.C3 cmfb.C1 cmfb.C2 cmfb.C4} \
-        {cmc rpt rnt} {outp outn rpb rnb} 1.6]
-    set names {cmfb.pbv cmfb.ptr cmfb.pbo cmfb.ptc cmfb.ntc cmfb.nbo cmfb.ntr cmfb.nbv}
-    lassign [gate_rows $x 6.0 $names] n p
-    set enb [lmap name $names {string cat $name .enb}]
-    set y [row cmfb_n [expr {$y + 1.0}] $x 0.3 $n \
-        {vss rpb rpt rnt rnb} \
-        [list vcm cmref outp cmc outn c1 c2 $enb]]
-    return [row cmfb_p $y $x 0.0 $p \
-        {vdd vcm cmref outp cmc outn} \
-        [list rpb rpt rnt rnb $enb c1 c2]]
+# axis, then the switch rows in the same mirrored order
+proc cmfb {axis y} {
+    set y [row cmfb_caps $y [mirrored $axis 2.0 {cmfb.C3 cmfb.C1}] \
+        {cmc {rpt rnt}} {{rpb rnb} vss {outp outn}} 1.6]
+    lassign [gate_slots {cmfb.pbv cmfb.ptr cmfb.pbo cmfb.ptc}] n p
+    set enb [lmap name {cmfb.pbv cmfb.ptr cmfb.pbo cmfb.ptc cmfb.ntc cmfb.nbo cmfb.ntr cmfb.nbv} {string cat $name .enb}]
+    set y [row cmfb_n [expr {$y + 1.0}] [mirrored $axis 0.3 $n] \
+        {vss {rpb rnb} {rpt rnt}} \
+        [list $enb c1 c2 vcm cmref vss {outp outn} cmc]]
+    return [row cmfb_p $y [mirrored $axis 0.0 $p] \
+        {vdd vcm cmref {outp outn} vss cmc} \
+        [list {rpb rnb} {rpt rnt} $enb c1 c2]]
 }
 
-# OTA rows, each centred on one axis so that the two halves mirror. The
-# local spines mirror too, so a pair of nets on opposite halves (o.fp and
-# o.fn) can share a track.
-proc ota {centre y} {
-    set local {o.fp o.ap o.bp o.snp o.vfp o.xp o.vcp o.vbc o.vcn o.tail o.ibpx
-        o.ibnx o.xn o.vfn o.snn o.bn o.an o.fn}
-    set x [expr {$centre - ([llength $local] - 1) / 2.0}]
+# OTA rows about the axis. The halves mirror, with the output devices'
+# replicas between the two output devices, the input pair and the folding
+# sources interdigitated across the axis, and the shared bias devices at
+# the ends. The local spines mirror too, so a pair of nets on opposite
+# halves (o.fp and o.fn) can share a track.
+proc ota {axis y} {
+    set local {o.zp o.fp o.ap o.bp o.snp o.vfp o.xp o.vcp o.vbc o.vcn o.tail o.ibpx
+        o.ibnx o.vby o.xn o.vfn o.snn o.bn o.an o.fn o.zn}
+    set x [expr {$axis - ([llength $local] - 1) / 2.0}]
     foreach net $local {
         draw::spine $net $x
         set x [expr {$x + 1.0}]
     }
+    set spines_width [expr {[llength $local] + 3.0}]
 
-    set rows {}
-    lappend rows n3b 0.3 [concat ota.MBN ota.MCT [interleave ota.MCX ota.MCY] ota.MCN] \
-        {vss o.ctail} {o.ibnx ibn vss o.vbc cmc cmref vdd o.vcn}
-    lappend rows n3a 0.3 {ota.MNC1 ota.MNS1 ota.MT ota.MNS2 ota.MNC2} \
-        {vss {o.snp o.snn}} {{o.bp o.bn} o.vcn {o.snp o.snn} ibn o.tail}
-    lappend rows n2 0.3 [interleave ota.M1 ota.M2] \
-        {vss o.tail} {o.fp inp inn o.fn}
-    lappend rows n1 0.3 [concat ota.MAN1 ota.MAN2 ota.MR1 ota.MFN1 [interleave ota.MON1 ota.MON2] \
-        ota.MFN2 ota.MR2 ota.MAS ota.MCPS ota.MBNC] \
+    set y [row ota_n3b [expr {$y + 1.0}] \
+        [centred $axis 0.3 [concat ota.MBN ota.MCT [interleave ota.MCX ota.MCY] ota.MCN]] \
+        {vss o.ctail} {o.ibnx ibn vss o.vbc cmc cmref o.vby o.vcn}]
+    set y [row ota_n3a [expr {$y + 1.0}] \
+        [mirrored $axis 0.3 {ota.MNC1 ota.MNS1} {ota.MT}] \
+        {vss {o.snp o.snn}} {{o.bp o.bn} o.vcn {o.snp o.snn} ibn o.tail}]
+    set y [row ota_n2 [expr {$y + 1.0}] \
+        [mirrored $axis 0.3 [interleave_half ota.M1 ota.M2 4]] \
+        {vss o.tail} {o.fp inn inp o.fn}]
+    set y [row ota_n1 [expr {$y + 1.0}] \
+        [mirrored $axis 0.3 {ota.MR1 ota.MFN1 ota.MON1} {ota.MAN2 ota.MAN1} 0 {{ota.MAS ota.MCPS} {ota.MBNC}}] \
         {vss o.xn o.tail {o.bp o.bn} o.ibnx} \
-        {o.xn o.vfn {o.fp o.fn} ibn {o.ap o.an} o.bp outp outn o.bn o.vfp o.vcp o.vcn}
-    lappend rows p2 0.0 [concat ota.MPC1 ota.MFP1 ota.MAP2 [interleave ota.MOP1 ota.MOP2] \
-        ota.MBPC ota.MFP2 ota.MPC2] \
+        {o.xn o.vfn {o.fp o.fn} ibn {o.ap o.an} {outp outn} {o.bp o.bn} o.vfp o.vcp o.vcn}]
+    set y [row ota_p2 [expr {$y + 1.0}] \
+        [mirrored $axis 0.0 {ota.MPC1 ota.MFP1 ota.MOP1} {ota.MAP2 ota.MAP1} 0 {{} {ota.MBPC}}] \
         {vdd {o.fp o.fn} {o.ap o.an} o.xp o.ibpx} \
-        {o.ap o.vcp {o.bp o.bn} o.vfp outp outn ibp o.an}
-    lappend rows p1 0.0 {ota.MPS1 ota.MPS3 ota.MBP ota.MPD ota.MANS ota.MCP ota.MCNS ota.MAP1 ota.MPS4 ota.MPS2} \
-        {vdd} {{o.fp o.fn} ibp o.vbc o.ibpx o.vfn o.vcp o.vcn o.xp}
-    foreach {name gap entries down up} $rows {
-        set x [expr {$centre - [row_width $entries $gap] / 2.0}]
-        set y [row ota_$name [expr {$y + 1.0}] $x $gap $entries $down $up]
-    }
+        {o.vcp {o.ap o.an} {outp outn} {o.bp o.bn} o.vfp o.xp ibp}]
+    set sources [concat [interleave_half ota.MPS3 ota.MPS4 3] [interleave_half ota.MPS1 ota.MPS2 2]]
+    set y [row ota_p1 [expr {$y + 1.0}] \
+        [mirrored $axis 0.0 $sources {} 0 {{ota.MBP ota.MPD ota.MPDY} {ota.MANS ota.MCP ota.MCNS}}] \
+        {vdd} {o.fp o.fn ibp o.vbc o.vby o.ibpx o.vfn o.vcp o.vcn}]
 
-    # Compensation and bias capacitors on top, clear of the spines below
-    set entries [list ota.CC1 ota.CDCP [list gap [expr {[llength $local] + 2.0}]] ota.CDFN ota.CC2]
-    set x [expr {$centre - [row_width $entries 2.0] / 2.0}]
-    return [row ota_caps [expr {$y + 1.0}] $x 2.0 $entries \
-        {o.vcp o.vfn {o.fp o.fn}} {outp vdd vss outn} 1.6]
+    # Compensation, nulling and bias parts on top, clear of the spines
+    set centre [list [list gap $spines_width]]
+    set y [row ota_cma [expr {$y + 1.0}] [mirrored $axis 2.0 {ota.CMA1} $centre] \
+        {{o.ap o.an}} {{o.zp o.zn}} 1.6]
+    set y [row ota_cmb [expr {$y + 1.0}] [mirrored $axis 2.0 {ota.CMB1} $centre] \
+        {{o.bp o.bn}} {{o.zp o.zn}} 1.6]
+    return [row ota_caps [expr {$y + 1.0}] [mirrored $axis 2.0 {ota.CDCP ota.RZ1} $centre] \
+        {{o.vcp o.vfn} vdd {outp outn}} {{o.zp o.zn} vdd vss} 1.6]
 }
 
-# Spines side by side from X for those of the nets that have trunks.
-# Returns the next free column.
-proc band {x nets} {
+# Spines of a band from the rows outward, left of the rows and mirrored on
+# the right. A shared net has a spine on each side.
+proc bands {axis x nets} {
     foreach net $nets {
         set used 0
         dict for {channel info} $draw::channels {
-            if {[dict exists $info nets $net]} {
+            if {[dict exists $info nets $net] || [dict exists $info nets [partner $net]]} {
                 set used 1
             }
         }
         if {$used} {
             draw::spine $net $x
-            set x [expr {$x + 1.0}]
+            draw::spine [partner $net] [expr {2.0 * $axis - $x}]
+            set x [expr {$x - 1.0}]
         }
     }
-    return $x
 }
 
 # Draw the chosen part and write it; any error stops Magic with status 1
 proc main {part out_dir} {
-    global ports right_edge
+    global ports left_edge right_edge
 
     # List each part's ports in its subcircuit's order
     set ports(sc) {vdd vss col vcm inp inn outp outn r s y az}
@@ -419,29 +553,33 @@ proc main {part out_dir} {
     set ports(ota) {vdd vss inp inn outp outn cmc cmref ibn ibp}
     set ports(core) {vdd vss col vcm outp outn r s y az c1 c2 ibn ibp}
 
+    # Nets shared by both halves run the whole width in every channel
+    set draw::shared {vdd vss vcm cmref col r s y az az_b az_late c1 c2 cmc ibn ibp}
+
     # Place the rows from the bottom up
     puts "drawing $part"
-    set right_edge 0
+    set axis 70.0
+    set left_edge 1e9
+    set right_edge -1e9
     set y 0
     if {$part in {sc core}} {
-        set y [cap_array 0 $y]
-        set y [sc_switches 0 [expr {$y + 2.0}]]
+        set y [cap_array $axis $y]
+        set y [sc_switches $axis [expr {$y + 2.0}]]
     }
     if {$part in {cmfb core}} {
-        set y [cmfb 0 [expr {$y + 2.0}]]
+        set y [cmfb $axis [expr {$y + 2.0}]]
     }
-    set lower_edge $right_edge
     if {$part in {ota core}} {
-        set y [ota 75 [expr {$y + 2.0}]]
+        set y [ota $axis [expr {$y + 2.0}]]
     }
 
-    # Route. Nets that reach the top row climb spines right of every row,
-    # the others spines right of the switch-capacitor network and the CMFB,
-    # where each pair of the network mirrors about vcm.
+    # Route. Every net that leaves its rows climbs a spine in the bands left
+    # and right of every row, which mirror about the axis. The outputs sit
+    # between the supplies, and each sample between quiet nets.
     puts "routing"
-    set x [band [expr {$lower_edge + 2.0}] {fn lr inn vcm inp ls fp r s y az
-        c1 c2 az_b az_late cmc cmref rpt rpb rnt rnb ibn ibp col}]
-    band [expr {max($right_edge, $x) + 2.0}] {outp vss vdd outn}
+    set edge [expr {min($left_edge, 2.0 * $axis - $right_edge) - 2.0}]
+    bands $axis $edge {lr fn inn vcm cmref col r s y az c1 c2 az_b az_late cmc rpt rpb
+        ibn ibp vdd outp vss}
     draw::route
 
     # Label the ports
