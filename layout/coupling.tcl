@@ -189,8 +189,9 @@ proc coupling::main {path} {
     set largest 0.0
     foreach {first second figure} {outp outn out_ff inp inn in_ff} {
         lassign [worst $couplings $first $second] net difference
-        puts "coupling: net with the largest difference against $first and $second"
-        puts $net
+        puts [format "coupling: %s differs most, %.3f fF to %s against %.3f fF from %s to %s" \
+            $net [between $couplings $net $first] $first \
+            [between $couplings [partner $net] $second] [partner $net] $second]
         puts [format "%s = %.3f" $figure $difference]
         set largest [expr {max($largest, $difference)}]
     }

@@ -145,7 +145,7 @@ proc geometry::res_shape {layers} {
     }
     set centres [lmap rect $terminals {
         lassign $rect x1 y1 x2 y2
-        expr {($y1 + $y2) / 2.0}
+        snap [expr {($y1 + $y2) / 2.0}]
     }]
     set outline [bbox [dict get $layers locali]]
     if {[dict exists $layers pwell]} {

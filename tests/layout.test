@@ -106,6 +106,26 @@ test gate-column-crowded {a drain too close on the right is an error} -body {
     geometry::gate_column {{-0.22 -1 1} {0.22 -1 1} {0.66 -1 1}}
 } -returnCodes error -match glob -result {gate column*too close*}
 
+# A 1 um poly resistor in the generator's form, trimmed likewise
+set res_text {magic
+tech sky130A
+magscale 1 2
+<< pwell >>
+rect -235 -582 235 582
+<< locali >>
+rect -199 512 199 546
+rect -199 -546 199 -512
+<< viali >>
+rect -53 1 53 398
+rect -53 -398 53 -1
+<< end >>
+}
+
+test res-shape {terminal centres and the well outline of a resistor} -body {
+    set shape [geometry::res_shape [geometry::parse_mag $res_text]]
+    list [dict get $shape lower] [dict get $shape upper] [dict get $shape outline]
+} -result {-0.995 0.995 {-1.175 -2.91 1.175 2.91}}
+
 test clashes-none {columns of one net may touch} -body {
     geometry::column_clashes {{a 0.0} {a 0.2} {b 1.0}}
 } -result {}
@@ -117,6 +137,18 @@ test clashes-found {columns of two nets closer than the clearance} -body {
 test trunk-span {a trunk covers its points and the pad margin} -body {
     geometry::trunk_span {3.0 1.0 2.0}
 } -result {0.750 3.250}
+
+test trunk-short {a trunk of one point keeps the least metal3 area} -body {
+    geometry::trunk_span {2.0}
+} -result {1.600 2.400}
+
+test spines-inside {a trunk meets every spine within its points' span} -body {
+    geometry::spines_met {1.0 9.0} {0.0 4.0 8.0 12.0}
+} -result {4.0 8.0}
+
+test spines-nearest {a trunk with no spine in its span meets the nearest} -body {
+    geometry::spines_met {5.0 6.0} {0.0 8.0}
+} -result 8.0
 
 test trunk-empty {a trunk needs a connection} -body {
     geometry::trunk_span {}

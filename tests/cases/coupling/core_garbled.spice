@@ -1,0 +1,4 @@
+.subckt sawcol_core vdd vss outp outn
+C0 vcm outp 2.5f
+R1 vcm outp 10
+.ends

@@ -1,0 +1,3 @@
+.subckt sawcol_core vdd vss outp outn
+C0 vcm outp big
+.ends
