@@ -335,8 +335,6 @@ proc draw::route {} {
                 set chosen $xs
             } elseif {[dict exists $points $key]} {
                 set chosen [geometry::spines_met [dict get $points $key] $xs]
-            } else {
-                error "track for $net in channel $channel has no connection"
             }
             foreach x $chosen {
                 dict lappend points $key $x
@@ -373,7 +371,11 @@ proc draw::route {} {
             foreach net $track {
                 set key [list $channel $net]
                 if {![dict exists $points $key]} {
-                    error "track for $net in channel $channel has no connection"
+                    if {![dict exists $spines $net]} {
+                        error "track for $net in channel $channel has no connection"
+                    }
+                    puts "note: track for $net in channel $channel has no pin and is left out"
+                    continue
                 }
                 lassign [geometry::trunk_span [dict get $points $key]] left right
                 set y [dict get $info nets $net]

@@ -438,9 +438,17 @@ set draw::probe_dir [file join $out_dir probe_$part]
 proc cap_array {axis y} {
     set y [row delay $y [centred $axis 1.6 {sc.C17}] {az_b} {vss} 1.6]
     set y [row array0 $y [mirrored $axis 1.6 {dummy dummy dummy}] {} {vss} 1.6]
-    foreach index {1 2 3 4} {
-        set left [list dummy sc.R$index sc.FN$index]
+    set pattern {
+        {R1 FN1}
+        {R2 FN2}
+        {R3 FN3}
+        {R4 FN4}
+    }
+    set index 1
+    foreach units $pattern {
+        set left [concat dummy [lmap unit $units {string cat sc. $unit}]]
         set y [row array$index $y [mirrored $axis 1.6 $left] {{inn inp}} {{lr ls} {fn fp} vss =vcm} 1.6]
+        incr index
     }
     return [row array5 $y [mirrored $axis 1.6 {dummy dummy dummy}] {} {vss} 1.6]
 }
