@@ -210,7 +210,8 @@ proc outline {name} {
 }
 
 # Mirror partners. A device or net of one half maps onto its partner in the
-# other half, and anything not listed is shared and maps onto itself.
+# other half, and anything not listed is shared and maps onto itself. The
+# phases r and s are drawn as partners, because each reaches one half only.
 set partners [dict create]
 foreach {first second} {
     sc.r sc.s  sc.azn sc.azp  sc.fnv sc.fpv  sc.fno sc.fpo
@@ -220,7 +221,7 @@ foreach {first second} {
     ota.MFP1 ota.MFP2  ota.MFN1 ota.MFN2  ota.MNC1 ota.MNC2  ota.MNS1 ota.MNS2
     ota.MR1 ota.MR2  ota.MON1 ota.MON2  ota.MOP1 ota.MOP2
     ota.CMA1 ota.CMA2  ota.CMB1 ota.CMB2  ota.RZ1 ota.RZ2  ota.CDCP ota.CDFN
-    lr ls  fn fp  inn inp  outp outn  rpt rnt  rpb rnb
+    lr ls  fn fp  inn inp  outp outn  rpt rnt  rpb rnb  r s
     o.fp o.fn  o.ap o.an  o.bp o.bn  o.snp o.snn  o.zp o.zn
 } {
     dict set partners $first $second
@@ -454,8 +455,12 @@ proc cap_array {axis y} {
 }
 
 # Switch rows of the switch-capacitor network, mirrored about the axis with
-# the shared Y gate, the AZ delay and its capacitor on it. The outputs keep
-# to tracks between nets that run the whole width or mirror across it.
+# the shared Y gate and the AZ delay on it. The outputs keep to tracks
+# between nets that run the whole width or mirror across it. The column
+# keeps away from r and s, whose edges would reach the samples through it,
+# and lr away from the column, which moves while C_R holds its sample, and
+# above the r and s tracks, so that no gate column of R climbs past it. The
+# inverter outputs take each row's nearest track.
 proc sc_switches {axis y} {
     lassign [gate_slots {sc.fno sc.azn sc.fnv sc.r}] n p
     lassign [gate_slots {sc.y}] n_centre p_centre
@@ -465,10 +470,10 @@ proc sc_switches {axis y} {
     set enb [lmap name {sc.fno sc.azn sc.fnv sc.r sc.y sc.s sc.fpv sc.azp sc.fpo} {string cat $name .enb}]
     set y [row sc_n $y [mirrored $axis 0.3 $n $n_centre $width] \
         {{lr ls} {fn fp} {inn inp} vss} \
-        [list lr $enb col r s y {outp outn} vcm az az_late az_b vss]]
+        [list $enb vdd col y {r s} az az_late az_b lr vss {outp outn} vcm]]
     return [row sc_p $y [mirrored $axis 0.0 $p $p_centre $width] \
         {ls vdd {outp outn} vcm col} \
-        [list $enb {lr ls} {inn inp} {fn fp} r s y az az_late az_b]]
+        [list $enb {lr ls} {inn inp} {fn fp} {r s} y az az_late az_b]]
 }
 
 # Common-mode feedback: sense and refresh capacitors mirrored about the
@@ -562,7 +567,7 @@ proc main {part out_dir} {
     set ports(core) {vdd vss col vcm outp outn r s y az c1 c2 ibn ibp}
 
     # Nets shared by both halves run the whole width in every channel
-    set draw::shared {vdd vss vcm cmref col r s y az az_b az_late c1 c2 cmc ibn ibp}
+    set draw::shared {vdd vss vcm cmref col y az az_b az_late c1 c2 cmc ibn ibp}
 
     # Place the rows from the bottom up
     puts "drawing $part"
@@ -586,7 +591,7 @@ proc main {part out_dir} {
     # between the supplies, and each sample between quiet nets.
     puts "routing"
     set edge [expr {min($left_edge, 2.0 * $axis - $right_edge) - 2.0}]
-    bands $axis $edge {lr fn inn vcm cmref col r s y az c1 c2 az_b az_late cmc rpt rpb
+    bands $axis $edge {lr fn inn vcm cmref col r y az c1 c2 az_b az_late cmc rpt rpb
         ibn ibp vdd outp vss}
     draw::route
 

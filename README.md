@@ -150,9 +150,27 @@ While you work, run one bench at one corner:
 
 ![sawcol_core as drawn](doc/core_layout.png)
 
-`layout/sawcol_core.tcl` draws `sawcol_core` in Magic with the PDK's own device generators and short hand-placed wires, and every port is labelled on metal in the top cell. C_R, C_S, C_FP and C_FN are four MIM units each, placed in a common-centroid array inside a ring of dummy units with both plates on vss. No unit of C_R sits beside one of C_S, and a vcm shield keeps C_R's plate trunk off the other plates, because C_S's plate jumps when S closes while C_R holds its sample. The input pair, the common-mode pair and the class-AB output devices are interdigitated, and the two halves of every differential path are routed alike, on paired tracks. `make layout` writes `build/layout/sawcol_core.gds`, and `make layout-png` redraws the picture above through KLayout.
+`layout/sawcol_core.tcl` draws `sawcol_core` in Magic with the PDK's own device generators and short hand-placed wires, and every port is labelled on metal in the top cell. Every row is mirrored about one vertical axis. The devices of the outp half (C_R, C_FN, the switches of lr, inn and fn, the CMFB's p side and the OTA's fp, ap, bp and outp devices) are on the left, and their partners are drawn flipped at the mirrored places on the right. Each pair of mirror nets shares one track, the left net running from its pins to its spine in the left band and the right net likewise on the right. Nets shared by both halves (the supplies, vcm, col, the phases, c1, c2, cmc and the bias lines) have a spine in each band and a trunk that runs the whole width of every channel they use. The shared devices of the switch-capacitor network (the Y switch and the AZ delay) sit on the axis.
 
-`signoff/sawcol_core.toml` checks the drawn core alone: DRC with the PDK's rules, LVS against `spice/sawcol_core.spice` and its leaf netlists, and the settle row on the extracted core. `signoff/sawcol.toml` lists the same cell, so every column bench runs the extracted core. The layout fault `cap_unit_swapped` (a C_S unit drawn where a C_R unit belongs) must fail LVS. In the clean-clone .ci/run of commit 1302d2c, `signoff/sawcol_core.toml` ended in SIGNOFF PASS: no DRC error from Magic or KLayout, an LVS match, the settle row at 0.001 mV or less at every corner on the extracted core, the layout fault caught, and an area of 56,461 um2.
+The rows run from the bottom up as follows:
+
+| Rows | Contents |
+|---|---|
+| AZ delay | the AZ delay capacitor C17, alone below the array |
+| Array | six dummies, then four rows of dummy, C_R, C_FN, C_FP, C_S, dummy, then six dummies |
+| Switches | n row and p row of the switch-capacitor network, fno, azn, fnv and r on the left, y, the AZ delay inverters on the axis |
+| CMFB | the refresh and sense capacitors C3, C1, C2, C4, then the n and p rows of its switches |
+| OTA n rows | the bias and common-mode pair, the cascode sinks with the tail source, the input pair, and the NMOS output devices with their replicas |
+| OTA p rows | the PMOS output devices with their replicas, then the folding sources |
+| OTA capacitors | the Miller capacitors CMA1, CMA2, then CMB1, CMB2, then the decoupling capacitors and the nulling resistors |
+
+In the array every unit of C_R has a dummy on its left, a unit of C_FN on its right, and units of C_R or dummies above and below. Every unit of C_FN has C_R on its left and C_FP on its right, with C_FN or dummies above and below. C_FP and C_S mirror them, so no unit of C_R sits beside one of C_S in any direction, and each unit sees its partner's neighbours. The columns share no centroid, because the mirrored halves are what keeps the coupling of every net to outp and to outn alike. A vcm shield keeps the plate trunks off the next row's plates.
+
+The input pair is interdigitated A B B A B A A B across the axis, and the folding sources the same way (MPS3, MPS4, MPS4, MPS1, MPS2, MPS1, MPS2, MPS3, MPS3, MPS4). The common-mode pair interleaves in pairs. The class-AB replicas sit on the axis between the two output devices they copy (MAN2 and MAN1 between MON1 and MON2, MAP2 and MAP1 between MOP1 and MOP2). The bias devices sit at the ends of their rows.
+
+The `coupling` bench reads the extracted core and prints, in fF, the largest difference over every net between its coupling to outp and its mirror's coupling to outn, and likewise for inp and inn, naming the net. A shared net is compared with itself. The `coupling_pn` row holds the larger of the two to 2 fF. `make layout` writes `build/layout/sawcol_core.gds`, and `make layout-png` redraws the picture above through KLayout.
+
+`signoff/sawcol_core.toml` checks the drawn core alone: DRC with the PDK's rules, LVS against `spice/sawcol_core.spice` and its leaf netlists, and the settle row on the extracted core. `signoff/sawcol.toml` lists the same cell, so every column bench runs the extracted core. The layout fault `cap_unit_swapped` (a C_FN unit drawn where a C_R unit belongs, and by the mirror a C_FP unit where a C_S unit belongs) must fail LVS. In the clean-clone .ci/run of commit 1302d2c, `signoff/sawcol_core.toml` ended in SIGNOFF PASS: no DRC error from Magic or KLayout, an LVS match, the settle row at 0.001 mV or less at every corner on the extracted core, the layout fault caught, and an area of 56,461 um2.
 
 `layout/parts.toml` checks the switch-capacitor network, the CMFB and the OTA as cells of their own, which helps when LVS of the whole core fails. Build them with `make layout-parts` and run `signoff run layout/parts.toml` by hand.
 
