@@ -161,6 +161,16 @@ The best figure on the schematic is 610 to 754 uV, so noise work stops here. Wha
 
 **Recovery from an overexposed row 2.8 mV on the extracted core.** At ff, 85 C in slow mode the first normal row after an overexposed one read 2.79 mV against 2 mV (0.48 mV on the schematic). When S closes, ls jumps from wherever the last row's Y left it to the column, and 4.4 fF of wiring between ls and lr carried a share of that jump onto C_R's held sample. After an overexposed row the jump is far from its usual size, so the share no longer cancels. With that one capacitor removed from the extracted netlist the row read 0.75 mV. Fix: the array's pattern puts no R unit beside an S unit, and a vcm shield runs between each row's plates and its lr trunk. The coupling fell to 1.6 fF and the row read 1.44 mV. The layout fault's patch follows the new pattern.
 
+**Outputs coupled to one side.** The extracted core coupled outp to vcm by 24.1 fF and outn by 0.5 fF, and col to outn by 17.4 fF and outp by 0.6 fF. Every spine stood in one band right of the rows, so each output's trunks ran beside different nets. Fix: the core is mirrored about one axis, with each pair of mirror nets on one track and shared nets running the whole width from a spine in each band. The coupling bench then read a largest difference of 0.64 fF (xota_vfp against outp and outn).
+
+**AZ delay capacitor in a switch row.** Placed on the axis of the switch rows, C17 met metal3 trunks 0.6 um from its plates (capm.11 and capm.2b). Fix: it sits alone in a row below the array, with the 1.6 um margin of the capacitor rows.
+
+**Trunk of one pin too small.** A trunk whose only pin lay on its spine was 0.5 um long, under the least metal3 area (m3.6). Fix: a trunk is at least 0.8 um long.
+
+**Column beside a full-width r trunk.** Run as shared nets, r and s crossed the whole core, and the column's trunk beside r coupled 15.5 fF to it and 0.5 fF to s. That is more than the 10.3 fF that once kicked the column at every fall of R. Fix: r and s are drawn as mirror partners on one track, each reaching its own half, and the column runs between vdd and y. Both couplings read 1.1 fF.
+
+**Capacitor slip stopped the router.** A unit of C_S drawn where a unit of C_R belongs put inp and ls pins in the left half, where their trunks overlapped inn and lr on the shared tracks, so the layout fault could not be built. Fix: the fault draws a unit of C_FN where C_R belongs (and by the mirror C_FP where C_S belongs), and a spined net's track that a slip leaves without pins is left out with a note. LVS still finds both capacitors' areas wrong.
+
 ## Model
 
 **Model rows read the AZ output.** The first model runs gave the right output on some rows and the OTA's offset on others. The testbench and the model both acted on the fall of smp, and Icarus ran them in either order, so on some rows the testbench read the output before the model had taken its sample. Fix: the testbench reads the outputs 1 ps after smp falls.
