@@ -248,9 +248,10 @@ proc partner {name} {
 }
 
 # Lay entries out from zero, with half the gap on each side of a device so
-# that a reversed list mirrors exactly. Entries are device names, "gap
-# WIDTH" or "spine NET" (a spine column 0.4 wide). Returns the width and a
-# list of {device NAME X} and {spine NET X}.
+# that a reversed list mirrors exactly. Entries are device names, "flipped
+# NAME" (mirrored left to right), "gap WIDTH" or "spine NET" (a spine
+# column 0.4 wide). Returns the width and a list of {device NAME X FLIP}
+# and {spine NET X 0}.
 proc lay_out {entries gap} {
     set x 0.0
     set items {}
@@ -260,13 +261,21 @@ proc lay_out {entries gap} {
                 set x [expr {$x + [lindex $entry 1]}]
             }
             spine {
-                lappend items [list spine [lindex $entry 1] [expr {$x + 0.2}]]
+                lappend items [list spine [lindex $entry 1] [expr {$x + 0.2}] 0]
                 set x [expr {$x + 0.4}]
             }
             default {
+                set flip 0
+                if {[lindex $entry 0] eq "flipped"} {
+                    set flip 1
+                    set entry [lindex $entry 1]
+                }
                 lassign [outline $entry] left bottom right top
+                if {$flip} {
+                    lassign [list [expr {-$right}] [expr {-$left}]] left right
+                }
                 set centre [expr {$x + $gap / 2.0 - $left}]
-                lappend items [list device $entry $centre]
+                lappend items [list device $entry $centre $flip]
                 set x [expr {$centre + $right + $gap / 2.0}]
             }
         }
@@ -282,8 +291,8 @@ proc row_width {entries gap} {
 # Move laid-out items by an offset
 proc shift_items {items offset} {
     lmap item $items {
-        lassign $item kind name x
-        list $kind $name [expr {$x + $offset}]
+        lassign $item kind name x flip
+        list $kind $name [expr {$x + $offset}] $flip
     }
 }
 
@@ -300,38 +309,27 @@ proc mirrored {axis gap left {centre {}} {width 0} {outer {{} {}}}} {
     set start [expr {$axis - $half - $left_width}]
     set pad [expr {($centre_width - [lindex [lay_out $centre $gap] 0]) / 2.0}]
 
-    set items {}
-    foreach item [shift_items $left_items $start] {
-        lappend items [concat $item 0]
-    }
-    foreach item [shift_items $centre_items [expr {$axis - $half + $pad}]] {
-        lappend items [concat $item 0]
-    }
+    set items [shift_items $left_items $start]
+    lappend items {*}[shift_items $centre_items [expr {$axis - $half + $pad}]]
     foreach item [lreverse $left_items] {
-        lassign $item kind name x
+        lassign $item kind name x flip
         set x [expr {2.0 * $axis - ($x + $start)}]
-        lappend items [list $kind [partner $name] $x 1]
+        lappend items [list $kind [partner $name] $x [expr {!$flip}]]
     }
 
     # Shared devices outside the mirrored part
     lassign $outer outer_left outer_right
     lassign [lay_out $outer_left $gap] outer_width outer_items
-    foreach item [shift_items $outer_items [expr {$start - $outer_width}]] {
-        lappend items [concat $item 0]
-    }
+    lappend items {*}[shift_items $outer_items [expr {$start - $outer_width}]]
     lassign [lay_out $outer_right $gap] outer_width outer_items
-    foreach item [shift_items $outer_items [expr {2.0 * $axis - $start}]] {
-        lappend items [concat $item 0]
-    }
+    lappend items {*}[shift_items $outer_items [expr {2.0 * $axis - $start}]]
     return $items
 }
 
 # Place a plain list of shared devices centred on the axis
 proc centred {axis gap entries} {
     lassign [lay_out $entries $gap] width items
-    lmap item [shift_items $items [expr {$axis - $width / 2.0}]] {
-        concat $item 0
-    }
+    shift_items $items [expr {$axis - $width / 2.0}]
 }
 
 # Draw one row of placed items on a common lower edge, with a channel below
@@ -432,8 +430,10 @@ set draw::probe_dir [file join $out_dir probe_$part]
 # Capacitor array, mirrored about the axis and ringed by dummies. The
 # columns hold C_R, C_FN, C_FP and C_S from left to right, so no unit of C_R
 # sits beside one of C_S, and every plate trunk shares its track with its
-# partner's. Each active row has its top plates below and bottom plates
-# above. A vcm shield keeps the plate trunks off the next row's plates.
+# partner's. The units of C_R are flipped, so that neither C_R's nor C_FN's
+# bottom plate faces a top plate of inn, which would add to one of the two
+# and move the gain. Each active row has its top plates below and bottom
+# plates above. A vcm shield keeps the plate trunks off the next row's plates.
 # The AZ delay capacitor sits below the ring, away from INN and INP.
 # Trunks keep 1.34 um from the capacitors (capm.11).
 proc cap_array {axis y} {
@@ -447,8 +447,15 @@ proc cap_array {axis y} {
     }
     set index 1
     foreach units $pattern {
-        set left [concat dummy [lmap unit $units {string cat sc. $unit}]]
-        set y [row array$index $y [mirrored $axis 1.6 $left] {{inn inp}} {{lr ls} {fn fp} vss =vcm} 1.6]
+        set left {dummy}
+        foreach unit $units {
+            if {[string match R* $unit]} {
+                lappend left [list flipped sc.$unit]
+            } else {
+                lappend left sc.$unit
+            }
+        }
+        set y [row array$index $y [mirrored $axis 1.6 $left] {{inn inp}} {{lr ls} vss {fn fp} =vcm} 1.6]
         incr index
     }
     return [row array5 $y [mirrored $axis 1.6 {dummy dummy dummy}] {} {vss} 1.6]
@@ -469,7 +476,7 @@ proc sc_switches {axis y} {
     set width [expr {max([row_width $n_centre 0.3], [row_width $p_centre 0.0])}]
     set enb [lmap name {sc.fno sc.azn sc.fnv sc.r sc.y sc.s sc.fpv sc.azp sc.fpo} {string cat $name .enb}]
     set y [row sc_n $y [mirrored $axis 0.3 $n $n_centre $width] \
-        {{lr ls} {fn fp} {inn inp} vss} \
+        {{lr ls} vss {fn fp} vdd {inn inp}} \
         [list $enb vdd col y {r s} az az_late az_b lr vss {outp outn} vcm]]
     return [row sc_p $y [mirrored $axis 0.0 $p $p_centre $width] \
         {ls vdd {outp outn} vcm col} \
@@ -587,12 +594,14 @@ proc main {part out_dir} {
     }
 
     # Route. Every net that leaves its rows climbs a spine in the bands left
-    # and right of every row, which mirror about the axis. The outputs sit
-    # between the supplies, and each sample between quiet nets.
+    # and right of every row, which mirror about the axis. The plates of
+    # C_R and C_FN keep to nets that are still while the samples are held,
+    # and the inputs' spines keep off both, so that neither capacitor gains
+    # wiring to inn or inp that the other lacks.
     puts "routing"
     set edge [expr {min($left_edge, 2.0 * $axis - $right_edge) - 2.0}]
-    bands $axis $edge {lr fn inn vcm cmref col r y az c1 c2 az_b az_late cmc rpt rpb
-        ibn ibp vdd outp vss}
+    bands $axis $edge {lr y fn vss inn vcm outp vdd az_late az c1 c2 col az_b r cmc rpt rpb
+        ibn ibp cmref}
     draw::route
 
     # Label the ports

@@ -169,6 +169,8 @@ The best figure on the schematic is 610 to 754 uV, so noise work stops here. Wha
 
 **Column beside a full-width r trunk.** Run as shared nets, r and s crossed the whole core, and the column's trunk beside r coupled 15.5 fF to it and 0.5 fF to s. That is more than the 10.3 fF that once kicked the column at every fall of R. Fix: r and s are drawn as mirror partners on one track, each reaching its own half, and the column runs between vdd and y. Both couplings read 1.1 fF.
 
+**Column error of 2.5 mV from the mirrored array.** The first mirrored array read a column error of 2.55 mV at tt on the extracted core against 0.03 mV on the schematic, so the function row missed. Its columns gave C_FN 109.5 fF of wiring to inn against 98.6 fF for C_R, because the fn spine ran beside the inn spine in the band, and the gain followed the ratio. Fix: the inputs' spines sit between quiet nets away from lr and fn, vss runs between the lr and fn trunks, and the units of C_R are flipped so that no bottom plate of C_R or C_FN faces a top plate. The wiring became 96.4 and 94.3 fF, and the column bench read 0.22 mV.
+
 **Capacitor slip stopped the router.** A unit of C_S drawn where a unit of C_R belongs put inp and ls pins in the left half, where their trunks overlapped inn and lr on the shared tracks, so the layout fault could not be built. Fix: the fault draws a unit of C_FN where C_R belongs (and by the mirror C_FP where C_S belongs), and a spined net's track that a slip leaves without pins is left out with a note. LVS still finds both capacitors' areas wrong.
 
 ## Model
