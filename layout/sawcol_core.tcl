@@ -376,9 +376,11 @@ proc row {name y items down up {margin 0.6}} {
 }
 
 # Fingers of two devices of N fingers each for the left half of a mirrored
-# row, A B B A A B ... The mirror completes the pattern with the other
+# row, N in all, A B B A A B ... The mirror completes the pattern with the other
 # device's fingers, so the pair stays interdigitated across the axis.
-proc interleave_half {first second count} {
+proc interleave_half {first second} {
+    global devices size
+    set count [lindex $size([lindex [dict get $devices $first] 1]) 3]
     set entries {}
     set index [dict create $first 0 $second 0]
     for {set position 0} {$position < $count} {incr position} {
@@ -499,9 +501,9 @@ proc cmfb {axis y} {
 }
 
 # OTA rows about the axis. The halves mirror, with the output devices'
-# replicas between the two output devices, the input pair and the folding
-# sources interdigitated across the axis, and the shared bias devices at
-# the ends. The local spines mirror too, so a pair of nets on opposite
+# replicas and the bias devices of their row between the two output
+# devices, the input pair and the folding sources interdigitated across the
+# axis, and the other shared bias devices at the ends. The local spines mirror too, so a pair of nets on opposite
 # halves (o.fp and o.fn) can share a track.
 proc ota {axis y} {
     set local {o.zp o.fp o.ap o.bp o.snp o.vfp o.xp o.vcp o.vbc o.vcn o.tail o.ibpx
@@ -520,17 +522,17 @@ proc ota {axis y} {
         [mirrored $axis 0.3 {ota.MNC1 ota.MNS1} {ota.MT}] \
         {vss {o.snp o.snn}} {{o.bp o.bn} o.vcn {o.snp o.snn} ibn o.tail}]
     set y [row ota_n2 [expr {$y + 1.0}] \
-        [mirrored $axis 0.3 [interleave_half ota.M1 ota.M2 4]] \
+        [mirrored $axis 0.3 [interleave_half ota.M1 ota.M2]] \
         {vss o.tail} {o.fp inn inp o.fn}]
     set y [row ota_n1 [expr {$y + 1.0}] \
-        [mirrored $axis 0.3 {ota.MR1 ota.MFN1 ota.MON1} {ota.MAN2 ota.MAN1} 0 {{ota.MAS ota.MCPS} {ota.MBNC}}] \
+        [mirrored $axis 0.3 {ota.MR1 ota.MFN1 ota.MON1} {ota.MAN2 ota.MAS ota.MBNC ota.MCPS ota.MAN1}] \
         {vss o.xn o.tail {o.bp o.bn} o.ibnx} \
         {o.xn o.vfn {o.fp o.fn} ibn {o.ap o.an} {outp outn} {o.bp o.bn} o.vfp o.vcp o.vcn}]
     set y [row ota_p2 [expr {$y + 1.0}] \
         [mirrored $axis 0.0 {ota.MPC1 ota.MFP1 ota.MOP1} {ota.MAP2 ota.MAP1} 0 {{} {ota.MBPC}}] \
         {vdd {o.fp o.fn} {o.ap o.an} o.xp o.ibpx} \
         {o.vcp {o.ap o.an} {outp outn} {o.bp o.bn} o.vfp o.xp ibp}]
-    set sources [concat [interleave_half ota.MPS3 ota.MPS4 3] [interleave_half ota.MPS1 ota.MPS2 2]]
+    set sources [concat [interleave_half ota.MPS3 ota.MPS4] [interleave_half ota.MPS1 ota.MPS2]]
     set y [row ota_p1 [expr {$y + 1.0}] \
         [mirrored $axis 0.0 $sources {} 0 {{ota.MBP ota.MPD ota.MPDY} {ota.MANS ota.MCP ota.MCNS}}] \
         {vdd} {o.fp o.fn ibp o.vbc o.vby o.ibpx o.vfn o.vcp o.vcn}]
