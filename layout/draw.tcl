@@ -303,7 +303,7 @@ proc draw::route {} {
         }
     }
 
-    # Shields span every pin of their channel
+    # Stretch each shield over every pin of its channel
     dict for {channel info} $channels {
         set all {}
         dict for {key xs} $points {
@@ -364,7 +364,7 @@ proc draw::route {} {
         }
     }
 
-    # Trunks, checked for overlap within each track
+    # Draw the trunks, checking for overlap within each track
     dict for {channel info} $channels {
         foreach track [dict get $info tracks] {
             set spans {}
@@ -391,7 +391,7 @@ proc draw::route {} {
         }
     }
 
-    # Spines between their lowest and highest trunk, kept clear of the
+    # Draw each spine between its lowest and highest trunk, clear of the
     # capacitors' metal4. A spine that meets no trunk is left out.
     set spine_ends [dict create]
     dict for {net xs} $spines {

@@ -300,7 +300,7 @@ proc shift_items {items offset} {
 # right with every device flipped and replaced by its partner, CENTRE on the
 # axis (at least WIDTH wide), and shared devices outside the mirrored part
 # (OUTER, a list of the left and the right list). Returns the items, each
-# {device NAME X FLIP} or {spine NET X}.
+# {device NAME X FLIP} or {spine NET X 0}.
 proc mirrored {axis gap left {centre {}} {width 0} {outer {{} {}}}} {
     lassign [lay_out $left $gap] left_width left_items
     lassign [lay_out $centre $gap] centre_width centre_items
@@ -317,7 +317,7 @@ proc mirrored {axis gap left {centre {}} {width 0} {outer {{} {}}}} {
         lappend items [list $kind [partner $name] $x [expr {!$flip}]]
     }
 
-    # Shared devices outside the mirrored part
+    # Place the shared devices outside the mirrored part
     lassign $outer outer_left outer_right
     lassign [lay_out $outer_left $gap] outer_width outer_items
     lappend items {*}[shift_items $outer_items [expr {$start - $outer_width}]]
@@ -375,9 +375,10 @@ proc row {name y items down up {margin 0.6}} {
     return [draw::channel $name.up $y_up $up $margin]
 }
 
-# Fingers of two devices of N fingers each for the left half of a mirrored
-# row, N in all, A B B A A B ... The mirror completes the pattern with the other
-# device's fingers, so the pair stays interdigitated across the axis.
+# Fingers for the left half of a mirrored row from two devices of N
+# fingers each, N in all, A B B A A B ... The mirror completes the pattern
+# with the partners' fingers, so the pair stays interdigitated across the
+# axis.
 proc interleave_half {first second} {
     global devices size
     set count [lindex $size([lindex [dict get $devices $first] 1]) 3]
@@ -503,8 +504,9 @@ proc cmfb {axis y} {
 # OTA rows about the axis. The halves mirror, with the output devices'
 # replicas and the bias devices of their row between the two output
 # devices, the input pair and the folding sources interdigitated across the
-# axis, and the other shared bias devices at the ends. The local spines mirror too, so a pair of nets on opposite
-# halves (o.fp and o.fn) can share a track.
+# axis, and the other shared bias devices at the ends. The local spines
+# mirror too, so a pair of nets on opposite halves (o.fp and o.fn) can
+# share a track.
 proc ota {axis y} {
     set local {o.zp o.fp o.ap o.bp o.snp o.vfp o.xp o.vcp o.vbc o.vcn o.tail o.ibpx
         o.ibnx o.vby o.xn o.vfn o.snn o.bn o.an o.fn o.zn}
@@ -537,7 +539,7 @@ proc ota {axis y} {
         [mirrored $axis 0.0 $sources {} 0 {{ota.MBP ota.MPD ota.MPDY} {ota.MANS ota.MCP ota.MCNS}}] \
         {vdd} {o.fp o.fn ibp o.vbc o.vby o.ibpx o.vfn o.vcp o.vcn}]
 
-    # Compensation, nulling and bias parts on top, clear of the spines
+    # Put the compensation, nulling and bias parts on top, clear of the spines
     set centre [list [list gap $spines_width]]
     set y [row ota_cma [expr {$y + 1.0}] [mirrored $axis 2.0 {ota.CMA1} $centre] \
         {{o.ap o.an}} {{o.zp o.zn}} 1.6]
@@ -575,7 +577,7 @@ proc main {part out_dir} {
     set ports(ota) {vdd vss inp inn outp outn cmc cmref ibn ibp}
     set ports(core) {vdd vss col vcm outp outn r s y az c1 c2 ibn ibp}
 
-    # Nets shared by both halves run the whole width in every channel
+    # Run the nets shared by both halves across every channel they use
     set draw::shared {vdd vss vcm cmref col y az az_b az_late c1 c2 cmc ibn ibp}
 
     # Place the rows from the bottom up
