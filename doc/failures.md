@@ -78,7 +78,7 @@ The sequencer now runs the gap after R, TG and the gap before S at one clock a t
 
 **Common-mode margin 56 deg at ff, 85 C.** The common-mode pair with a cmc share of four times MPD gave the common-mode loop five times its former transconductance, and its crossover reached 1.9 MHz. Fix: a share of three (67 deg at ff, 85 C).
 
-**Quiescent current set by replicas of a few square microns.** With the class-AB replicas and their mirrors one finger of W 1 and L 2 each, 30 samples at tt gave the output devices' quiescent current a sigma of 23% in slow mode and 12% in fast mode. A fit of the samples to each device's threshold put most of it on the replica current's path (MAN1, its copy MAS and the ibp copy MANS), not on the output devices. Fix: the replicas are single fingers of the output devices (MAP1 W 1 L 4 of MOP, MAN1 W 2 L 4 of MON), MAS and MCPS are copies of MAN1, and the ibp unit is W 1.5 L 6 for MBP, MPS, MANS and MCNS. The sigma is now 12% in slow mode and 6% in fast mode at tt, still above the 3% aimed for.
+**Quiescent current set by replicas of a few square microns.** With the class-AB replicas and their mirrors one finger of W 1 and L 2 each, 30 samples at tt gave the output devices' quiescent current a sigma of 23% in slow mode and 12% in fast mode. A fit of the samples to each device's threshold put most of it on the replica current's path (MAN1, its copy MAS and the ibp copy MANS), not on the output devices. Fix: the replicas are single fingers of the output devices (MAP1 W 1 L 4 of MOP, MAN1 W 2 L 4 of MON), MAS and MCPS are copies of MAN1, and the ibp unit is W 3 L 12 for MBP, MPS, MANS and MCNS. The sigma is now 10% in slow mode and 5.5% in fast mode at tt, still above the 3% aimed for.
 
 **A sink on ibn had no room under vfp.** MAS as a copy of the ibn diode (nfet_01v8, L 12) matched better than a copy of MAN1, but it needs 0.3 V and had -32 mV of margin at ss, -10 C in fast mode. Fix: MAS stays an lvt copy of MAN1.
 
@@ -86,11 +86,11 @@ The sequencer now runs the gap after R, TG and the gap before S at one clock a t
 
 **PMOS cascodes in triode at ff, 85 C.** Once the output PMOS was W 12, L 2 its source-gate voltage fell to 0.40 V at ff, 85 C, and MPC1, MPC2 had -119 mV of margin in fast mode. Fix: MOP at L 4 and a W/L of 1.5 per finger, which raises its source-gate voltage by about 0.15 V.
 
-**No room under vfp at ss, -10 C.** With MOP at L 4, vfp sat at 0.07 V at ss, -10 C in fast mode and MAS was in triode. Fix: MFP and its replica MAP2 are wide and short (W 12 in six fingers, L 0.5), which lowers their source-gate voltage. MAS now has 69 mV or more.
+**No room under vfp at ss, -10 C.** With MOP at L 4, vfp sat at 0.07 V at ss, -10 C in fast mode and MAS was in triode. Fix: MFP and its replica MAP2 are wide and short (W 12 in six fingers, L 0.5), which lowers their source-gate voltage. MAS now has 76 mV there, and 56 mV in the worst of 30 samples.
 
 **Slow-mode margin with the Miller capacitance split evenly.** With 1.8 pF from each class-AB gate to the output through the nulling resistor, the slow-mode margin at ss, -10 C was 54 deg. A larger resistor raised it but left a slow settling tail in fast mode (next entry). Fix: most of the capacitance sits on bp, whose device MON has most of the output transconductance (0.65 pF from ap and 2.9 pF from bp), which gave 70 deg in slow mode and 62 deg in fast mode at ss, -10 C on the loop bench.
 
-**Settling at a 100 kHz row rate.** The settle_100k row (0.5 mV) held on main, but 6.9 pF of Miller capacitance per side read 4.2 mV at tt, and 4.1 pF with a 100 kOhm nulling resistor read 1.4 mV at ss, 85 C. The input pair slews the capacitance with half its tail current, and a resistor far above 1/gm of the output devices puts a zero well below the crossover, which leaves a slow tail (0.23 to 1.37 mV at ss, 85 C as the resistor went from L 55 to L 100). Fix: 3.55 pF per side and a nulling resistor of L 25, 0.36 mV at ss, 85 C. This caps the Miller capacitance, and with it the OTA's noise terms, at today's tail current.
+**Settling at a 100 kHz row rate.** The settle_100k row (0.5 mV) held on main, but 6.9 pF of Miller capacitance per side read 4.2 mV at tt, and 4.1 pF with a nulling resistor of L 70 (about 33 kOhm) read 1.4 mV at ss, 85 C. The input pair slews the capacitance with half its tail current, and a resistor well above 1/gm of the output devices (about 10 kOhm in fast mode) puts a zero below the crossover, which leaves a slow tail (0.23 to 1.37 mV at ss, 85 C as the resistor went from L 55 to L 100). Fix: 3.55 pF per side and a nulling resistor of L 25 (about 12 kOhm), 0.36 mV at ss, 85 C. This caps the Miller capacitance, and with it the OTA's noise terms, at today's tail current.
 
 **Output common mode spread in slow mode.** The common-mode pair's loads MPD and MPDY (W 0.75, L 3) run in weak inversion in slow mode, where their offset reaches the output in full, and the output common mode had a sigma of 10.3 mV over 30 samples at tt with the ideal CMFB stand-in (5.1 mV in fast mode). A larger pair (MCX, MCY W 8 L 2) did not move it. Fix: MPD, MPDY at W 1.5 L 6 and MPS3, MPS4 as two such fingers. The sigma is 7.0 mV in slow mode and 4.0 mV in fast mode, with 2 mV of standing error.
 
@@ -174,7 +174,7 @@ The best figure on the schematic is 610 to 754 uV, so noise work stops here. Wha
 | kept: 0.65 pF from ap and 2.9 pF from bp, resistor L 25 (commit 418e335) | 169, 157 | 162, 156 | ota.m 67, ota.mns 64, ota.mon 43 to 51 |
 | tt, kept | 162, 151 | 181, 174 | ota.m 64, ota.mns 61, ota.mon 40 to 49 |
 
-The third to fifth rows reached the Y-output budget of 130 uV most closely, but their capacitance left the 100 kHz row rate 4.2 mV from its final value at tt, and the sixth left it 1.4 mV at ss, 85 C, against 0.5 mV (see the OTA's entries above). The kept circuit is the largest capacitance that settles there. The cascodes MPC have left the ranking, and the resistor's noise fell with its length. What remains in the Y-output term is the input pair and MNS integrating on the Miller capacitance, and the output devices, whose noise reaches the outputs over their own bandwidth. Both fall only with more capacitance, which needs more tail current to slew, and the slow mode's 3 uA has about 0.15 uA of room at tt. The held-input term is led by the network's AZ and feedback switches (42 to 58 uV each). Totals on the kept circuit: 420 and 476 uV at ff, 85 C, 418 and 466 uV at tt, 85 C, with the column term (340 to 421 uV, led by bias.mref in fast mode) the largest.
+The third to fifth rows reached the Y-output budget of 130 uV most closely, but their capacitance left the 100 kHz row rate 4.2 mV from its final value at tt, and the sixth left it 1.4 mV at ss, 85 C, against 0.5 mV (see the OTA's entries above). The kept circuit is the largest capacitance that settles there. The cascodes MPC have left the ranking, and the resistor's noise fell with its length. What remains in the Y-output term is the input pair and MNS integrating on the Miller capacitance, and the output devices, whose noise reaches the outputs over their own bandwidth. Both fall only with more capacitance, which needs more tail current to slew, and the slow mode's 3 uA has about 0.15 uA of room at tt. The held-input term is led by the network's AZ and feedback switches (42 to 58 uV each). Totals on the kept circuit: 422 and 501 uV at ff, 85 C, 419 and 486 uV at tt, 85 C (slow, fast), with the column term (342 to 449 uV, led by bias.mref in fast mode) the largest. The ibp unit's lengthening to L 12 (commit 57cc38c) raised bias.mref's share of the fast column term from 258 to 294 uV at tt, against 420 and 476 uV at ff and 418 and 466 uV at tt with the L 6 unit. That share reaches the column through the sink, and a held sink gate is planned to remove it.
 
 ## Core layout
 
