@@ -504,7 +504,8 @@ proc cmfb {axis y} {
 # OTA rows about the axis. The halves mirror, with the output devices'
 # replicas and the bias devices of their row between the two output
 # devices, the input pair and the folding sources interdigitated across the
-# axis, and the other shared bias devices at the ends. The local spines
+# axis, and the other shared bias devices at the ends or in a row of their
+# own above the folding sources. The local spines
 # mirror too, so a pair of nets on opposite halves (o.fp and o.fn) can
 # share a track.
 proc ota {axis y} {
@@ -535,9 +536,11 @@ proc ota {axis y} {
         {vdd {o.fp o.fn} {o.ap o.an} o.xp o.ibpx} \
         {o.vcp {o.ap o.an} {outp outn} {o.bp o.bn} o.vfp o.xp ibp}]
     set sources [concat [interleave_half ota.MPS3 ota.MPS4] [interleave_half ota.MPS1 ota.MPS2]]
-    set y [row ota_p1 [expr {$y + 1.0}] \
-        [mirrored $axis 0.0 $sources {} 0 {{ota.MBP ota.MPD ota.MPDY} {ota.MANS ota.MCP ota.MCNS}}] \
-        {vdd} {o.fp o.fn ibp o.vbc o.vby o.ibpx o.vfn o.vcp o.vcn}]
+    set y [row ota_p1 [expr {$y + 1.0}] [mirrored $axis 0.0 $sources] \
+        {vdd} {o.fp o.fn ibp o.vbc}]
+    set y [row ota_p0 [expr {$y + 1.0}] \
+        [centred $axis 0.0 {ota.MBP ota.MPD ota.MPDY ota.MANS ota.MCP ota.MCNS}] \
+        {vdd} {ibp o.vbc o.vby o.ibpx o.vfn o.vcp o.vcn}]
 
     # Put the compensation, nulling and bias parts on top, clear of the spines
     set centre [list [list gap $spines_width]]
