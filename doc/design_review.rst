@@ -4,7 +4,10 @@ Design review
 The plan was read by reviewers who had only the requirements and the plan,
 and again later for a second set of cases. The change that shortened the
 slow sampling window was read the same way, by a reviewer who had no part in
-it (W1 to W4). Each finding below gives the case
+it (W1 to W4). The drawn core, the model and the sequencer's flow were
+read once more after the clean-clone run of commit e2bc113, with the noise
+diagnosed on the held decks and the OTA run over 30 mismatch samples (N1 to
+N8). Each finding below gives the case
 that failed, how serious it is, the fix that the design now carries, and the
 bench, test or run of this project that shows it. Bench names are those of
 ``signoff/sawcol.toml``.
@@ -318,3 +321,107 @@ bench, test or run of this project that shows it. Bench names are those of
      - The note was corrected. INL is judged against the column line, so
        no row sees the tail.
      - The failure note on dark slow rows.
+   * - N1
+     - Cc from the folding node to the output passed the noise current of
+       MNS, MPC and MNC to the output through a flat 1/gm_pc (47 kOhm fast,
+       about 420 kOhm slow) up to the inner loop's crossover, about 26 MHz
+       of noise bandwidth where settling needs 0.3 MHz.
+     - Serious
+     - Miller capacitors from both class-AB gates (CMA, 18 by 18 um, from
+       ap; CMB, 38 by 38 um, from bp) to each output through a nulling
+       resistor RZ (res_high_po_0p69, L 25). The noise bandwidth of a
+       current injected at MNS1 fell from 31.9 to 2.03 MHz in fast mode in
+       the AZ state, at or below the input pair's in every state and mode.
+     - ``noise`` at 85 C in both modes, every corner; bench
+       ``ota_transfer`` and its table in ``doc/noise.md``; rows
+       ``pm_diff`` and ``pm_cm`` (bench ``loop``) with their mismatch rows.
+   * - N2
+     - The floating source's PMOS half carried 52 nA against 1.44 uA in its
+       NMOS half, so the NMOS output device was barely driven.
+     - Serious
+     - Both halves biased alike (2% apart in fast mode at tt, 40% in slow
+       mode), with the replicas drawn as unit fingers of the output devices.
+     - Row ``class_ab`` (bench ``class_ab``, both modes, every corner),
+       which also prints the current of the device that lets go.
+   * - N3
+     - MNS1 and MNS2 ran with 0.39 V across 0.41 V of overdrive, where
+       their noise doubles.
+     - Minor
+     - MNS at 1 uA, W 2, L 12 in two fingers, with 66 to 87 mV of
+       saturation margin at the nominal corners.
+     - Row ``ota_saturation`` (bench ``ota_op``, both modes, every corner,
+       MNS1 and MNS2 among the devices it checks) and
+       ``ota_saturation_mismatch``.
+   * - N4
+     - The reference diode's noise reached the column line through the
+       sink, 266 to 274 uV of the fast column term.
+     - Serious
+     - The sink's gate is held on 1 pF through a switch that follows iref
+       during RS, Y and the CMFB's C2 pulses outside R, and is open from
+       the fall of RS to the rise of Y. MREF now gives 27 to 32 uV of the
+       fast column term with the earlier OTA.
+     - ``noise`` (column term); rows ``modes`` and ``modes_cm`` after speed
+       changes; ``hold_droop_uv`` printed by ``inl`` in slow mode.
+   * - N5
+     - Only the offset row ran over mismatch. With 30 samples the OTA's
+       slow current spread by a sigma of 0.265 uA, its saturation margin
+       fell to -22 mV, its gain to 67.3 dB at ff, 85 C, 1.62 V, and the
+       output common mode spread so the 30 mV rows failed.
+     - Serious
+     - Replicas as unit fingers of the output devices, a common-mode pair
+       MCX/MCY of W 8, L 2 whose second device drains into its own diode
+       MPDY, the ibp unit at L 12, and 48 mV or more of margin over 30
+       samples. ``idd_slow_mismatch`` still misses for 4 of 30 samples and
+       is listed as pending.
+     - Rows with ``samples = 30`` at their worst corners:
+       ``ota_saturation_mismatch``, ``ota_gain_mismatch``,
+       ``pm_diff_mismatch``, ``pm_cm_mismatch``, ``idd_fast_mismatch``,
+       ``idd_slow_mismatch``, ``startup_mismatch``, ``modes_cm_mismatch``
+       and ``overexposure_cm_mismatch``.
+   * - N6
+     - The two halves of the core were not routed alike. The extraction
+       coupled outp to vcm by 24.1 fF and outn by 0.5 fF, and col to outn
+       by 17.4 fF and outp by 0.6 fF. The class-AB replicas sat rows away
+       from the output devices, and MPS1 and MPS2 at opposite ends of
+       their row.
+     - Serious
+     - The core is redrawn with every row mirrored about one vertical
+       axis, each pair of mirror nets on one shared track, shared nets with
+       a spine in each half, the replicas on the axis between the output
+       devices they copy, and the folding sources interdigitated. The
+       README's layout section says which units neighbour which.
+     - Row ``coupling_pn`` (bench ``coupling`` on the extracted core);
+       ``signoff/sawcol_core.toml`` (DRC, LVS, the settle row on the
+       extraction, the fault ``cap_unit_swapped``).
+   * - N7
+     - The model read C_R, C_S, C_FP and C_FN from the schematic network
+       while it was compared with the extracted column, which alone used
+       0.43 mV of agree_mv's 1 mV.
+     - Minor
+     - The model's capacitor run instantiates the whole core, with the OTA
+       switched off and its inputs held by sources, so its capacitances
+       come from the extraction whenever the bench lists the drawn core.
+     - Rows ``model`` (agree_mv) and ``model_gain`` (bench ``model``).
+   * - N8
+     - The README gave the column bench's fast rows as about 0, 175 and
+       350 mV; at ss, -10 C the column fell to 69 mV, below the level the
+       bias schematic named for the sink's saturation; the settle row said
+       little; "no unit of C_R beside one of C_S" held along rows only;
+       the OTA's rows did not say that an ideal source closes their common
+       mode; ``make column`` rewrote a committed picture; the SNR page was
+       made with uncommitted changes; ``scripts/`` mixed four views.
+     - Minor
+     - The README gives the rows as about 24, 200 and 425 mV. The bench
+       ``sink`` prints the column level below which the sink carries less
+       than 98% of its current (sink_knee_fast_mv, sink_knee_slow_mv), and
+       the datasheet states the column's lowest level beside it. The
+       settle bench prints settle_time_us and settle_time_100k_us. The
+       layout text names each unit's neighbours in every direction. The
+       OTA rows' descriptions say the common mode is closed by an ideal
+       source. ``make column`` writes under ``build/``. The SNR page is
+       made from a committed tree. The scripts sit beside the view they
+       serve (``benches/``, ``flow/``, ``tb/``, ``model/``,
+       ``doc/scripts/``).
+     - Benches ``settle`` and ``sink`` at every corner, the settling
+       time's cases in ``tests/measure.test``, the README and the
+       datasheet.

@@ -141,6 +141,16 @@ The column sink's gate is held on 1 pF from the fall of RS to the rise of Y, so 
 
 Before the gate was held, the same schematic runs at tt gave a column term of 396 uV in fast mode and 408 uV in slow mode. MREF now gives 27 to 32 uV of the fast column term, down from 266 to 274 uV. The fast column term at tt is led by pixel.msf 106, sc.s.m1 100 and the four sink units at 65 uV each (130 uV together), then ota.mcx 64 and ota.mcy 63. In slow mode it is led by ota.mns2 119, ota.mct 111, sc.s.m1 96 and pixel.msf 96. The column term therefore stays about twice its 200 uV budget at every corner.
 
+## Sampling capacitance
+
+C_R, C_S, C_FP and C_FN are four MIM units of 15.6 by 15.6 um each, about 1.98 pF per capacitor on the schematic, twice the 0.99 pF of the first drawn core. The choice weighs three things:
+
+- Noise. Each stored sample carries kT/C, which at 85 C is 70 uV rms on 1 pF and 50 uV on 2 pF, and the follower's and the switches' sampled noise fall with it, because the sampling bandwidth is set by the same capacitance. The column term, the held term and the Y-output term all take part of that.
+- Settling. The column line charges C_S through the S switch within the S phase, and the OTA drives C_F and the ADC's 2 pF in Y. With the doubled units the column bench read 0.018 mV and the settle bench 0.001 mV at tt_27C_1v80, with a 360.6 mV swing (runs of commit 8a05a56 with `--schematic`), against limits of 2 and 0.5 mV.
+- Area. The sixteen units and their dummy ring take most of the array rows of the drawn core. The redrawn core, with the larger Miller capacitors as well, is 75,022 um2 against 56,461 um2 before.
+
+Doubling was therefore taken. On the OTA of commit e2bc113, at tt and 85 C with `--schematic`, it alone moved the estimate from 614 to 546 uV in fast mode (y_output 293 to 277, az_held 279 to 254, column_samples 461 to 396 uV) and from 788 to 699 uV in slow mode (452 to 423, 421 to 379, 489 to 408 uV). A second doubling would take about 4,000 um2 more of MIM and load the column line and the OTA with twice the capacitance again at the same currents, so it was not tried.
+
 ## What limits the estimate
 
 In main's OTA the Y-state and held terms come from the folding sinks MNS1 and MNS2 and the PMOS cascodes MPC1 and MPC2, well above the loop's crossover, because their noise current enters the class-AB gates outside the path that Cc compensates (see the noise transfer above). With the Miller compensation of this branch the cascodes have left the ranking, and the Y-state term is led by the input pair and MNS, which integrate on the Miller capacitance, and by the output devices and the nulling resistor, whose noise reaches the outputs directly. The held term is led by the switch-capacitor network's AZ and feedback switches (45 to 60 uV each), which the OTA does not set.
