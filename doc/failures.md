@@ -52,6 +52,8 @@ The sequencer now runs the gap after R, TG and the gap before S at one clock a t
 
 **Mode rows read as not measured.** With the sink's gate held, the modes bench's row errors fell to 0.02 to 0.11 mV, and signoff took a figure that small against a 2 mV limit for one printed in volts. Fix: the bench lists error_mv as printed in mV.
 
+**Slow current over 3 uA for a few mismatch samples.** With the redrawn OTA, 30 mismatch samples at tt give a slow-mode supply current of 2.598 to 3.075 uA (nominal 2.838 uA, sigma 0.127 uA), 4 of 30 over the 3 uA limit, against 11 of 30 before. The fast current spreads by the same 5%, which points at the reference: MREF is one unit, and every copy in the bias tree shares its mismatch. One attempt, not kept: four of the eight slow sink units taken out (0.2 uA of slow sink in place of 0.3 uA) read 2.744 uA nominal, but still 2.477 to 3.045 uA over the same samples with 2 over, because fewer units spread more, and the noise bench's held AZ state at tt in slow mode then found the column 5.4 mV from its transient value, still settling. A reference of several units, so that the copies no longer share one device's mismatch, is the next step; it is not built, and the row is listed in the pending list.
+
 ## Switches and switch-capacitor network
 
 **Offset spread from the autozero switch race.** With the offset capacitors' VCM switches driven by AZ itself, the charge they inject when opening reached INN and INP while the AZ shorts still conducted, and the switching-time mismatch made the two sides differ (sigma 412 uV). Fix: those two switches take a delayed AZ from inside `sawcol_sc`, so they open 9 to 25 ns after the shorts. Sigma fell to 70 uV.
@@ -185,6 +187,54 @@ The best figure on the schematic is 610 to 754 uV, so noise work stops here. Wha
 | tt, kept | 162, 151 | 181, 174 | ota.m 64, ota.mns 61, ota.mon 40 to 49 |
 
 The third to fifth rows reached the Y-output budget of 130 uV most closely, but their capacitance left the 100 kHz row rate 4.2 mV from its final value at tt, and the sixth left it 1.4 mV at ss, 85 C, against 0.5 mV (see the OTA's entries above). The kept circuit is the largest capacitance that settles there. The cascodes MPC have left the ranking, and the resistor's noise fell with its length. What remains in the Y-output term is the input pair and MNS integrating on the Miller capacitance, and the output devices, whose noise reaches the outputs over their own bandwidth. Both fall only with more capacitance, which needs more tail current to slew, and the slow mode's 3 uA has about 0.15 uA of room at tt. The held-input term is led by the network's AZ and feedback switches (42 to 58 uV each). Totals on the kept circuit: 422 and 501 uV at ff, 85 C, 419 and 486 uV at tt, 85 C (slow, fast), with the column term (342 to 449 uV, led by bias.mref in fast mode) the largest. The ibp unit's lengthening to L 12 (commit 57cc38c) raised bias.mref's share of the fast column term from 258 to 294 uV at tt, against 420 and 476 uV at ff and 418 and 466 uV at tt with the L 6 unit. That share reaches the column through the sink, and a held sink gate is planned to remove it.
+
+**Attempt 5: the common-mode loop's shares (branch wt12-noise).** With the sink's gate held, most of the OTA's part of the column term is its output common mode, which INP carries in the AZ state and the R and S samples take apart. The loop senses cmc with MCX, which runs in weak inversion into the MPD diode, and MPS3 and MPS4 copy that current to fp and fn. Its transconductance is therefore the cmc share over n Vt, whatever the ratio k of MPS3 to MPD, and its bandwidth grows with it. A noise current at fp or fn (MNS, MT, MPS or a bias line) then adds power in proportion to one over the cmc share, while the noise of MCX, MCY, MCT and MPD, which enters at cmc, adds power in proportion to k. The two bias lines enter with opposite signs. Noise on ibp reaches fp through the fixed share MPS1 alone, and noise on ibn through MNS and half of MT, less the cmc share's copy of MCT. With the old shares (1 uA fixed, 1 uA under cmc, k of 2) each line weighed 1 uA per unit of relative noise, and with a fixed share of 0.5 uA each weighs 0.5 uA.
+
+Each step below was run on the schematic at tt_27C_1v80 and 85 C (`--schematic --samples 0`). The Y-output and held-input terms stayed at 162.0 and 180.3 uV in slow mode and 150.5 and 173.3 uV in fast mode in every step, so the table gives the column term and the total.
+
+| Step | Column, slow (uV) | Column, fast (uV) | Total, slow (uV) | Total, fast (uV) | Kept |
+|---|---|---|---|---|---|
+| start (commit 1523287) | 318.3 | 321.2 | 400.2 | 394.8 | |
+| a: fixed share 0.5 uA and cmc share 1.5 uA at k of 3 (MPS1 and MPS2 W 3 nf 1, MPS3 and MPS4 W 4.5 nf 3) | 293.8 | 291.2 | 381.0 | 370.9 | no, pm_cm 53.3 deg at ff_85C_1v98 in fast mode |
+| b: a with a common-mode tail of 2 uA and k of 1.5 (MCT W 4 nf 4, MPD and MPDY W 3 nf 2) | 269.8 | 268.9 | 362.7 | 353.5 | the branch's choice, not taken into the design (below) |
+| c: b with MCX and MCY W 16 nf 4 | 273.4 | 272.3 | 365.4 | 356.1 | no |
+| d: b with the gates of MPM and MIBP on the held sink gate | 270.1 | 263.5 | 363.0 | 349.5 | no, 6 uV in fast mode only |
+| e: b with MPD, MPDY, MPS3 and MPS4 at L 12 | 279.2 | 311.0 | 368.7 | 385.7 | no, ota_saturation -0.27 mV at tt in fast mode |
+| f: b with a fixed share of 0.25 uA and k of 1.75 (MPS1 and MPS2 W 1.5, MPS3 and MPS4 W 5.25) | 265.8 | 264.3 | 359.7 | 350.1 | not run on the other benches |
+
+Step a behaved as the analysis predicts. The bias tree with ota.mbn and ota.mbp fell from 157 to 73 uV of the slow column term, and MCX, MCY, MCT and MPD together rose from 132 to 158 uV, the square root of 1.5 that k predicts. Step b brought those four back to 111 uV slow and 85 uV fast. In step b the slow column term is led by sc.s.m1 96, pixel.msf 93, ota.mct 69, sc.azp.m1 67, sc.fpv.m1 65, ota.mns2 55 and ota.mpd 54, and the fast one by pixel.msf 104, sc.s.m1 99, the four sink units at 65 each, sc.azp.m1 62, sc.fpv.m1 60 and bias.mref 55. Wider MCX and MCY raised the column term by 3 to 4 uV. Longer mirror devices on vbc left MPS3 short of saturation (0.350 V across it against 0.350 V of vdsat).
+
+Step b was run with `--schematic --samples 0` on the column, settle, modes, startup, loop, ota_op, ota_ac, class_ab and idd benches at tt_27C_1v80, ss_m10C_1v62, ss_85C_1v62 and ff_85C_1v98, and every row held.
+
+| Row | Worst after b | Where | Before b |
+|---|---|---|---|
+| function | 0.24 mV | ff_85C_1v98 | |
+| settle_100k | 0.369 mV | ss_85C_1v62 | |
+| modes, modes_cm | 0.165 mV, 7.13 mV | ff_85C_1v98, ss_m10C_1v62 | 0.170 mV, 6.73 mV at ss_m10C_1v62 |
+| startup_modes | 4.46 mV | ss_m10C_1v62 | 6.38 mV |
+| pm_diff | 61.9 deg | ss_m10C_1v62, fast | 61.9 deg |
+| pm_cm | 63.2 deg | ff_85C_1v98, fast | 67.7 deg |
+| ota_saturation | 61.3 mV | ff_85C_1v98, slow | |
+| ota_gain, low supply | 99.1 dB, 95.7 dB | ff_85C_1v98 | |
+| class_ab | 13.7 | ss_85C_1v62, fast | |
+| idd_fast, idd_slow | 20.43 uA, 2.964 uA | tt_27C_1v80 | 19.33 uA, 2.838 uA |
+
+The common-mode loop's crossover at ff, 85 C in fast mode rose from 437 to 601 kHz with its transconductance, and its margin fell by 4.5 degrees. The larger tail costs 0.126 uA in slow mode, which leaves idd_slow 36 nA under its limit and makes the idd_slow_mismatch row, already missed, worse. Over 30 mismatch samples at tt_27C_1v80 (`--samples 30`), idd_slow spans 2.714 to 3.213 uA with 14 of 30 above 3 uA, against 2.598 to 3.075 uA and 4 of 30 on commit 1523287 with the same seeds. Over 30 samples at ff_85C_1v98 in fast mode, pm_cm spans 61.8 to 64.2 degrees and pm_diff 60.2 to 64.6 degrees. Step f would need no more current than b, but its fixed share is a quarter of the folding source.
+
+Step a would have cost no current, but it was run on the same benches and corners after b and missed pm_cm, with 53.3 degrees in the AZ state at ff, 85 C in fast mode (fc_cm 615 kHz). It most likely lost the margin at the vbc node, where the MPD diode drives three times its own gate area in each of MPS3 and MPS4, against 1.5 times in step b. Its other rows held, with idd_slow at 2.838 uA at tt as before. Step a's noise at the other 85 C corners was 376.2 and 373.7 uV at ff and 415.5 and 396.7 uV at ss (slow, fast).
+
+Step b at the other 85 C corners (slow, fast, with the Y-output, held-input and column terms in uV):
+
+| Corner | Slow total | Terms | Fast total | Terms | Before (slow, fast) |
+|---|---|---|---|---|---|
+| ff_85C_1v98 | 355.3 | 169.4, 161.4, 267.4 | 350.0 | 156.9, 155.6, 271.5 | 399.1, 398.5 |
+| ss_85C_1v62 | 400.6 | 155.6, 226.6, 291.4 | 384.5 | 145.0, 215.0, 283.9 | 429.8, 417.9 |
+
+Step b was not merged. It lowers the estimate by about 40 uV and leaves the row 50 to 100 uV over its limit, and it costs 0.126 uA in slow mode, which moved idd_slow_mismatch from 4 to 14 samples of 30 over 3 uA. The design keeps the shares of commit 1523287.
+
+The row is still missed. The switch-capacitor network's switches, the follower and the line resistance give about 184 uV of the column term, and the sink's own units 102 uV slow and 129 uV fast, none of which the OTA sets. Without any OTA or bias share the column term would still be 210 to 225 uV at tt, and the total about 320 uV with today's Y-output and held-input terms. The held-input term at ss, 85 C (215 to 227 uV) is led by the network's AZ and feedback switches, which are outside this change.
+
+**Where the row stands after the changed design.** Three changes were kept on the way: the sampling and offset capacitors doubled to four 15.6 um units each (commit 401e860; 614 to 546 uV fast and 788 to 699 uV slow on the old OTA, see the noise guide), the Miller compensation of attempt 4, and the held sink gate (merged in commit 1523287), which took bias.mref's 266 to 274 uV out of the fast column term. Together, at tt and 85 C, the schematic reads 400.2 uV in slow mode (y_output 161.9, az_held 180.5, column_samples 318.3) and 394.8 uV in fast mode (150.5, 173.4, 321.2), and the extracted core of commit 245c940 reads 391.6 and 391.8 uV (158.7, 160.8, 319.8 and 147.3, 154.5, 328.6). Attempts 4 and 5 and this combination are the three recorded attempts on the changed design, and all three miss. The Y-output term is held at about 150 uV by the settling of the 100 kHz row rate, which caps the Miller capacitance; the held-input term by the AZ and feedback switches' kT/C on the offset capacitors; and the column term by the S and AZ switches, the pixel's follower and the sink's own units, about 210 to 225 uV at tt even with no OTA or bias share. With today's capacitors the estimate therefore cannot fall much below about 320 uV, and the row stays listed with its best figure.
 
 ## Core layout
 
