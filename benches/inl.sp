@@ -11,11 +11,11 @@ sawcol column linearity, slow rows from the dark level to 350 to 380 mV
 * Read the dark level on row 2, after a dark spare row, because a row
 * after a bright one carries some of its charge (up to a third of a row's
 * swing at ff, 85 C). For the same reason rows 3 and 4 are lit alike, and
-* rows 4 and 5 calibrate. Rows 6 to 11 then step down from 365 to 50 mV.
+* rows 4 and 5 calibrate. Rows 6 to 11 then step down from 375 to 50 mV.
 .param calibration_light=0.44n calibration_start=1220u calibration_end=1620u
-.param calibration2_start=1620u calibration2_end=2020u calibration2_target=0.365
+.param calibration2_start=1620u calibration2_end=2020u calibration2_target=0.375
 .param light_from=820u
-vtarget target 0 pwl(0 0.365 2420u 0.365 2420.01u 0.29 2820u 0.29 2820.01u 0.23
+vtarget target 0 pwl(0 0.375 2420u 0.375 2420.01u 0.29 2820u 0.29 2820.01u 0.23
 + 3220u 0.23 3220.01u 0.17 3620u 0.17 3620.01u 0.11 4020u 0.11 4020.01u 0.05)
 
 * Reset for 20 us, slow mode from the start

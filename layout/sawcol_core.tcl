@@ -487,10 +487,13 @@ proc sc_switches {axis y} {
 }
 
 # Common-mode feedback: sense and refresh capacitors mirrored about the
-# axis, then the switch rows in the same mirrored order
+# axis, then the switch rows in the same mirrored order. The refresh
+# capacitors hold the common mode between C2 pulses, so a vss shield keeps
+# their top plates' trunks off az_b below the capacitors and off the
+# inverter outputs, c1 and c2 above the p row.
 proc cmfb {axis y} {
     set y [row cmfb_caps $y [mirrored $axis 2.0 {cmfb.C3 cmfb.C1}] \
-        {cmc {rpt rnt}} {{rpb rnb} vss {outp outn}} 1.6]
+        {cmc {rpt rnt} =vss} {{rpb rnb} vss {outp outn}} 1.6]
     lassign [gate_slots {cmfb.pbv cmfb.ptr cmfb.pbo cmfb.ptc}] n p
     set enb [lmap name {cmfb.pbv cmfb.ptr cmfb.pbo cmfb.ptc cmfb.ntc cmfb.nbo cmfb.ntr cmfb.nbv} {string cat $name .enb}]
     set y [row cmfb_n [expr {$y + 1.0}] [mirrored $axis 0.3 $n] \
@@ -498,7 +501,7 @@ proc cmfb {axis y} {
         [list $enb c1 c2 vcm cmref vss {outp outn} cmc]]
     return [row cmfb_p $y [mirrored $axis 0.0 $p] \
         {vdd vcm cmref {outp outn} vss cmc} \
-        [list {rpb rnb} {rpt rnt} $enb c1 c2]]
+        [list {rpb rnb} {rpt rnt} =vss $enb c1 c2]]
 }
 
 # OTA rows about the axis. The halves mirror, with the output devices'
@@ -607,7 +610,7 @@ proc main {part out_dir} {
     # wiring to inn or inp that the other lacks.
     puts "routing"
     set edge [expr {min($left_edge, 2.0 * $axis - $right_edge) - 2.0}]
-    bands $axis $edge {lr y fn vss inn vcm outp vdd az_late az c1 c2 col az_b r cmc rpt rpb
+    bands $axis $edge {lr y fn vss inn vcm cmc rpt rpb outp vdd az_late az c1 c2 col az_b r
         ibn ibp cmref}
     draw::route
 

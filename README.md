@@ -166,6 +166,8 @@ The rows run from the bottom up as follows:
 
 In the array every unit of C_R has a dummy on its left, a unit of C_FN on its right, and units of C_R or dummies above and below. Every unit of C_FN has C_R on its left and C_FP on its right, with C_FN or dummies above and below. C_FP and C_S mirror them, so no unit of C_R sits beside one of C_S in any direction, and each unit sees its partner's neighbours. The units of C_R are drawn flipped, so that C_R's bottom plates face the dummies' and C_FN's face C_FP's, and no bottom plate faces a top plate on inn or inp, which would add wiring to one capacitor of a ratio and move the gain. The columns share no centroid, because the mirrored halves are what keeps the coupling of every net to outp and to outn alike. A vcm shield keeps the plate trunks off the next row's plates.
 
+The CMFB's refresh capacitors C3 and C4 store the common mode between C2 pulses, so charge that a phase line puts on their plates or on cmc moves the output common mode by that charge over C3. A vss shield therefore runs the whole width between the top plates' trunks (rpt, rnt) and the phase lines, both in the channel below the capacitors, above the switch network's az_b, and in the channel above the CMFB's p row, below the switches' inverter outputs, c1 and c2. The spines of cmc, rpt and rpb stand between vcm and outp in the bands, away from the c1 and c2 spines.
+
 The input pair is interdigitated A B B A B A A B across the axis. The folding sources are interdigitated the same way, MPS3 with MPS4 on the outside and MPS1 with MPS2 nearer the axis, which with two fingers each gives MPS3, MPS4, MPS1, MPS2, MPS1, MPS2, MPS3, MPS4. The common-mode pair interleaves in pairs. The class-AB replicas sit on the axis between the two output devices they copy (MAN2 and MAN1 between MON1 and MON2, MAP2 and MAP1 between MOP1 and MOP2), and the NMOS row's other bias devices (MAS, MBNC and MCPS) sit between the replicas, so that their trunks run alike on both sides. The other bias devices sit at the ends of their rows, and the PMOS ones in a row of their own above the folding sources.
 
 The `coupling` bench reads the extracted core and prints, in fF, the largest difference over every net between its coupling to outp and its mirror's coupling to outn, and likewise for inp and inn, naming the net. A shared net is compared with itself. The `coupling_pn` row holds the larger of the two to 2 fF. `make layout` writes `build/layout/sawcol_core.gds`, and `make layout-png` redraws the picture above through KLayout.

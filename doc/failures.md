@@ -268,6 +268,8 @@ The row is still missed. The switch-capacitor network's switches, the follower a
 
 **Capacitor slip stopped the router.** A unit of C_S drawn where a unit of C_R belongs put inp and ls pins in the left half, where their trunks overlapped inn and lr on the shared tracks, so the layout fault could not be built. Fix: the fault draws a unit of C_FN where C_R belongs (and by the mirror C_FP where C_S belongs), and a spined net's track that a slip leaves without pins is left out with a note. LVS still finds both capacitors' areas wrong.
 
+**Output common mode 15 mV off on the extracted core.** After the redraw, the extracted core read an output common mode 19 to 23 mV from vcm at ss, -10 C and 1.62 V in slow mode (overexposure_cm 23.03 mV, startup 19.44 and 22.19 mV, modes_cm 21.85 mV), where the schematic read 4.5 to 7.4 mV, and over 30 mismatch samples there the three rows reached 40 to 45 mV, with 4 to 10 samples of 30 over the 30 mV limit. At ff, 85 C the nominal rows themselves missed: overexposure_cm 36.27 mV, startup_modes 33.69 mV and modes_cm 30.90 mV (clean-clone .ci/run of commit 7042be5 on 2026-12-25). Runs of the overexposure deck at ss, -10 C in slow mode, with groups of the extraction's capacitors removed, found the cause: with every capacitor that touches the plates of the refresh capacitors C3 and C4 removed it read 7.03 mV, with every one touching cmc removed 24.2 mV, and with c2 to cmc alone removed 18.3 mV. The c1 trunk ran two tracks from the rpt and rnt trunks over 66 um of the channel above the CMFB's p row, 2.81 fF each, and az_b ran beside them below the capacitor row, 0.80 fF each. At each fall of c1 the top plate keeps part of that charge and hands it to cmc in the next C2 pulse, so the common mode settles where the refresh capacitor (about 92 fF) takes the charge back, some 15 mV away. Fix: a vss shield runs the whole width between the top plates' trunks and the switching lines in both channels, and the spines of cmc, rpt and rpb stand between vcm and outp in the bands, away from those of c1 and c2. The couplings fell to 0.44 fF (c1 to rpt), 0.06 fF (az_b to rpt) and 1.06 fF (c2 to cmc, from 2.22 fF), and at ss, -10 C and 1.62 V the extracted core read overexposure_cm 4.58 mV, startup_modes 3.57 mV and modes_cm 3.60 mV (`signoff sim` of each bench at that corner, `--samples 0`). The core grew from 75,022 to 75,270 um2, and `signoff/sawcol_core.toml` passed on it.
+
 ## Model
 
 **Model rows read the AZ output.** The first model runs gave the right output on some rows and the OTA's offset on others. The testbench and the model both acted on the fall of smp, and Icarus ran them in either order, so on some rows the testbench read the output before the model had taken its sample. Fix: the testbench reads the outputs 1 ps after smp falls.
