@@ -83,7 +83,7 @@ The model bench (`model/model_bench.tcl`) takes every parameter from block runs 
 
 In the clean-clone .ci/runs of commits a0ebbeb and 1302d2c alike the model agreed with the extracted column within 0.43 mV, and its own gain error at full scale was -0.04 mV and its offset 0.11 mV. Its noise was 670 uV, because it carries the transistors' noise estimate in slow mode, which misses its row (see `signoff/pending`). `make snr` runs the bench at the typical corner and then the model with a 137 Hz sine at 2.5 kHz from 1 to 350 mV of swing, and writes `doc/snr.md` and `doc/snr.png`. That sweep gates nothing.
 
-The planted fault `cap_unit_left_out` leaves one unit of C_S out of the schematic, and the model's gain row must fail. On a copy patched at commit f0064d0, `signoff sim signoff/sawcol.toml model --corner tt_27C_1v80` read a gain error of -50.0 mV and a C_S of 746 fF, and the sign-off runs of commits a0ebbeb and 1302d2c caught the fault.
+The planted fault `cap_unit_left_out` (`tests/faults/cap_unit_left_out.patch`) draws a dummy where the fourth unit of C_R belongs, and the mirror draws one where the fourth unit of C_S belongs. The model takes its capacitors from the extracted core, so its gain row must fail. A first version of the patch left a unit out of the schematic only, which the extraction never saw, and after the units were enlarged it no longer applied at all (see the failure notes). In `signoff run signoff/sawcol.toml --only faults` on the shielded layout (branch wt12-cm, on 2026-12-25) the patched core read C_R and C_S of 1568 fF each and a gain error of -86.7 mV, and the fault was caught.
 
 ## Sequencer
 

@@ -268,7 +268,9 @@ The row is still missed. The switch-capacitor network's switches, the follower a
 
 **Capacitor slip stopped the router.** A unit of C_S drawn where a unit of C_R belongs put inp and ls pins in the left half, where their trunks overlapped inn and lr on the shared tracks, so the layout fault could not be built. Fix: the fault draws a unit of C_FN where C_R belongs (and by the mirror C_FP where C_S belongs), and a spined net's track that a slip leaves without pins is left out with a note. LVS still finds both capacitors' areas wrong.
 
-**Output common mode 15 mV off on the extracted core.** After the redraw, the extracted core read an output common mode 19 to 23 mV from vcm at ss, -10 C and 1.62 V in slow mode (overexposure_cm 23.03 mV, startup 19.44 and 22.19 mV, modes_cm 21.85 mV), where the schematic read 4.5 to 7.4 mV, and over 30 mismatch samples there the three rows reached 40 to 45 mV, with 4 to 10 samples of 30 over the 30 mV limit. At ff, 85 C the nominal rows themselves missed: overexposure_cm 36.27 mV, startup_modes 33.69 mV and modes_cm 30.90 mV (clean-clone .ci/run of commit 7042be5 on 2026-12-25). Runs of the overexposure deck at ss, -10 C in slow mode, with groups of the extraction's capacitors removed, found the cause: with every capacitor that touches the plates of the refresh capacitors C3 and C4 removed it read 7.03 mV, with every one touching cmc removed 24.2 mV, and with c2 to cmc alone removed 18.3 mV. The c1 trunk ran two tracks from the rpt and rnt trunks over 66 um of the channel above the CMFB's p row, 2.81 fF each, and az_b ran beside them below the capacitor row, 0.80 fF each. At each fall of c1 the top plate keeps part of that charge and hands it to cmc in the next C2 pulse, so the common mode settles where the refresh capacitor (about 92 fF) takes the charge back, some 15 mV away. Fix: a vss shield runs the whole width between the top plates' trunks and the switching lines in both channels, and the spines of cmc, rpt and rpb stand between vcm and outp in the bands, away from those of c1 and c2. The couplings fell to 0.44 fF (c1 to rpt), 0.06 fF (az_b to rpt) and 1.06 fF (c2 to cmc, from 2.22 fF), and at ss, -10 C and 1.62 V the extracted core read overexposure_cm 4.58 mV, startup_modes 3.57 mV and modes_cm 3.60 mV (`signoff sim` of each bench at that corner, `--samples 0`). The core grew from 75,022 to 75,270 um2, and `signoff/sawcol_core.toml` passed on it.
+**Output common mode 15 mV off on the extracted core.** After the redraw, the extracted core read an output common mode 19 to 23 mV from vcm at ss, -10 C and 1.62 V in slow mode (overexposure_cm 23.03 mV, startup 19.44 and 22.19 mV, modes_cm 21.85 mV), where the schematic read 4.5 to 7.4 mV, and over 30 mismatch samples there the three rows reached 40 to 45 mV, with 4 to 10 samples of 30 over the 30 mV limit. At ff, 85 C the nominal rows themselves missed: overexposure_cm 36.27 mV, startup_modes 33.69 mV and modes_cm 30.90 mV (clean-clone .ci/run of commit 7042be5 on 2026-12-25). Runs of the overexposure deck at ss, -10 C in slow mode, with groups of the extraction's capacitors removed, found the cause: with every capacitor that touches the plates of the refresh capacitors C3 and C4 removed it read 7.03 mV, with every one touching cmc removed 24.2 mV, and with c2 to cmc alone removed 18.3 mV. The c1 trunk ran two tracks from the rpt and rnt trunks over 66 um of the channel above the CMFB's p row, 2.81 fF each, and az_b ran beside them below the capacitor row, 0.80 fF each. At each fall of c1 the top plate keeps part of that charge and hands it to cmc in the next C2 pulse, so the common mode settles where the refresh capacitor (about 92 fF) takes the charge back, some 15 mV away. Fix: a vss shield runs the whole width between the top plates' trunks and the switching lines in both channels, and the spines of cmc, rpt and rpb stand between vcm and outp in the bands, away from those of c1 and c2. The couplings fell to 0.44 fF (c1 to rpt), 0.06 fF (az_b to rpt) and 1.06 fF (c2 to cmc, from 2.22 fF), and at ss, -10 C and 1.62 V the extracted core read overexposure_cm 4.58 mV, startup_modes 3.57 mV and modes_cm 3.60 mV (`signoff sim` of each bench at that corner, `--samples 0`). The core grew from 75,022 to 75,270 um2, and `signoff/sawcol_core.toml` passed on it. At ff, 85 C the same nominal rows read 4.98, 1.91 and 4.93 mV. Over the same 30 mismatch samples at ss, -10 C and 1.62 V (`--samples 30`), startup_mismatch read 1.34 to 26.27 mV, modes_cm_mismatch 2.82 to 22.49 mV and overexposure_cm_mismatch 0.38 to 27.35 mV, every sample within 30 mV. Two rows that the shields did not touch missed in the CI of 7042be5 and stay listed: overexposure_recovery (2.05 mV at ss, 85 C in slow mode, 2.04 mV after the shields and 1.87 mV on the schematic), and the model's agreement, which read 0.953 mV there and 1.005 mV after the shields moved the bands' spines.
+
+**A planted fault that no longer applied, and could not have been caught.** In the clean-clone .ci/run of commit 7042be5 the fault `cap_unit_left_out` stopped with an error: its patch still named the 11 um units that the doubled capacitors had replaced, so it had not applied since then. Mended for the 15.6 um units, it applied, but the model's gain moved by nothing (0.52 mV against 0.43 mV), because the model has taken C_R, C_S, C_FP and C_FN from the extracted core since finding N7, and the patch changed only the schematic. Fix: the patch draws a dummy in the layout where the fourth unit of C_R belongs, and so by the mirror where the fourth of C_S belongs, and the fault is built with `make layout`. The model then read 1568 fF for both and a gain error of -86.7 mV.
 
 ## Model
 
