@@ -15,7 +15,7 @@ LAYOUT_PARTS := sc cmfb ota
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 APT_PACKAGES := gnuplot-nox
 
-.PHONY: all xschem rtl layout layout-parts layout-png deps signoff test check column readme datasheet crossings snr seq-flow seq-current seq-current-fast seq-current-slow clean
+.PHONY: all xschem rtl layout layout-parts layout-png deps signoff test check column readme datasheet crossings mismatch snr seq-flow seq-current seq-current-fast seq-current-slow clean
 all: xschem rtl layout
 
 xschem: $(NETLISTS)
@@ -121,6 +121,25 @@ $(BUILD)/crossings/%.log: all
 	  signoff sim crossings/crossings.toml $* --corner $$corner >> $@ 2>&1; \
 	  echo "exit status $$?" >> $@; \
 	done
+
+# Rows over mismatch that CI leaves out for its CPU budget, run outside CI
+# (mismatch/mismatch.toml). Each bench runs its nominal settings and 30
+# samples at ss, -10 C and 1.62 V. Every row line of both benches goes to
+# build/mismatch/rows.txt, and the target fails when a bench exits non-zero
+# (a row missed or a run failed) or prints no line for its row.
+MISMATCH_BENCHES := startup modes
+mismatch: all
+	@mkdir -p $(BUILD)/mismatch
+	@rm -f $(BUILD)/mismatch/rows.txt
+	@status=0; for bench in $(MISMATCH_BENCHES); do \
+	  signoff sim mismatch/mismatch.toml $$bench --corner ss_m10C_1v62 \
+	    --out $(BUILD)/mismatch/$$bench > $(BUILD)/mismatch/$$bench.log 2>&1 || status=1; \
+	  grep '^row ' $(BUILD)/mismatch/$$bench.log >> $(BUILD)/mismatch/rows.txt; \
+	done; \
+	for row in startup_mismatch modes_cm_mismatch; do \
+	  grep -q "^row $$row, " $(BUILD)/mismatch/rows.txt || { echo "no figure for $$row"; status=1; }; \
+	done; \
+	cat $(BUILD)/mismatch/rows.txt; exit $$status
 
 # SNR of the model against swing, outside CI. The model bench runs first at
 # the typical corner for the parameters. signoff sim exits 1 when a row

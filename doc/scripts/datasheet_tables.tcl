@@ -7,7 +7,7 @@ namespace eval datasheet {
     variable sources {
         column extracted settle extracted inl extracted offset extracted
         idd extracted startup extracted modes extracted overexposure extracted
-        noise extracted loop extracted
+        noise extracted loop extracted coupling extracted
         ota_op schematic ota_ac schematic class_ab schematic ota_transfer schematic
         switch schematic
         model model

@@ -93,62 +93,72 @@ The sequencer goes through the kit's stock OpenROAD flow for sky130_fd_sc_hd (se
 ## Electrical characteristics
 
 <!-- characteristics begin -->
-Figures from the clean-clone .ci/run of commit 1302d2c on 2026-12-24, copied from the sign-off tables by doc/scripts/datasheet_tables.tcl.
+Figures from the clean-clone .ci/run of commit bc28487 on 2026-12-25, copied from the sign-off tables by doc/scripts/datasheet_tables.tcl.
 
 | Row | Characteristic | Limit | Worst | Range | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | Fast mode, whole column on transistors: \|Vout - (Vreset - Vsig)\| over the bench swings | at most 2 | 0.2784 |  | mV | tt_27C_1v80 | extracted core | met |
-| function | Fast mode, whole column on transistors, every corner: \|Vout - (Vreset - Vsig)\| | at most 2 | 0.3587 | 0.1847 to 0.3587 | mV | ss_m10C_1v62 | extracted core | met |
-| settle | Fast mode, 350 mV swing, extracted core: output at the end of Y against its final value | at most 0.5 | 0 |  | mV | tt_27C_1v80 | extracted core | met |
-| settle_100k | Fast-mode settling at a 100 kHz row rate (stretch) | at most 0.5 | 0.001 | 0 to 0.001 | mV | tt_27C_1v80 | extracted core | met (stretch) |
-| inl | Slow mode, transistors: INL from 1 mV to 350 mV swing | at most 1 | 0.10812 | 0.062782 to 0.10812 | mV | ss_m10C_1v62 | extracted core | met |
-| offset | Fast mode, typical, before trim: residual output offset, mean plus and minus three sigma | at least -3, at most 3 | 0.28392 | -0.16526 to 0.28392 | mV | tt_27C_1v80, mean and 3 sigma of 30 samples | extracted core | met |
-| noise | Both modes at 85 C: input-referred noise, estimated from .noise plus the sampled kT/C | at most 300 | 737.45 | 576.5 to 737.45 | uV | ff_85C_1v98 fast=0 temp=85 | extracted core | missed |
-| noise_stretch | Input-referred noise at 85 C (stretch) | at most 200 | 737.45 | 576.5 to 737.45 | uV | ff_85C_1v98 fast=0 temp=85 | extracted core | missed (stretch) |
-| pm_diff | Both modes, 2 pF ADC load per side: differential loop phase margin, worse of the AZ and Y states | at least 55 | 69.343 | 69.343 to 83.073 | deg | ss_m10C_1v62 fast=1 | extracted core | met |
-| pm_cm | Both modes, 2 pF ADC load per side: common-mode loop phase margin, worse of the AZ and Y states | at least 55 | 62.748 | 62.748 to 79.64 | deg | ff_85C_1v98 fast=1 | extracted core | met |
-| idd_fast | Fast mode: mean supply current over a row | at most 25 | 20.001 |  | uA | tt_27C_1v80 | extracted core | met |
-| idd_slow | Slow mode: mean supply current over a row | at most 3 | 2.7492 |  | uA | tt_27C_1v80 | extracted core | met |
-| startup | Supply ramp from 0 V: output common mode against VCM at the end of the third Y | at most 30 | 19.979 | 9.8431 to 19.979 | mV | ss_m10C_1v62 | extracted core | met |
-| model | Slow mode: model against transistors over a ramp of pixel levels | at most 1 | 0.42901 |  | mV | tt_27C_1v80 | model against the extracted column | met |
+| function_tt | Fast mode, whole column on transistors: \|Vout - (Vreset - Vsig)\| over the bench swings | at most 2 | 0.2553 |  | mV | tt_27C_1v80 | extracted core | met |
+| function | Fast mode, whole column on transistors, every corner: \|Vout - (Vreset - Vsig)\| | at most 2 | 0.6279 | 0.2553 to 0.6279 | mV | ss_85C_1v62 | extracted core | met |
+| settle | Fast mode, 350 mV swing, extracted core: output at the end of Y against its final value | at most 0.5 | 0.001 | 0 to 0.001 | mV | ss_85C_1v62 | extracted core | met |
+| settle_100k | Fast-mode settling at a 100 kHz row rate (stretch) | at most 0.5 | 0.499 | 0.015 to 0.499 | mV | ss_85C_1v62 | extracted core | met (stretch) |
+| inl | Slow mode, transistors: INL from 1 mV to 350 mV swing | at most 1 | 0.63559 | 0.33028 to 0.63559 | mV | ss_m10C_1v62 | extracted core | met |
+| offset | Fast mode, typical, before trim: residual output offset, mean plus and minus three sigma | at least -3, at most 3 | -0.46294 | -0.46294 to -0.066194 | mV | tt_27C_1v80, mean and 3 sigma of 30 samples | extracted core | met |
+| noise | Both modes at 85 C: input-referred noise, estimated from .noise plus the sampled kT/C | at most 300 | 404.49 | 382.56 to 404.49 | uV | ff_85C_1v98 fast=1 temp=85 | extracted core | missed |
+| noise_stretch | Input-referred noise at 85 C (stretch) | at most 200 | 404.49 | 382.56 to 404.49 | uV | ff_85C_1v98 fast=1 temp=85 | extracted core | missed (stretch) |
+| pm_diff | Both modes, 2 pF ADC load per side: differential loop phase margin, worse of the AZ and Y states | at least 55 | 61.132 | 61.132 to 75.699 | deg | ss_m10C_1v62 fast=1 | extracted core | met |
+| pm_cm | Both modes, 2 pF ADC load per side: common-mode loop phase margin, worse of the AZ and Y states | at least 55 | 67.308 | 67.308 to 80.032 | deg | ff_85C_1v98 fast=1 | extracted core | met |
+| idd_fast | Fast mode: mean supply current over a row | at most 25 | 19.472 |  | uA | tt_27C_1v80 | extracted core | met |
+| idd_slow | Slow mode: mean supply current over a row | at most 3 | 2.8464 |  | uA | tt_27C_1v80 | extracted core | met |
+| startup | Supply ramp from 0 V: output common mode against VCM at the end of the third Y | at most 30 | 6.0419 | 0.83585 to 6.0419 | mV | ff_85C_1v98 | extracted core | met |
+| model | Slow mode: model against transistors over a ramp of pixel levels | at most 1 | 1.0047 |  | mV | tt_27C_1v80 | model against the extracted column | missed |
 | seq_bench | Sequencer self-checking bench: failed checks | at most 0 | 0 |  |  | tt_27C_1v80 | RTL in Icarus | met |
 | seq_reset | Sequencer reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  |  | tt_27C_1v80 | RTL in Icarus | met |
 | seq_setup | Sequencer through the sky130_fd_sc_hd flow: worst setup slack | at least 0 | 95.945 |  | ns | tt_27C_1v80 | routed netlist | met |
 | seq_hold | Sequencer through the sky130_fd_sc_hd flow: worst hold slack | at least 0 | 0.1738 |  | ns | tt_27C_1v80 | routed netlist | met |
 | seq_route | Sequencer through the sky130_fd_sc_hd flow: routing violations | at most 0 | 0 |  |  | tt_27C_1v80 | routed netlist | met |
 | switch | Mid-level switch on-resistance over 0.7 to 1.1 V, every corner | at most 8 | 5.648 | 0.92905 to 5.648 | kOhm | ss_m10C_1v62 | schematic | met |
-| ota_saturation | OTA alone in the AZ connection, both modes: smallest drain-source margin over saturation of the devices that must saturate | at least 0 | 15.035 | 15.035 to 55.873 | mV | ff_85C_1v98 fast=0 | schematic | met |
-| ota_gain | OTA alone, both modes: differential DC gain, lowest of the centre and both ends of the 350 mV swing | at least 70 | 75.504 | 75.504 to 85.745 | dB | ff_85C_1v98 fast=1 | schematic | met |
+| ota_saturation | OTA alone in the AZ connection, common mode closed by an ideal source, both modes: smallest drain-source margin over saturation of the devices that must saturate | at least 0 | 61.323 | 61.323 to 90.106 | mV | ff_85C_1v98 fast=0 | schematic | met |
+| class_ab | OTA alone, outputs held at vcm, input 100 mV either way, both modes: smallest current of an output device while it pulls, over its quiescent current | at least 3 | 13.692 | 13.692 to 161.83 |  | ss_85C_1v62 fast=1 | schematic | met |
+| ota_gain | OTA alone, common mode closed by an ideal source, both modes: differential DC gain, lowest of the centre and both ends of the 350 mV swing | at least 70 | 99.085 | 99.085 to 101.26 | dB | ff_85C_1v98 fast=0 | schematic | met |
 | adc_sample_lead | The ADC's sampling phase falls at least one tick minus edges before Y opens the feedback switches | at least 200 | 238.68 | 238.68 to 240.39 | ns | ff_85C_1v98 | extracted core | met |
 | cmfb_hold | CMFB refresh pulses between the R and S samples of a row, so both see the same held common mode | at most 0 | 0 |  |  | tt_27C_1v80 | extracted core | met |
-| modes | Fast mode: worst row error after a speed change mid-row either way, a 200 ns glitch on the speed pin during Y, and reset asserted during Y | at most 2 | 0.3786 | 0.2369 to 0.3786 | mV | tt_27C_1v80 | extracted core | met |
-| modes_cm | Output common mode against vcm in the first sampled row after each speed change, glitch and reset of the modes bench, largest magnitude | at most 30 | 21.162 | 12.577 to 21.162 | mV | ss_m10C_1v62 | extracted core | met |
-| ota_gain_low_supply | OTA alone at ff, 85 C and 1.62 V, both modes: differential DC gain, lowest of the centre and both ends of the 350 mV swing | at least 70 | 71.255 | 71.255 to 72.747 | dB | ff_85C_1v98 fast=1 vdd=1.62 | schematic | met |
-| modes_low_supply | Fast mode at ff, 85 C and 1.62 V: worst row error after a speed change either way, a glitch on the speed pin and reset during Y | at most 2 | 0.373 |  | mV | ff_85C_1v98 vdd=1.62 | extracted core | met |
-| settle_swing_low | Settling bench: lowest swing of its measured rows | at least 350 | 357.57 | 357.57 to 363.69 | mV | ff_85C_1v98 | extracted core | met |
-| settle_swing_high | Settling bench: highest swing of its measured rows | at most 380 | 367.13 | 357.63 to 367.13 | mV | ss_85C_1v62 | extracted core | met |
-| inl_swing_low | INL bench: lowest swing, a dark slow row, within 1 mV of zero | at least -1, at most 1 | 0.7892 | -0.0312 to 0.7892 | mV | ss_85C_1v62 | extracted core | met |
-| inl_swing_high | INL bench: highest swing | at least 350, at most 380 | 353.11 | 353.11 to 361.01 | mV | ff_85C_1v98 | extracted core | met |
-| startup_modes | Supply ramp from 0 V in either mode: output common mode against VCM at the end of the third Y, worse of the two starts | at most 30 | 19.979 | 8.6625 to 19.979 | mV | ss_m10C_1v62 fast=1 | extracted core | met |
-| overexposure_recovery | Either mode: output error of the first normal row after a row lit at ten times full scale | at most 2 | 0.8915 | 0.1775 to 0.8915 | mV | ff_85C_1v98 fast=0 | extracted core | met |
-| overexposure_cm | Either mode: output common mode against VCM when the ADC samples a row lit at ten times full scale | at most 30 | 20.333 | 8.7721 to 20.333 | mV | ss_m10C_1v62 fast=1 | extracted core | met |
-| model_gain | Model, slow mode: gain error at full scale, (gain - 1) x 350 mV | at least -2, at most 2 | -0.041487 |  | mV | tt_27C_1v80 | model against the extracted column | met |
-| model_offset | Model, slow mode: output offset, the OTA's residue and the switches' injection | at least -3, at most 3 | 0.111 |  | mV | tt_27C_1v80 | model against the extracted column | met |
-| model_noise | Model, slow mode: input-referred noise of its rows, from the noise estimate at the same corner | at most 300 | 670.35 |  | uV | tt_27C_1v80 | model against the extracted column | missed |
-| core: settle | Fast mode, 350 mV swing, extracted core: output at the end of Y against its final value | at most 0.5 | 0.001 | 0 to 0.001 | mV | ss_85C_1v62 | extracted core | met |
+| modes | Fast mode: worst row error after a speed change mid-row either way, a 200 ns glitch on the speed pin during Y, and reset asserted during Y | at most 2 | 0.5191 | 0.2331 to 0.5191 | mV | ss_85C_1v62 | extracted core | met |
+| modes_cm | Output common mode against vcm in the first sampled row after each speed change, glitch and reset of the modes bench, largest magnitude | at most 30 | 4.9335 | 2.56 to 4.9335 | mV | ff_85C_1v98 | extracted core | met |
+| ota_gain_low_supply | OTA alone at ff, 85 C and 1.62 V, common mode closed by an ideal source, both modes: differential DC gain, lowest of the centre and both ends of the 350 mV swing | at least 70 | 95.754 | 95.754 to 96.474 | dB | ff_85C_1v98 fast=1 vdd=1.62 | schematic | met |
+| ota_saturation_mismatch | OTA alone over mismatch, common mode closed by an ideal source, both modes: smallest saturation margin of the devices that must saturate | at least 0 | 48.036 | 48.036 to 87.487 | mV | ff_85C_1v98 fast=0 sample 24 | schematic | met |
+| ota_gain_mismatch | OTA alone over mismatch at ff, 85 C and 1.62 V, common mode closed by an ideal source, both modes: differential DC gain, lowest of the centre and both ends of the 350 mV swing | at least 70 | 92.363 | 92.363 to 97.502 | dB | ff_85C_1v98 fast=1 vdd=1.62 sample 7 | schematic | met |
+| pm_diff_mismatch | Column loop over mismatch, fast mode: differential phase margin, worse of the AZ and Y states | at least 55 | 55.772 | 55.772 to 64.833 | deg | ss_m10C_1v62 fast=1 sample 2 | extracted core | met |
+| modes_low_supply | Fast mode at ff, 85 C and 1.62 V: worst row error after a speed change either way, a glitch on the speed pin and reset during Y | at most 2 | 0.3579 |  | mV | ff_85C_1v98 vdd=1.62 | extracted core | met |
+| settle_swing_low | Settling bench: lowest swing of its measured rows | at least 350 | 353.86 | 353.86 to 360.23 | mV | ff_85C_1v98 | extracted core | met |
+| settle_swing_high | Settling bench: highest swing of its measured rows | at most 380 | 367.68 | 358.37 to 367.68 | mV | ss_85C_1v62 | extracted core | met |
+| inl_swing_low | INL bench: lowest swing, a dark slow row, within 1 mV of zero | at least -1, at most 1 | 0.792 | -0.0506 to 0.792 | mV | ff_85C_1v98 | extracted core | met |
+| inl_swing_high | INL bench: highest swing | at least 350, at most 380 | 372.74 | 361.59 to 372.74 | mV | ss_85C_1v62 | extracted core | met |
+| startup_modes | Supply ramp from 0 V in either mode: output common mode against VCM at the end of the third Y, worse of the two starts | at most 30 | 6.0419 | 0.83585 to 6.0419 | mV | ff_85C_1v98 fast=1 | extracted core | met |
+| overexposure_recovery | Either mode: output error of the first normal row after a row lit at ten times full scale | at most 2 | 2.0411 | 0.1895 to 2.0411 | mV | ss_85C_1v62 fast=0 | extracted core | missed |
+| overexposure_cm | Either mode: output common mode against VCM when the ADC samples a row lit at ten times full scale | at most 30 | 5.391 | 0.658 to 5.391 | mV | tt_27C_1v80 fast=0 | extracted core | met |
+| idd_fast_mismatch | Fast mode, every one of 30 mismatch samples: mean supply current over a row | at most 25 | 21.054 | 17.724 to 21.054 | uA | tt_27C_1v80 sample 23 | extracted core | met |
+| idd_slow_mismatch | Slow mode, every one of 30 mismatch samples: mean supply current over a row | at most 3 | 3.0609 | 2.5712 to 3.0609 | uA | tt_27C_1v80 sample 23 | extracted core | missed |
+| startup_mismatch | Supply ramp from 0 V in slow mode, every one of 30 mismatch samples: output common mode against VCM at the end of the third Y, worse of the two starts | at most 30 | 26.274 | 1.3434 to 26.274 | mV | ss_m10C_1v62 fast=0 sample 25 | extracted core | met |
+| modes_cm_mismatch | Every one of 30 mismatch samples: output common mode against vcm in the first sampled row after each speed change, glitch and reset | at most 30 | 22.493 | 2.8161 to 22.493 | mV | ss_m10C_1v62 sample 25 | extracted core | met |
+| overexposure_cm_mismatch | Slow mode, every one of 30 mismatch samples: output common mode against VCM when the ADC samples a row lit at ten times full scale | at most 30 | 27.35 | 0.3813 to 27.35 | mV | ss_m10C_1v62 fast=0 sample 25 | extracted core | met |
+| model_gain | Model, slow mode: gain error at full scale, (gain - 1) x 350 mV | at least -2, at most 2 | 0.51959 |  | mV | tt_27C_1v80 | model against the extracted column | met |
+| model_offset | Model, slow mode: output offset, the OTA's residue and the switches' injection | at least -3, at most 3 | -0.017511 |  | mV | tt_27C_1v80 | model against the extracted column | met |
+| model_noise | Model, slow mode: input-referred noise of its rows, from the noise estimate at the same corner | at most 300 | 349.25 |  | uV | tt_27C_1v80 | model against the extracted column | missed |
+| coupling_pn | Extracted core: largest difference between a net's coupling to outp and its mirror's to outn, or to inp and inn | at most 2 | 0.36 |  | fF | tt_27C_1v80 | extracted core | met |
+| core: settle | Fast mode, 350 mV swing, extracted core: output at the end of Y against its final value | at most 0.5 | 0.001 | 0 to 0.001 | mV | tt_27C_1v80 | extracted core | met |
 <!-- characteristics end -->
 
 The sign-off command labels every row of the column "met on the schematic" or "missed on the schematic", whatever its testbench simulates. The Source column gives where each figure really comes from:
 
 | Source | Meaning |
 |---|---|
-| extracted core | `sawcol_core` as drawn in Magic and extracted with capacitance only, together with the pixel, the bias block and the kit buffers from their schematics (column, settle, inl, offset, idd, startup, modes, overexposure, noise and loop) |
+| extracted core | `sawcol_core` as drawn in Magic and extracted with capacitance only, together with the pixel, the bias block and the kit buffers from their schematics (column, settle, inl, offset, idd, startup, modes, overexposure, noise and loop), or read from it (coupling) |
 | schematic | a leaf block alone on its xschem schematic (ota_op, ota_ac and switch); ota_op and ota_ac close the OTA's common mode with an ideal source in place of the CMFB |
 | model | the real-number model against the extracted column |
 | RTL in Icarus | the sequencer's SystemVerilog in Icarus Verilog (seq_bench, seq_reset) |
 | routed netlist | the sequencer through the sky130_fd_sc_hd flow (seq_flow) |
 
-Every limit is the specification's, or that of a row of the project's own that guards what the specification's rows assume (the switch, the OTA alone, the mode changes, the testbenches' swings and overexposure). Worst is the worst figure over the corners, modes and settings that a row names, and Where gives the run that made it. The row named core: settle comes from the core's own sign-off configuration, which also checks the drawn core for DRC errors and against its schematic by LVS. The offset row is the only row with mismatch. Its two figures are the mean minus and plus three sigma over 30 samples with fixed seeds at the typical corner. The noise rows are estimates from `.noise` in the AZ and Y states plus the sampled kT/C, because ngspice has no periodic noise analysis. The corners are tt_27C_1v80, ss_m10C_1v62 and ss_85C_1v62 (resistors and capacitors high), and ff_85C_1v98 (resistors and capacitors low).
+Every limit is the specification's, or that of a row of the project's own that guards what the specification's rows assume (the switch, the OTA alone, the mode changes, the testbenches' swings and overexposure). Worst is the worst figure over the corners, modes and settings that a row names, and Where gives the run that made it. The row named core: settle comes from the core's own sign-off configuration, which also checks the drawn core for DRC errors and against its schematic by LVS. The offset row's two figures are the mean minus and plus three sigma over 30 samples with fixed seeds at the typical corner. The project's rows named mismatch run 30 samples with fixed seeds at the one corner named in Where, where the nominal figure is worst, and every sample must hold. Two more such rows, for the start-up and modes benches, run outside CI for its CPU budget; their results are on the [mismatch page](mismatch.md). The noise rows are estimates from `.noise` in the AZ and Y states plus the sampled kT/C, because ngspice has no periodic noise analysis. The corners are tt_27C_1v80, ss_m10C_1v62 and ss_85C_1v62 (resistors and capacitors high), and ff_85C_1v98 (resistors and capacitors low).
 
 ## Typical curves
 
@@ -182,18 +192,18 @@ The real-number model ran a 137 Hz sine sampled once a slow row (2.5 kHz) at swi
 
 ![sawcol_core as drawn](core_layout.png)
 
-The core is drawn in Magic with the PDK's device generators. C_R, C_S, C_FP and C_FN are four MIM units each in a common-centroid array inside a ring of dummy units, no unit of C_R sits beside one of C_S, and a vcm shield keeps C_R's plate trunk off the other plates. The input pair, the common-mode pair and the class-AB output devices are interdigitated, and the two halves of every differential path are routed alike.
+The core is drawn in Magic with the PDK's device generators, and every row is mirrored about one vertical axis, so the two halves of every differential path are drawn and routed alike. C_R, C_S, C_FP and C_FN are four MIM units each inside a ring of dummy units, no unit of C_R sits beside one of C_S, and a vcm shield keeps the plate trunks off the next row's plates. A vss shield keeps the CMFB's refresh capacitors' plates off the phase lines, which would otherwise move the output common mode. The input pair and the folding sources are interdigitated across the axis, and the class-AB replicas sit between the output devices they copy. The README's layout section says which units neighbour which.
 
 ## Area and supply current
 
 <!-- figures begin -->
-From the clean-clone .ci/run of commit 1302d2c on 2026-12-24, copied by doc/scripts/datasheet_tables.tcl.
+From the clean-clone .ci/run of commit bc28487 on 2026-12-25, copied by doc/scripts/datasheet_tables.tcl.
 
 | Figure | Value | Unit |
 |---|---|---|
-| Area of the drawn core | 56,461 | um2 |
-| Column supply current, fast mode, typical corner | 20.00 | uA |
-| Column supply current, slow mode, typical corner | 2.75 | uA |
+| Area of the drawn core | 75,270 | um2 |
+| Column supply current, fast mode, typical corner | 19.47 | uA |
+| Column supply current, slow mode, typical corner | 2.85 | uA |
 <!-- figures end -->
 
 The column's current counts everything that it draws from vdd, with iref, the column sink and the phase buffers included. It is measured over a whole row at the typical corner only, as the specification sets it.
@@ -209,14 +219,14 @@ One sequencer serves the whole array, so an array adds these figures once, besid
 ## Dark level
 
 <!-- dark begin -->
-Lowest swing of the inl bench at each corner, from the clean-clone .ci/run of commit 1302d2c on 2026-12-24, copied by doc/scripts/datasheet_tables.tcl.
+Lowest swing of the inl bench at each corner, from the clean-clone .ci/run of commit bc28487 on 2026-12-25, copied by doc/scripts/datasheet_tables.tcl.
 
 | Corner | Process | Supply (V) | Temperature (C) | Dark slow row (mV) |
 |---|---|---|---|---|
-| ss_m10C_1v62 | ss | 1.62 | -10 | -0.03 |
-| tt_27C_1v80 | tt | 1.8 | 27 | -0.03 |
-| ss_85C_1v62 | ss | 1.62 | 85 | 0.79 |
-| ff_85C_1v98 | ff | 1.98 | 85 | 0.54 |
+| ss_m10C_1v62 | ss | 1.62 | -10 | -0.05 |
+| tt_27C_1v80 | tt | 1.8 | 27 | -0.05 |
+| ss_85C_1v62 | ss | 1.62 | 85 | 0.53 |
+| ff_85C_1v98 | ff | 1.98 | 85 | 0.79 |
 <!-- dark end -->
 
 The dark slow row reads within 1 mV of zero at every corner, and highest at 85 C. The floating diffusion's own junction leaks about 0.22 pA at 85 C whatever its voltage, which droops it about 0.1 mV/us at a conversion gain near 70 uV/e-. The sequencer therefore keeps the R and S samples of a slow row 8.5 us apart (see Modes and phases), and what is left at 85 C is that droop. With the 110 us between the samples that the slow rows had at first, the dark row read 10.5 mV at ss, 85 C. Note that a slower row rate or a longer window would bring the droop back.
@@ -229,13 +239,16 @@ The modes rows judge the worst row after a speed change mid-row either way, afte
 
 ## Open items
 
-These rows are still open. Noise and model_noise are listed in the project's pending list; noise_stretch is a stretch goal, which gates nothing and is not listed there.
+These rows are still open, each with its figure from the clean-clone .ci/run of commit bc28487 on 2026-12-25. All but noise_stretch are listed in the project's pending list; noise_stretch is a stretch goal, which gates nothing and is not listed there.
 
 | Item | Reason |
 |---|---|
-| noise | The estimate is more than twice the specification's 300 uV at 85 C after three recorded attempts on the OTA's common-mode control, compensation and output stage, because the OTA's NMOS sinks and PMOS cascodes add noise above the loop's crossover outside the path that Cc compensates, and the column term (320 to 398 uV) is spread over the pixel's follower, the S switch, the sink's own devices and the OTA's common-mode devices. |
+| noise | 382.6 to 404.5 uV against 300 uV at 85 C, after three recorded attempts on the first design and three on the changed one. The Y-output term stays near 150 uV because the 100 kHz row rate caps the Miller capacitance at today's tail current, the held-input term is the AZ and feedback switches' sampled noise, and the column term (309 to 345 uV) is spread over the pixel's follower, the S switch, the sink's own units and the bias reference. With today's capacitors the estimate cannot fall much below about 320 uV. |
 | noise_stretch | The stretch goal of 200 uV is missed for the same reason, and it gates nothing. |
-| model_noise | The model carries the transistors' noise estimate in slow mode, so its noise misses for the reason the noise row misses. |
+| model_noise | 349.3 uV against 300 uV: the model carries the transistors' noise estimate in slow mode, so its noise misses for the reason the noise row misses. |
+| model | 1.005 mV against 1 mV: the extracted column's gain is 0.28% above the charge-conservation gain of the capacitors that the model measures on the same extraction. Not traced yet. |
+| idd_slow_mismatch | 2.571 to 3.061 uA over 30 mismatch samples at the typical corner, 2 of 30 over 3 uA (nominal 2.846 uA). |
+| overexposure_recovery | 2.041 mV against 2 mV at ss, 85 C and 1.62 V in slow mode (1.870 mV on the schematic). Not traced yet. |
 
 ## Using the column in an array
 
@@ -243,7 +256,7 @@ An array places one column under every pixel column and shares the references, t
 
 **Bias distribution.** The bias block delivers currents, and each block of the core makes its own gate voltages from its own diode devices. An array can therefore carry one bias line per current from a shared mirror tree to every column, and each column's gate voltages then follow its own ground rather than the tree's. A current line is a high-impedance node, so route it shielded and away from the phase lines. The column-to-column spread of those currents moves each column's bandwidth, settling and noise but not its offset, which the autozero removes. Repeat the mirror's output devices for each column rather than using m=, so that every column takes its own mismatch draw.
 
-**Bias noise and filtering.** The noise estimate shows that the bias tree's reference device leads the column term in fast mode (see Noise). In an array the noise of a shared bias line is common to every column sampled in the same row, so it appears as row noise, which is far more visible in an image than the same power spread at random. Filter every shared bias line well below the row rate, with the capacitance at each column's diode or at the tree's output, so that what remains is common to the R and S samples of a row and cancels. A filter that slow also settles slowly after power-up and after a speed change, when every current steps by ten. Allow spare rows after each speed change, or hold AZ with C1 and C2 running, until the lines have settled. Neither the filters nor their settling have been simulated.
+**Bias noise and filtering.** Before the column sink's gate was held across the R and S samples, the bias tree's reference device led the column term in fast mode; now its noise is common to both samples of a row (see Noise). The OTA's bias lines are not held. In an array the noise of a shared bias line is common to every column sampled in the same row, so it appears as row noise, which is far more visible in an image than the same power spread at random. Filter every shared bias line well below the row rate, with the capacitance at each column's diode or at the tree's output, so that what remains is common to the R and S samples of a row and cancels. A filter that slow also settles slowly after power-up and after a speed change, when every current steps by ten. Allow spare rows after each speed change, or hold AZ with C1 and C2 running, until the lines have settled. Neither the filters nor their settling have been simulated.
 
 **Common-mode reference.** Every column switches its offset capacitors and its CMFB refresh capacitors onto vcm at the same phase edges. The kicks of all columns add on the vcm line, and vcm must recover within a tick, before the phase that follows. The testbench's vcm source (200 Ohm with 5 pF for one column) does not represent an array. Drive vcm from a buffer sized for the array's total switched capacitance, and decouple it locally along the row of columns.
 

@@ -99,32 +99,32 @@ The OTA's noise terms depend on how the noise current of each device reaches the
 
     signoff sim signoff/sawcol.toml ota_transfer --corner tt_27C_1v80 --schematic --at fast=0,1
 
-For a current that integrates on the compensation capacitance C, the 1 kHz transfer is 1/(β gm1) and the noise bandwidth is β gm1 / (4 C). The input pair runs in weak inversion at 1 uA a side (0.1 uA in slow mode), so gm1 is about 29.7 uS fast and 2.97 uS slow at 27 C. Main's OTA (commit 2ca4d88) compensates through the folding node with 1.8 pF from fp to each output, so its input pair integrates on that capacitance, but the current of MNS must pass MPC and reaches the outputs through a flat 1/gm_pc (47 kOhm fast, 420 kOhm slow) up to the inner loop's crossover (13 to 20 MHz fast, about 3 MHz slow). This branch's OTA takes its Miller capacitance from both class-AB gates (0.65 pF from ap and 2.9 pF from bp to each output through a nulling resistor), and the current of MNS enters bp, where it integrates as the input pair's does.
+For a current that integrates on the compensation capacitance C, the 1 kHz transfer is 1/(β gm1) and the noise bandwidth is β gm1 / (4 C). The input pair runs in weak inversion at 1 uA a side (0.1 uA in slow mode), so gm1 is about 29.7 uS fast and 2.97 uS slow at 27 C. The OTA before the change (commit 2ca4d88) compensated through the folding node with 1.8 pF from fp to each output, so its input pair integrates on that capacitance, but the current of MNS must pass MPC and reaches the outputs through a flat 1/gm_pc (47 kOhm fast, 420 kOhm slow) up to the inner loop's crossover (13 to 20 MHz fast, about 3 MHz slow). The changed OTA takes its Miller capacitance from both class-AB gates (0.65 pF from ap and 2.9 pF from bp to each output through a nulling resistor), and the current of MNS enters bp, where it integrates as the input pair's does.
 
-Runs at tt_27C_1v80, main's OTA against this branch's (commit 57cc38c):
+Runs at tt_27C_1v80 of the OTA before the change (main at commit 2ca4d88, "before" below) against the changed OTA that the design now uses (branch wt12-ota at commit 57cc38c, "after"):
 
 | OTA | Mode | State | Source | 1 kHz (kOhm) | Hand (kOhm) | Peak (dB) | Noise bandwidth (MHz) | Hand (MHz) |
 |---|---|---|---|---|---|---|---|---|
-| main | fast | AZ | M1 | 36.3 | 33.7 | 1.85 | 6.92 | 4.1 |
-| main | fast | AZ | MNS1 | 37.5 | 33.7 | 4.90 | 31.9 | 35 to 54 |
-| main | fast | Y | M1 | 77.8 | 74.8 | 0.00 | 2.17 | 1.86 |
-| main | fast | Y | MNS1 | 80.6 | 74.8 | 0.00 | 8.26 | 7.4 to 11 |
-| main | slow | AZ | M1 | 334 | 337 | 0.00 | 0.531 | 0.41 |
-| main | slow | AZ | MNS1 | 340 | 337 | 0.85 | 3.52 | 7.4 |
-| main | slow | Y | M1 | 713 | 748 | 0.00 | 0.225 | 0.19 |
-| main | slow | Y | MNS1 | 727 | 748 | 0.00 | 1.42 | 1.6 |
-| branch | fast | AZ | M1 | 36.4 | 33.7 | 1.22 | 2.25 | 2.09 |
-| branch | fast | AZ | MNS1 | 37.6 | 33.7 | 0.91 | 2.03 | 2.09 |
-| branch | fast | Y | M1 | 78.0 | 74.8 | 0.00 | 0.929 | 0.94 |
-| branch | fast | Y | MNS1 | 80.8 | 74.8 | 0.00 | 0.862 | 0.94 |
-| branch | slow | AZ | M1 | 330 | 337 | 0.00 | 0.244 | 0.209 |
-| branch | slow | AZ | MNS1 | 338 | 337 | 0.00 | 0.205 | 0.209 |
-| branch | slow | Y | M1 | 706 | 748 | 0.00 | 0.108 | 0.094 |
-| branch | slow | Y | MNS1 | 724 | 748 | 0.00 | 0.096 | 0.094 |
+| before | fast | AZ | M1 | 36.3 | 33.7 | 1.85 | 6.92 | 4.1 |
+| before | fast | AZ | MNS1 | 37.5 | 33.7 | 4.90 | 31.9 | 35 to 54 |
+| before | fast | Y | M1 | 77.8 | 74.8 | 0.00 | 2.17 | 1.86 |
+| before | fast | Y | MNS1 | 80.6 | 74.8 | 0.00 | 8.26 | 7.4 to 11 |
+| before | slow | AZ | M1 | 334 | 337 | 0.00 | 0.531 | 0.41 |
+| before | slow | AZ | MNS1 | 340 | 337 | 0.85 | 3.52 | 7.4 |
+| before | slow | Y | M1 | 713 | 748 | 0.00 | 0.225 | 0.19 |
+| before | slow | Y | MNS1 | 727 | 748 | 0.00 | 1.42 | 1.6 |
+| after | fast | AZ | M1 | 36.4 | 33.7 | 1.22 | 2.25 | 2.09 |
+| after | fast | AZ | MNS1 | 37.6 | 33.7 | 0.91 | 2.03 | 2.09 |
+| after | fast | Y | M1 | 78.0 | 74.8 | 0.00 | 0.929 | 0.94 |
+| after | fast | Y | MNS1 | 80.8 | 74.8 | 0.00 | 0.862 | 0.94 |
+| after | slow | AZ | M1 | 330 | 337 | 0.00 | 0.244 | 0.209 |
+| after | slow | AZ | MNS1 | 338 | 337 | 0.00 | 0.205 | 0.209 |
+| after | slow | Y | M1 | 706 | 748 | 0.00 | 0.108 | 0.094 |
+| after | slow | Y | MNS1 | 724 | 748 | 0.00 | 0.096 | 0.094 |
 
-The hand figures for main's MNS add the shelf, (π/2) f_inner times the square of its level over the 1 kHz value, to the integrator's bandwidth. In main's OTA the noise bandwidth of MNS is four to fifteen times that of the input pair, with a 4.9 dB peak in fast mode in the AZ state. In this branch it is at most that of the input pair in every state and mode, and the peaking stays under 1.4 dB at all four corners (runs at ss_m10C_1v62, ss_85C_1v62 and ff_85C_1v98 with the same command). The Y-state noise bandwidth of 0.9 MHz in fast mode is still three times the 0.3 MHz that settling alone would need.
+The hand figures for MNS before the change add the shelf, (π/2) f_inner times the square of its level over the 1 kHz value, to the integrator's bandwidth. Before the change the noise bandwidth of MNS is four to fifteen times that of the input pair, with a 4.9 dB peak in fast mode in the AZ state. In the changed OTA it is at most that of the input pair in every state and mode, and the peaking stays under 1.4 dB at all four corners (runs at ss_m10C_1v62, ss_85C_1v62 and ff_85C_1v98 with the same command). The Y-state noise bandwidth of 0.9 MHz in fast mode is still three times the 0.3 MHz that settling alone would need.
 
-The Miller capacitance cannot grow further at today's currents. The input pair slews it with half the tail current, and 4.7 pF per side left the 100 kHz row rate 2.9 mV from its final value at ss, 85 C (the settle_100k row allows 0.5 mV). The noise bench's terms on this branch and the attempts that led to it are in the failures record.
+The Miller capacitance cannot grow further at today's currents. The input pair slews it with half the tail current, and 4.7 pF per side left the 100 kHz row rate 2.9 mV from its final value at ss, 85 C (the settle_100k row allows 0.5 mV). The noise bench's terms of the changed OTA and the attempts that led to it are in the failures record.
 
 ## Held sink gate
 
@@ -151,10 +151,25 @@ C_R, C_S, C_FP and C_FN are four MIM units of 15.6 by 15.6 um each, about 1.98 p
 
 Doubling was therefore taken. On the OTA of commit e2bc113, at tt and 85 C with `--schematic`, it alone moved the estimate from 614 to 546 uV in fast mode (y_output 293 to 277, az_held 279 to 254, column_samples 461 to 396 uV) and from 788 to 699 uV in slow mode (452 to 423, 421 to 379, 489 to 408 uV). A second doubling would take about 4,000 um2 more of MIM and load the column line and the OTA with twice the capacitance again at the same currents, so it was not tried.
 
+## The changed design on the extracted core
+
+The clean-clone .ci/run of commit bc28487 on 2026-12-25 ran the noise bench on the extracted core of the changed design (Miller compensation from the class-AB gates, doubled sampling capacitors, the held sink gate and the shielded CMFB plates), at 85 C. Both ss corners run at 85 C and give the same figures.
+
+| Corner | Mode | y_output | az_held | column_samples | Total (uV) |
+|---|---|---|---|---|---|
+| tt | fast | 147.4 | 154.0 | 328.2 | 391.3 |
+| tt | slow | 158.9 | 160.2 | 319.4 | 391.0 |
+| ss, 1.62 V | fast | 142.2 | 161.3 | 316.4 | 382.6 |
+| ss, 1.62 V | slow | 153.1 | 168.7 | 309.4 | 384.2 |
+| ff, 1.98 V | fast | 153.3 | 145.8 | 344.8 | 404.5 |
+| ff, 1.98 V | slow | 165.4 | 151.0 | 331.8 | 400.3 |
+
+The column term is now the largest at every corner. At tt in fast mode the bench ranks pixel.msf (100 uV), the S switch's NMOS (core.x116, 96 uV), bias.mref (89 uV) and the four sink units (63 uV each) first in it. The held-input term is led by the network's AZ switches (core.x174 and x1, 48 and 41 uV) and the switches that put the feedback plates on vcm (core.x171 and x49, 45 and 39 uV), and the Y-output term by the nulling resistors' bodies (core.x16 and x12, 33 uV each) and the fingers of the folding sinks MNS (core.x156, x163, x69 and x175, 31 uV each). The devices were matched by their nets and sizes in the run's extracted netlist.
+
 ## What limits the estimate
 
-In main's OTA the Y-state and held terms come from the folding sinks MNS1 and MNS2 and the PMOS cascodes MPC1 and MPC2, well above the loop's crossover, because their noise current enters the class-AB gates outside the path that Cc compensates (see the noise transfer above). With the Miller compensation of this branch the cascodes have left the ranking, and the Y-state term is led by the input pair and MNS, which integrate on the Miller capacitance, and by the output devices and the nulling resistor, whose noise reaches the outputs directly. The held term is led by the switch-capacitor network's AZ and feedback switches (45 to 60 uV each), which the OTA does not set.
+Before the changed design, the Y-state and held terms came from the folding sinks MNS1 and MNS2 and the PMOS cascodes MPC1 and MPC2, well above the loop's crossover, because their noise current entered the class-AB gates outside the path that Cc compensated (see the noise transfer above). With the Miller compensation from the class-AB gates the cascodes have left the ranking, and the Y-state term is led by the input pair and MNS, which integrate on the Miller capacitance, and by the output devices and the nulling resistor, whose noise reaches the outputs directly. The Miller capacitance is the largest that the 100 kHz row rate lets settle at ss, 85 C, so this term stays near 150 uV at today's tail current. The held term is led by the switch-capacitor network's AZ and feedback switches (45 to 60 uV each), which the OTA does not set.
 
-The column term no longer holds the reference diode, whose noise is frozen on the sink's held gate across both samples. What remains is spread over the pixel's source follower, the S switch, the sink's own four units and, in slow mode, the OTA's common-mode devices. The sink runs in weak inversion so that it keeps its current down to a low column level, so its own noise is set by its current and falls only with a smaller sink current or a longer time between the samples.
+The column term no longer holds the reference diode, whose noise is frozen on the sink's held gate across both samples. What remains is spread over the pixel's source follower, the S switch, the sink's own four units and, in slow mode, the OTA's common-mode devices. Without any OTA or bias share it would still be 210 to 225 uV at tt. The sink runs in weak inversion so that it keeps its current down to a low column level, so its own noise is set by its current and falls only with a smaller sink current or a longer time between the samples. With today's capacitors the estimate therefore cannot fall much below about 320 uV, and the row stays in the pending list with its best figure.
 
 The failures record lists each attempt with its figures.
