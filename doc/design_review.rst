@@ -375,15 +375,18 @@ bench, test or run of this project that shows it. Bench names are those of
        further from vcm until the CMFB's refresh plates were shielded from
        the phase lines; over 30 samples at ss, -10 C the three common-mode
        rows then read at most 26.3, 22.5 and 27.3 mV against 30 mV.
-       ``idd_slow_mismatch`` still misses for 6 of 30 samples on the
-       extracted core and is listed as pending.
+       ``idd_slow_mismatch`` still misses for 2 of 30 samples on the
+       extracted core (clean-clone CI of bc28487) and is listed as
+       pending.
      - Rows with ``samples = 30`` at their worst corners:
        ``ota_saturation_mismatch``, ``ota_gain_mismatch``,
        ``pm_diff_mismatch``, ``idd_fast_mismatch``,
-       ``idd_slow_mismatch``, ``startup_mismatch``, ``modes_cm_mismatch``
-       and ``overexposure_cm_mismatch``. The common-mode margin ran 30
-       samples once (66.1 to 68.6 degrees against 55) and left CI, because
-       it cannot fail; the ``pm_cm`` row holds it at every corner.
+       ``idd_slow_mismatch`` and ``overexposure_cm_mismatch`` in CI, and
+       ``startup_mismatch`` and ``modes_cm_mismatch`` outside CI for its
+       CPU budget (``mismatch/mismatch.toml``, ``make mismatch``). The
+       common-mode margin ran 30 samples once (66.1 to 68.6 degrees
+       against 55) and left CI, because it cannot fail; the ``pm_cm`` row
+       holds it at every corner.
    * - N6
      - The two halves of the core were not routed alike. The extraction
        coupled outp to vcm by 24.1 fF and outn by 0.5 fF, and col to outn

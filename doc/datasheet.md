@@ -186,7 +186,7 @@ The noise estimate adds three terms in power: the OTA's noise in Y (`y_output`),
 
 ![SNR against swing from the model](snr.png)
 
-The real-number model ran a 137 Hz sine sampled once a slow row (2.5 kHz) at swings from 1 mV to 350 mV peak to peak, with its parameters and noise terms from block runs at the typical corner. In the run of `make snr` at commit 0125f00 the SNR rose from -5.5 dB at 1 mV to 45.3 dB at 350 mV, 6 dB for each doubling, because the noise does not depend on the signal. The table is in the [SNR page](snr.md). The model's noise is the transistors' noise estimate in slow mode at 27 C, so these figures are estimates too, and the sweep gates nothing.
+The real-number model ran a 137 Hz sine sampled once a slow row (2.5 kHz) at swings from 1 mV to 350 mV peak to peak, with its parameters and noise terms from block runs at the typical corner. In the run of `make snr` at commit 4f6863d the SNR rose from 0.1 dB at 1 mV to 50.9 dB at 350 mV, 6 dB for each doubling, because the noise does not depend on the signal. The table is in the [SNR page](snr.md). The model's noise is the transistors' noise estimate in slow mode at 27 C, so these figures are estimates too, and the sweep gates nothing.
 
 ### Layout
 
