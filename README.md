@@ -91,7 +91,7 @@ The loop and noise benches need an operating point, which the co-simulated seque
 
 The model bench (`model/model_bench.tcl`) takes every parameter from block runs at the corner that it is given. The capacitors come from the AC current of the extracted core's switch-capacitor network, the OTA's gain, bandwidth, slew rate and offset from the OTA alone, the injection and common mode from the column with its line held for both samples, and the noise terms from the noise bench in slow mode. It then runs the column on transistors over slow rows from the dark level to 365 mV, gives the model the same column levels at R and S, and prints `agree_mv`, the worst difference of differential output. The model runs without noise for that comparison, because the transistors make none in a transient. The bench takes about two minutes at the typical corner, with at most two ngspice runs at once.
 
-In the clean-clone .ci/run of commit bc28487 the model agreed with the extracted column within 1.005 mV, just over the 1 mV of its row, which is listed in `signoff/pending`: on the top row the transistors read 355.00 mV from a 353.49 mV swing and the model 353.99 mV, so the extracted column's gain is 0.28% above the charge-conservation gain of the capacitors that the model measures on the same extraction. It had read 0.95 mV in the CI of commit 7042be5, before the CMFB's shields moved the bands' spines. The model's own gain error at full scale was 0.52 mV and its offset -0.02 mV. Its noise was 349 uV, because it carries the transistors' noise estimate in slow mode, which misses its row. `make snr` runs the bench at the typical corner and then the model with a 137 Hz sine at 2.5 kHz from 1 to 350 mV of swing, and writes `doc/snr.md` and `doc/snr.png`. That sweep gates nothing.
+In the clean-clone .ci/run of commit bc28487 the model agreed with the extracted column within 1.005 mV, just over the 1 mV of its row, which is listed in `signoff/pending`: on the top row the transistors read 355.00 mV from a 353.49 mV swing and the model 353.99 mV, so the extracted column's gain is 0.28% above the charge-conservation gain of the capacitors that the model measures on the same extraction. It had read 0.95 mV in the CI of commit 7042be5, before the CMFB's shields moved the bands' spines. Run with `--schematic`, the same bench read 1.275 mV, so the gap lies in the circuit and not only in the extraction; it is not traced yet. The model's own gain error at full scale was 0.52 mV and its offset -0.02 mV. Its noise was 349 uV, because it carries the transistors' noise estimate in slow mode, which misses its row. `make snr` runs the bench at the typical corner and then the model with a 137 Hz sine at 2.5 kHz from 1 to 350 mV of swing, and writes `doc/snr.md` and `doc/snr.png`. That sweep gates nothing.
 
 The planted fault `cap_unit_left_out` (`tests/faults/cap_unit_left_out.patch`) draws a dummy where the fourth unit of C_R belongs, and the mirror draws one where the fourth unit of C_S belongs. The model takes its capacitors from the extracted core, so its gain row must fail. A first version of the patch left a unit out of the schematic only, which the extraction never saw, and after the units were enlarged it no longer applied at all (see the failure notes). In `signoff run signoff/sawcol.toml --only faults` on the shielded layout (branch wt12-cm, on 2026-12-25) the patched core read C_R and C_S of 1568 fF each and a gain error of -86.7 mV, and the fault was caught.
 

@@ -246,7 +246,7 @@ These rows are still open, each with its figure from the clean-clone .ci/run of 
 | noise | 382.6 to 404.5 uV against 300 uV at 85 C, after three recorded attempts on the first design and three on the changed one. The Y-output term stays near 150 uV because the 100 kHz row rate caps the Miller capacitance at today's tail current, the held-input term is the AZ and feedback switches' sampled noise, and the column term (309 to 345 uV) is spread over the pixel's follower, the S switch, the sink's own units and the bias reference. With today's capacitors the estimate cannot fall much below about 320 uV. |
 | noise_stretch | The stretch goal of 200 uV is missed for the same reason, and it gates nothing. |
 | model_noise | 349.3 uV against 300 uV: the model carries the transistors' noise estimate in slow mode, so its noise misses for the reason the noise row misses. |
-| model | 1.005 mV against 1 mV: the extracted column's gain is 0.28% above the charge-conservation gain of the capacitors that the model measures on the same extraction. Not traced yet. |
+| model | 1.005 mV against 1 mV: the extracted column's gain is 0.28% above the charge-conservation gain of the capacitors that the model measures on the same extraction, and the schematic's 0.35% (1.275 mV). Not traced yet. |
 | idd_slow_mismatch | 2.571 to 3.061 uA over 30 mismatch samples at the typical corner, 2 of 30 over 3 uA (nominal 2.846 uA). |
 | overexposure_recovery | 2.041 mV against 2 mV at ss, 85 C and 1.62 V in slow mode (1.870 mV on the schematic). Not traced yet. |
 
