@@ -123,11 +123,13 @@ $(BUILD)/crossings/%.log: all
 	done
 
 # Rows over mismatch that CI leaves out for its CPU budget, run outside CI
-# (mismatch/mismatch.toml). Each bench runs its nominal settings and 30
+# (mismatch/mismatch.toml, which names the rows and through their figures
+# the benches). Each bench runs its nominal settings and 30
 # samples at ss, -10 C and 1.62 V. Every row line of both benches goes to
 # build/mismatch/rows.txt, and the target fails when a bench exits non-zero
 # (a row missed or a run failed) or prints no line for its row.
-MISMATCH_BENCHES := startup modes
+MISMATCH_ROWS := $(shell sed -n 's/^name = "\(.*_mismatch\)"$$/\1/p' mismatch/mismatch.toml)
+MISMATCH_BENCHES := $(sort $(shell sed -n 's/^figure = "\([a-z_]*\)\..*"$$/\1/p' mismatch/mismatch.toml))
 mismatch: all
 	@mkdir -p $(BUILD)/mismatch
 	@rm -f $(BUILD)/mismatch/rows.txt
@@ -136,7 +138,7 @@ mismatch: all
 	    --out $(BUILD)/mismatch/$$bench > $(BUILD)/mismatch/$$bench.log 2>&1 || status=1; \
 	  grep '^row ' $(BUILD)/mismatch/$$bench.log >> $(BUILD)/mismatch/rows.txt; \
 	done; \
-	for row in startup_mismatch modes_cm_mismatch; do \
+	for row in $(MISMATCH_ROWS); do \
 	  grep -q "^row $$row, " $(BUILD)/mismatch/rows.txt || { echo "no figure for $$row"; status=1; }; \
 	done; \
 	cat $(BUILD)/mismatch/rows.txt; exit $$status

@@ -10,7 +10,14 @@ diagnosed on the held decks and the OTA run over 30 mismatch samples (N1 to
 N8). Each finding below gives the case
 that failed, how serious it is, the fix that the design now carries, and the
 bench, test or run of this project that shows it. Bench names are those of
-``signoff/sawcol.toml``.
+``signoff/sawcol.toml``, and the rows over mismatch of the start-up and modes
+benches stand in ``mismatch/mismatch.toml``, outside CI.
+
+Every fix below is built. What is still open is listed in
+``signoff/pending``: the noise row and the model's noise (N1, N4 and the
+noise budget of issue 12), the slow current over mismatch (N5), the model's
+agreement with the extracted column, and the recovery from an overexposed
+slow row at ss, 85 C.
 
 .. list-table::
    :header-rows: 1

@@ -21,7 +21,7 @@ The [datasheet](doc/datasheet.md) is the user guide for placing the column: its 
 ## Results
 
 <!-- results begin -->
-Figures from the clean-clone .ci/run of commit bc28487 on 2026-12-25. The sign-off command wrote this table, and doc/scripts/readme_tables.tcl copied it here.
+Figures from the clean-clone .ci/run of commit 26be2dd on 2026-12-25. The sign-off command wrote this table, and doc/scripts/readme_tables.tcl copied it here.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -66,8 +66,6 @@ Figures from the clean-clone .ci/run of commit bc28487 on 2026-12-25. The sign-o
 | Either mode: output common mode against VCM when the ADC samples a row lit at ten times full scale | at most 30 | 5.391 | mV | tt_27C_1v80 fast=0 | 0.658 | 5.391 | met on the schematic |
 | Fast mode, every one of 30 mismatch samples: mean supply current over a row | at most 25 | 21.054 | uA | tt_27C_1v80 sample 23 | 17.724 | 21.054 | met on the schematic |
 | Slow mode, every one of 30 mismatch samples: mean supply current over a row | at most 3 | 3.0609 | uA | tt_27C_1v80 sample 23 | 2.5712 | 3.0609 | missed on the schematic |
-| Supply ramp from 0 V in slow mode, every one of 30 mismatch samples: output common mode against VCM at the end of the third Y, worse of the two starts | at most 30 | 26.274 | mV | ss_m10C_1v62 fast=0 sample 25 | 1.3434 | 26.274 | met on the schematic |
-| Every one of 30 mismatch samples: output common mode against vcm in the first sampled row after each speed change, glitch and reset | at most 30 | 22.493 | mV | ss_m10C_1v62 sample 25 | 2.8161 | 22.493 | met on the schematic |
 | Slow mode, every one of 30 mismatch samples: output common mode against VCM when the ADC samples a row lit at ten times full scale | at most 30 | 27.35 | mV | ss_m10C_1v62 fast=0 sample 25 | 0.3813 | 27.35 | met on the schematic |
 | Model, slow mode: gain error at full scale, (gain - 1) x 350 mV | at least -2, at most 2 | 0.51959 | mV | tt_27C_1v80 | 0.51959 | 0.51959 | met on the schematic |
 | Model, slow mode: output offset, the OTA's residue and the switches' injection | at least -3, at most 3 | -0.017511 | mV | tt_27C_1v80 | -0.017511 | -0.017511 | met on the schematic |
@@ -75,7 +73,7 @@ Figures from the clean-clone .ci/run of commit bc28487 on 2026-12-25. The sign-o
 | Extracted core: largest difference between a net's coupling to outp and its mirror's to outn, or to inp and inn | at most 2 | 0.36 | fF | tt_27C_1v80 | 0.36 | 0.36 | met |
 <!-- results end -->
 
-The column benches (column, settle, inl, offset, idd, startup, modes, overexposure) simulate the extracted core: `sawcol_core` as drawn in Magic and extracted by the sign-off command with capacitance only, together with the pixel, the bias and the kit buffers from their schematics. The sign-off table marks their rows "met on the schematic" all the same. Each run's folder holds the netlists it used, and there `sawcol_core.spice` is the one extracted by Magic while the pixel, the bias and the buffers are schematics. The switch, ota_op, ota_ac, class_ab and ota_transfer benches judge leaf blocks on their schematics, and the four OTA benches close the OTA's common mode with an ideal source in place of the CMFB. The loop and noise benches run the extracted core as well. The noise bench reaches the core's inner nodes under their extracted names, and the loop bench writes the extraction again with its probes between the OTA's output devices and Miller network on one side and the rest of the core on the other. Because the extraction renumbers its devices, the noise estimate's tables by device come from a run with `--schematic`. The model bench's gain, offset and noise rows are figures of the real-number model, described below. The seq_bench and seq_reset rows judge the sequencer's RTL in Icarus, and the seq_setup, seq_hold and seq_route rows its netlist as the kit's flow routed it. Rows that miss are listed with their best figures in `signoff/pending`; no part is left unbuilt.
+The column benches (column, settle, inl, offset, idd, startup, modes, overexposure) simulate the extracted core: `sawcol_core` as drawn in Magic and extracted by the sign-off command with capacitance only, together with the pixel, the bias and the kit buffers from their schematics. The sign-off table marks their rows "met on the schematic" all the same. Each run's folder holds the netlists it used, and there `sawcol_core.spice` is the one extracted by Magic while the pixel, the bias and the buffers are schematics. The switch, ota_op, ota_ac, class_ab and ota_transfer benches judge leaf blocks on their schematics, and the four OTA benches close the OTA's common mode with an ideal source in place of the CMFB. The loop and noise benches run the extracted core as well. The noise bench reaches the core's inner nodes under their extracted names, and the loop bench writes the extraction again with its probes between the OTA's output devices and Miller network on one side and the rest of the core on the other. Because the extraction renumbers its devices, the noise estimate's tables by device come from a run with `--schematic`. The coupling bench reads the extracted core's capacitors without simulating. The model bench's gain, offset and noise rows are figures of the real-number model, described below. The seq_bench and seq_reset rows judge the sequencer's RTL in Icarus, and the seq_setup, seq_hold and seq_route rows its netlist as the kit's flow routed it. Rows that miss are listed with their best figures in `signoff/pending`; no part is left unbuilt.
 
 ## How the testbenches run the column
 
@@ -91,7 +89,7 @@ The loop and noise benches need an operating point, which the co-simulated seque
 
 The model bench (`model/model_bench.tcl`) takes every parameter from block runs at the corner that it is given. The capacitors come from the AC current of the extracted core's switch-capacitor network, the OTA's gain, bandwidth, slew rate and offset from the OTA alone, the injection and common mode from the column with its line held for both samples, and the noise terms from the noise bench in slow mode. It then runs the column on transistors over slow rows from the dark level to 365 mV, gives the model the same column levels at R and S, and prints `agree_mv`, the worst difference of differential output. The model runs without noise for that comparison, because the transistors make none in a transient. The bench takes about two minutes at the typical corner, with at most two ngspice runs at once.
 
-In the clean-clone .ci/run of commit bc28487 the model agreed with the extracted column within 1.005 mV, just over the 1 mV of its row, which is listed in `signoff/pending`: on the top row the transistors read 355.00 mV from a 353.49 mV swing and the model 353.99 mV, so the extracted column's gain is 0.28% above the charge-conservation gain of the capacitors that the model measures on the same extraction. It had read 0.95 mV in the CI of commit 7042be5, before the CMFB's shields moved the bands' spines. Run with `--schematic`, the same bench read 1.275 mV, so the gap lies in the circuit and not only in the extraction; it is not traced yet. The model's own gain error at full scale was 0.52 mV and its offset -0.02 mV. Its noise was 349 uV, because it carries the transistors' noise estimate in slow mode, which misses its row. `make snr` runs the bench at the typical corner and then the model with a 137 Hz sine at 2.5 kHz from 1 to 350 mV of swing, and writes `doc/snr.md` and `doc/snr.png`. That sweep gates nothing.
+In the clean-clone .ci/runs of commits bc28487 and 26be2dd the model agreed with the extracted column within 1.005 mV, just over the 1 mV of its row, which is listed in `signoff/pending`: on the top row the transistors read 355.00 mV from a 353.49 mV swing and the model 353.99 mV, so the extracted column's gain is 0.28% above the charge-conservation gain of the capacitors that the model measures on the same extraction. It had read 0.95 mV in the CI of commit 7042be5, before the CMFB's shields moved the bands' spines. Run with `--schematic`, the same bench read 1.275 mV, so the gap lies in the circuit and not only in the extraction; it is not traced yet. The model's own gain error at full scale was 0.52 mV and its offset -0.02 mV. Its noise was 349 uV, because it carries the transistors' noise estimate in slow mode, which misses its row. `make snr` runs the bench at the typical corner and then the model with a 137 Hz sine at 2.5 kHz from 1 to 350 mV of swing, and writes `doc/snr.md` and `doc/snr.png`. That sweep gates nothing.
 
 The planted fault `cap_unit_left_out` (`tests/faults/cap_unit_left_out.patch`) draws a dummy where the fourth unit of C_R belongs, and the mirror draws one where the fourth unit of C_S belongs. The model takes its capacitors from the extracted core, so its gain row must fail. A first version of the patch left a unit out of the schematic only, which the extraction never saw, and after the units were enlarged it no longer applied at all (see the failure notes). In `signoff run signoff/sawcol.toml --only faults` on the shielded layout (branch wt12-cm, on 2026-12-25) the patched core read C_R and C_S of 1568 fF each and a gain error of -86.7 mV, and the fault was caught.
 
@@ -126,7 +124,7 @@ The flow and reset figures come from the clean-clone .ci/run of commit 1302d2c (
 | fast-mode row, mean supply current | 3.61 uA (2390 s of CPU) |
 | slow-mode row, mean supply current | 1.67 uA (16 segments; 27722 s of CPU in the segments taken, and 2896 s in the two untight runs of clocks 100 to 200, which left the RTL) |
 
-The slow figure is well above the architecture's estimate of 0.6 uA with gating: the prescaler's nine enable flip-flops, both gates' latches and the free clock's tree of three clkbuf_2 still switch at 4 MHz. One sequencer serves the whole array, so its current is given once, apart from the column's own supply current (idd_fast 19.5 uA and idd_slow 2.85 uA in the clean-clone .ci/run of commit bc28487, see the results table and the datasheet).
+The slow figure is well above the architecture's estimate of 0.6 uA with gating: the prescaler's nine enable flip-flops, both gates' latches and the free clock's tree of three clkbuf_2 still switch at 4 MHz. One sequencer serves the whole array, so its current is given once, apart from the column's own supply current (idd_fast 19.5 uA and idd_slow 2.85 uA in the clean-clone .ci/runs of commits bc28487 and 26be2dd, see the results table and the datasheet).
 
 ## Running it
 
@@ -182,7 +180,7 @@ The input pair is interdigitated A B B A B A A B across the axis. The folding so
 
 The `coupling` bench reads the extracted core and prints, in fF, the largest difference over every net between its coupling to outp and its mirror's coupling to outn, and likewise for inp and inn, naming the net. A shared net is compared with itself. The `coupling_pn` row holds the larger of the two to 2 fF. `make layout` writes `build/layout/sawcol_core.gds`, and `make layout-png` redraws the picture above through KLayout.
 
-`signoff/sawcol_core.toml` checks the drawn core alone: DRC with the PDK's rules, LVS against `spice/sawcol_core.spice` and its leaf netlists, and the settle row on the extracted core. `signoff/sawcol.toml` lists the same cell, so every column bench runs the extracted core. The layout fault `cap_unit_swapped` (a C_FN unit drawn where a C_R unit belongs, and by the mirror a C_FP unit where a C_S unit belongs) must fail LVS. In the clean-clone .ci/run of commit bc28487, `signoff/sawcol_core.toml` ended in SIGNOFF PASS: no DRC error from Magic or KLayout, an LVS match, the settle row at 0.001 mV or less at every corner on the extracted core, the layout fault caught, and an area of 75,270 um2.
+`signoff/sawcol_core.toml` checks the drawn core alone: DRC with the PDK's rules, LVS against `spice/sawcol_core.spice` and its leaf netlists, and the settle row on the extracted core. `signoff/sawcol.toml` lists the same cell, so every column bench runs the extracted core. The layout fault `cap_unit_swapped` (a C_FN unit drawn where a C_R unit belongs, and by the mirror a C_FP unit where a C_S unit belongs) must fail LVS. In the clean-clone .ci/runs of commits bc28487 and 26be2dd, `signoff/sawcol_core.toml` ended in SIGNOFF PASS: no DRC error from Magic or KLayout, an LVS match, the settle row at 0.001 mV or less at every corner on the extracted core, the layout fault caught, and an area of 75,270 um2.
 
 `layout/parts.toml` checks the switch-capacitor network, the CMFB and the OTA as cells of their own, which helps when LVS of the whole core fails. Build them with `make layout-parts` and run `signoff run layout/parts.toml` by hand.
 
@@ -197,29 +195,29 @@ Two rows over mismatch, `startup_mismatch` and `modes_cm_mismatch`, take 30 samp
 ## Benches
 
 <!-- benches begin -->
-Runs of each bench in the clean-clone .ci/run of commit bc28487 on 2026-12-25, at every corner, sample and setting, with the wall time between each run's deck and the end of its log. The runs shared the machine's cores, so a time is longer than the same run alone.
+Runs of each bench in the clean-clone .ci/run of commit 26be2dd on 2026-12-25, at every corner, sample and setting, with the wall time between each run's deck and the end of its log. The runs shared the machine's cores, so a time is longer than the same run alone.
 
 | Bench | Runs | Wall time of its runs (s) |
 |---|---|---|
-| class_ab | 8 | 3 |
-| column | 4 | 211 |
+| class_ab | 8 | 4 |
+| column | 4 | 336 |
 | coupling | 4 | 0 |
-| idd | 31 | 1985 |
-| inl | 4 | 515 |
-| loop | 38 | 1293 |
-| model | 1 | 156 |
-| modes | 35 | 2671 |
-| noise | 8 | 324 |
-| offset | 30 | 972 |
-| ota_ac | 70 | 228 |
-| ota_op | 68 | 37 |
-| overexposure | 38 | 1669 |
-| seq_bench | 1 | 4 |
-| seq_flow | 1 | 149 |
+| idd | 31 | 1566 |
+| inl | 4 | 479 |
+| loop | 38 | 1114 |
+| model | 1 | 151 |
+| modes | 5 | 374 |
+| noise | 8 | 296 |
+| offset | 30 | 904 |
+| ota_ac | 70 | 198 |
+| ota_op | 68 | 32 |
+| overexposure | 38 | 1586 |
+| seq_bench | 1 | 5 |
+| seq_flow | 1 | 146 |
 | seq_reset | 1 | 1 |
-| settle | 4 | 252 |
-| startup | 42 | 4606 |
-| switch | 4 | 2 |
+| settle | 4 | 361 |
+| startup | 12 | 1048 |
+| switch | 4 | 1 |
 <!-- benches end -->
 
 ## Layout of the repository

@@ -93,7 +93,7 @@ The sequencer goes through the kit's stock OpenROAD flow for sky130_fd_sc_hd (se
 ## Electrical characteristics
 
 <!-- characteristics begin -->
-Figures from the clean-clone .ci/run of commit bc28487 on 2026-12-25, copied from the sign-off tables by doc/scripts/datasheet_tables.tcl.
+Figures from the clean-clone .ci/run of commit 26be2dd on 2026-12-25, copied from the sign-off tables by doc/scripts/datasheet_tables.tcl.
 
 | Row | Characteristic | Limit | Worst | Range | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -138,8 +138,6 @@ Figures from the clean-clone .ci/run of commit bc28487 on 2026-12-25, copied fro
 | overexposure_cm | Either mode: output common mode against VCM when the ADC samples a row lit at ten times full scale | at most 30 | 5.391 | 0.658 to 5.391 | mV | tt_27C_1v80 fast=0 | extracted core | met |
 | idd_fast_mismatch | Fast mode, every one of 30 mismatch samples: mean supply current over a row | at most 25 | 21.054 | 17.724 to 21.054 | uA | tt_27C_1v80 sample 23 | extracted core | met |
 | idd_slow_mismatch | Slow mode, every one of 30 mismatch samples: mean supply current over a row | at most 3 | 3.0609 | 2.5712 to 3.0609 | uA | tt_27C_1v80 sample 23 | extracted core | missed |
-| startup_mismatch | Supply ramp from 0 V in slow mode, every one of 30 mismatch samples: output common mode against VCM at the end of the third Y, worse of the two starts | at most 30 | 26.274 | 1.3434 to 26.274 | mV | ss_m10C_1v62 fast=0 sample 25 | extracted core | met |
-| modes_cm_mismatch | Every one of 30 mismatch samples: output common mode against vcm in the first sampled row after each speed change, glitch and reset | at most 30 | 22.493 | 2.8161 to 22.493 | mV | ss_m10C_1v62 sample 25 | extracted core | met |
 | overexposure_cm_mismatch | Slow mode, every one of 30 mismatch samples: output common mode against VCM when the ADC samples a row lit at ten times full scale | at most 30 | 27.35 | 0.3813 to 27.35 | mV | ss_m10C_1v62 fast=0 sample 25 | extracted core | met |
 | model_gain | Model, slow mode: gain error at full scale, (gain - 1) x 350 mV | at least -2, at most 2 | 0.51959 |  | mV | tt_27C_1v80 | model against the extracted column | met |
 | model_offset | Model, slow mode: output offset, the OTA's residue and the switches' injection | at least -3, at most 3 | -0.017511 |  | mV | tt_27C_1v80 | model against the extracted column | met |
@@ -197,7 +195,7 @@ The core is drawn in Magic with the PDK's device generators, and every row is mi
 ## Area and supply current
 
 <!-- figures begin -->
-From the clean-clone .ci/run of commit bc28487 on 2026-12-25, copied by doc/scripts/datasheet_tables.tcl.
+From the clean-clone .ci/run of commit 26be2dd on 2026-12-25, copied by doc/scripts/datasheet_tables.tcl.
 
 | Figure | Value | Unit |
 |---|---|---|
@@ -219,7 +217,7 @@ One sequencer serves the whole array, so an array adds these figures once, besid
 ## Dark level
 
 <!-- dark begin -->
-Lowest swing of the inl bench at each corner, from the clean-clone .ci/run of commit bc28487 on 2026-12-25, copied by doc/scripts/datasheet_tables.tcl.
+Lowest swing of the inl bench at each corner, from the clean-clone .ci/run of commit 26be2dd on 2026-12-25, copied by doc/scripts/datasheet_tables.tcl.
 
 | Corner | Process | Supply (V) | Temperature (C) | Dark slow row (mV) |
 |---|---|---|---|---|
@@ -239,7 +237,7 @@ The modes rows judge the worst row after a speed change mid-row either way, afte
 
 ## Open items
 
-These rows are still open, each with its figure from the clean-clone .ci/run of commit bc28487 on 2026-12-25. All but noise_stretch are listed in the project's pending list; noise_stretch is a stretch goal, which gates nothing and is not listed there.
+These rows are still open, each with its figure from the clean-clone .ci/run of commit 26be2dd on 2026-12-25 (the same as in that of bc28487). All but noise_stretch are listed in the project's pending list; noise_stretch is a stretch goal, which gates nothing and is not listed there.
 
 | Item | Reason |
 |---|---|
