@@ -210,8 +210,7 @@ slow row at ss, 85 C.
        with an error when a swing leaves its range. In slow mode the
        sequencer runs the ticks from the fall of R to the fall of S at one
        and two clocks, so the diffusion leaks for 8.5 us rather than
-       110 us between the samples, and the column sink takes 0.3 uA there
-       so the line settles inside the shorter S.
+       110 us between the samples, and the column sink takes 0.3 uA there.
      - Rows ``settle_swing_low``, ``settle_swing_high`` (bench
        ``settle``), ``inl_swing_low`` and ``inl_swing_high`` (bench
        ``inl``, which also prints the dark level of a slow row,

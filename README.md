@@ -77,7 +77,7 @@ The column benches (column, settle, inl, offset, idd, startup, modes, overexposu
 
 ## How the testbenches run the column
 
-Each column testbench is a plain ngspice deck that instantiates the pixel, the 1 pF column line, the column, 2 pF of ADC load per side, the references and the sequencer (`benches/include/column_bench.spice`). The sequencer RTL runs in d_cosim with Icarus on a digital clock, and its phases leave through dac_bridge outputs with 1 ns edges into the column's own kit buffers. Every figure is read at the falling edge of `smp`, the ADC's sampling phase, which falls one tick before Y. The swing is measured on the column line 2 ns before the falling edges of R and S, ahead of the kicks of their own switches, so the readout is judged against what the pixel really delivered. In slow mode the sequencer runs the ticks from the fall of R to the fall of S at one and two clocks, so the two samples are 8.5 us apart and the floating diffusion's leakage at 85 C adds under 1 mV to a dark row. TG then lasts 2 us in both modes, and the testbenches use the same light in both. The column sink's gate is held on a capacitor outside RS, Y and the C2 refreshes, and a plain operating point would leave it near 0 V, so the decks hold the column's RS input high for their operating point and first microsecond (not the start-up bench, which ramps the supply from 0 V).
+Each column testbench is a plain ngspice deck that instantiates the pixel, the 1 pF column line, the column, 2 pF of ADC load per side, the references and the sequencer (`benches/include/column_bench.spice`). The sequencer RTL runs in d_cosim with Icarus on a digital clock, and its phases leave through dac_bridge outputs with 1 ns edges into the column's own kit buffers. Every figure is read at the falling edge of `smp`, the ADC's sampling phase, which falls one tick before Y. The swing is measured on the column line 2 ns before the falling edges of R and S, ahead of the kicks of their own switches, so the readout is judged against the levels that it sampled, which near full scale fall short of the pixel's settled level because the line is still settling when S falls. In slow mode the sequencer runs the ticks from the fall of R to the fall of S at one and two clocks, so the two samples are 8.5 us apart and the floating diffusion's leakage at 85 C adds under 1 mV to a dark row. TG then lasts 2 us in both modes, and the testbenches use the same light in both. The column sink's gate is held on a capacitor outside RS, Y and the C2 refreshes, and a plain operating point would leave it near 0 V, so the decks hold the column's RS input high for their operating point and first microsecond (not the start-up bench, which ramps the supply from 0 V).
 
 Note that Icarus cannot go back in time, so a time step that ngspice cuts after the co-simulation has run loses phase edges. The d_cosim model therefore has a 200 ns output delay, and every column deck limits its time step to that delay, so no output is ever scheduled in the past. The phases all arrive 200 ns after their clock edge, which no figure sees.
 

@@ -55,7 +55,7 @@ The sequencer has these pins:
 | ADC load | 2 per side | pF |
 | Column line | 1 | pF |
 
-The testbenches drive vcm through 200 Ohm with 5 pF to ground, model the column line as 0.5 pF, 500 Ohm and 0.5 pF, and feed the sequencer's phases to the column with 1 ns edges. The column sink in the bias block carries about 1 uA in fast mode and 0.3 uA in slow mode, where eight more units join the tenth that the speed switch leaves, so the column line settles inside the shorter slow S phase. The sink keeps 98% of its current down to a column level of 108 to 121 mV over the corners (sink bench), so at ss, -10 C, where the column bench's lowest level is 65 mV, the sink carries 93% of its saturated current there. At full scale each output swings from about 0.725 to 1.075 V.
+The testbenches drive vcm through 200 Ohm with 5 pF to ground, model the column line as 0.5 pF, 500 Ohm and 0.5 pF, and feed the sequencer's phases to the column with 1 ns edges. The column sink in the bias block carries about 1 uA in fast mode and 0.3 uA in slow mode, where eight more units join the tenth that the speed switch leaves, but the column line is still settling when S falls at large swings, so the signal level held on C_S, and the output with it, falls short of the pixel's settled level near full scale, most in slow mode. The sink keeps 98% of its current down to a column level of 108 to 121 mV over the corners (sink bench), so at ss, -10 C, where the column bench's lowest level is 65 mV, the sink carries 93% of its saturated current there. At full scale each output swings from about 0.725 to 1.075 V.
 
 ## Modes and phases
 
@@ -80,7 +80,7 @@ Every pair of phases that shares a node has at least one tick between them. C1 a
 
 The ADC must take its sample at the falling edge of smp. smp falls at the start of tick 65, one tick before Y opens the feedback at the start of tick 66, so the ADC samples the settled output and never the step when Y opens. The adc_sample_lead row below gives the lead measured on the column.
 
-The speed takes effect through spd, which the sequencer changes only at tick 0, ten ticks before R. A speed change therefore moves the bias and the timing together at the next row start, and a glitch on the fast pin never reaches the bias. Reset is synchronous: Y falls first, AZ rises one tick later (20 clocks in slow mode, whichever tick reset meets), every column phase then stays low, and C1 and C2 keep alternating, so the common mode converges before the first row. After rst_n is released the sequencer waits two clocks, so the first row runs at the synchronised speed. Hold reset for 20 us after the supply settles, as the testbenches do, and discard the first row after reset.
+The speed takes effect through spd, which the sequencer changes only at tick 0, ten ticks before R. A speed change therefore moves the bias and the timing together at the next row start, and fast is sampled two clocks before each row start, so a glitch that covers that clock edge sets the speed of the whole next row, while a glitch at any other time never reaches the bias. Reset is synchronous: Y falls first, AZ rises one tick later (20 clocks in slow mode, whichever tick reset meets), every column phase then stays low, and C1 and C2 keep alternating, so the common mode converges before the first row. After rst_n is released the sequencer waits two clocks, so the first row runs at the synchronised speed. Hold reset for 20 us after the supply settles, as the testbenches do, and discard the first row after reset.
 
 ## Sequencer
 
@@ -172,7 +172,7 @@ The inl testbench reads eight slow rows from the dark level to full scale at eve
 
 ![Differential output during Y in fast mode](settling_fast.png)
 
-The column testbench runs fast rows at every corner. The plot shows the Y phase of its row whose output lies nearest 350 mV, with that row's output at the end of Y in the legend. The lower plot is the distance from the output at the end of Y, on a log scale. Every corner comes within 10 uV of the end of Y in about 2 us of the 5 us phase. The settle rows hold the output at the end of Y against its final value, read after a Y stretched by stopping the clock.
+The column testbench runs fast rows at every corner. The plot shows the Y phase of its row whose output lies nearest 350 mV, with that row's output at the end of Y in the legend. The lower plot is the distance from the output at the end of Y, on a log scale. Every corner comes within 10 uV of the end of Y by about 3.6 us of the 5 us phase, ss_85C_1v62 last, as the lower plot shows. The settle rows hold the output at the end of Y against its final value, read after a Y stretched by stopping the clock.
 
 ### Noise
 
