@@ -21,7 +21,7 @@ The [datasheet](doc/datasheet.md) is the user guide for placing the column: its 
 ## Results
 
 <!-- results begin -->
-Figures from the clean-clone .ci/run of commit 26be2dd on 2026-12-25. The sign-off command wrote this table, and doc/scripts/readme_tables.tcl copied it here.
+Figures from the clean-clone .ci/run of commit e18994a on 2026-12-25. The sign-off command wrote this table, and doc/scripts/readme_tables.tcl copied it here.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -195,29 +195,29 @@ Two rows over mismatch, `startup_mismatch` and `modes_cm_mismatch`, take 30 samp
 ## Benches
 
 <!-- benches begin -->
-Runs of each bench in the clean-clone .ci/run of commit 26be2dd on 2026-12-25, at every corner, sample and setting, with the wall time between each run's deck and the end of its log. The runs shared the machine's cores, so a time is longer than the same run alone.
+Runs of each bench in the clean-clone .ci/run of commit e18994a on 2026-12-25, at every corner, sample and setting, with the wall time between each run's deck and the end of its log. The runs shared the machine's cores, so a time is longer than the same run alone.
 
 | Bench | Runs | Wall time of its runs (s) |
 |---|---|---|
-| class_ab | 8 | 4 |
-| column | 4 | 336 |
+| class_ab | 8 | 5 |
+| column | 4 | 282 |
 | coupling | 4 | 0 |
-| idd | 31 | 1566 |
-| inl | 4 | 479 |
-| loop | 38 | 1114 |
-| model | 1 | 151 |
-| modes | 5 | 374 |
-| noise | 8 | 296 |
-| offset | 30 | 904 |
-| ota_ac | 70 | 198 |
-| ota_op | 68 | 32 |
-| overexposure | 38 | 1586 |
-| seq_bench | 1 | 5 |
-| seq_flow | 1 | 146 |
-| seq_reset | 1 | 1 |
-| settle | 4 | 361 |
-| startup | 12 | 1048 |
-| switch | 4 | 1 |
+| idd | 31 | 2677 |
+| inl | 4 | 704 |
+| loop | 38 | 1735 |
+| model | 1 | 282 |
+| modes | 5 | 596 |
+| noise | 8 | 377 |
+| offset | 30 | 1237 |
+| ota_ac | 70 | 200 |
+| ota_op | 68 | 34 |
+| overexposure | 38 | 2270 |
+| seq_bench | 1 | 7 |
+| seq_flow | 1 | 237 |
+| seq_reset | 1 | 2 |
+| settle | 4 | 296 |
+| startup | 12 | 2391 |
+| switch | 4 | 2 |
 <!-- benches end -->
 
 ## Layout of the repository

@@ -93,7 +93,7 @@ The sequencer goes through the kit's stock OpenROAD flow for sky130_fd_sc_hd (se
 ## Electrical characteristics
 
 <!-- characteristics begin -->
-Figures from the clean-clone .ci/run of commit 26be2dd on 2026-12-25, copied from the sign-off tables by doc/scripts/datasheet_tables.tcl.
+Figures from the clean-clone .ci/run of commit e18994a on 2026-12-25, copied from the sign-off tables by doc/scripts/datasheet_tables.tcl.
 
 | Row | Characteristic | Limit | Worst | Range | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -195,7 +195,7 @@ The core is drawn in Magic with the PDK's device generators, and every row is mi
 ## Area and supply current
 
 <!-- figures begin -->
-From the clean-clone .ci/run of commit 26be2dd on 2026-12-25, copied by doc/scripts/datasheet_tables.tcl.
+From the clean-clone .ci/run of commit e18994a on 2026-12-25, copied by doc/scripts/datasheet_tables.tcl.
 
 | Figure | Value | Unit |
 |---|---|---|
@@ -217,7 +217,7 @@ One sequencer serves the whole array, so an array adds these figures once, besid
 ## Dark level
 
 <!-- dark begin -->
-Lowest swing of the inl bench at each corner, from the clean-clone .ci/run of commit 26be2dd on 2026-12-25, copied by doc/scripts/datasheet_tables.tcl.
+Lowest swing of the inl bench at each corner, from the clean-clone .ci/run of commit e18994a on 2026-12-25, copied by doc/scripts/datasheet_tables.tcl.
 
 | Corner | Process | Supply (V) | Temperature (C) | Dark slow row (mV) |
 |---|---|---|---|---|
@@ -237,7 +237,7 @@ The modes rows judge the worst row after a speed change mid-row either way, afte
 
 ## Open items
 
-These rows are still open, each with its figure from the clean-clone .ci/run of commit 26be2dd on 2026-12-25 (the same as in that of bc28487). All but noise_stretch are listed in the project's pending list; noise_stretch is a stretch goal, which gates nothing and is not listed there.
+These rows are still open, each with its figure from the clean-clone .ci/run of commit e18994a on 2026-12-25 (the same as in those of 26be2dd and bc28487). All but noise_stretch are listed in the project's pending list; noise_stretch is a stretch goal, which gates nothing and is not listed there.
 
 | Item | Reason |
 |---|---|

@@ -153,7 +153,7 @@ Doubling was therefore taken. On the OTA of commit e2bc113, at tt and 85 C with 
 
 ## The changed design on the extracted core
 
-The clean-clone .ci/run of commit 26be2dd on 2026-12-25 ran the noise bench, with the same figures as that of commit bc28487, on the extracted core of the changed design (Miller compensation from the class-AB gates, doubled sampling capacitors, the held sink gate and the shielded CMFB plates), at 85 C. Both ss corners run at 85 C and give the same figures.
+The clean-clone .ci/run of commit e18994a on 2026-12-25 ran the noise bench, with the same figures as those of commits 26be2dd and bc28487, on the extracted core of the changed design (Miller compensation from the class-AB gates, doubled sampling capacitors, the held sink gate and the shielded CMFB plates), at 85 C. Both ss corners run at 85 C and give the same figures.
 
 | Corner | Mode | y_output | az_held | column_samples | Total (uV) |
 |---|---|---|---|---|---|
