@@ -190,7 +190,7 @@ The locked corners leave out some combinations of the specification's ranges (fa
 
 ## Rows over mismatch outside CI
 
-Two rows over mismatch, `startup_mismatch` and `modes_cm_mismatch`, take 30 samples of the start-up and modes benches on the extracted core, about 77 CPU minutes together on a two-core machine, which would take CI over its budget of 150 CPU minutes. They stand in `mismatch/mismatch.toml`, which includes `signoff/sawcol.toml`, and run outside CI with `make mismatch`. Their results and the run that made them are in [Rows over mismatch outside CI](doc/mismatch.md): both met, at most 26.27 and 22.49 mV against 30 mV. The other rows over mismatch run in CI and stand in the results table. The clean-clone .ci/run of commit 4f6863d, held to two cores, took 145.9 CPU minutes of user time and 75 minutes; that of commit bc28487, with every row over mismatch and eight cores, took 256 CPU minutes and 35.5 minutes.
+Two rows over mismatch, `startup_mismatch` and `modes_cm_mismatch`, take 30 samples of the start-up and modes benches on the extracted core, about 77 CPU minutes together on a two-core machine, which would take CI over its budget of 150 CPU minutes. They stand in `mismatch/mismatch.toml`, which includes `signoff/sawcol.toml`, and run outside CI with `make mismatch`. Their results and the run that made them are in [Rows over mismatch outside CI](doc/mismatch.md): both met, at most 26.27 and 22.49 mV against 30 mV. The other rows over mismatch run in CI and stand in the results table. The clean-clone .ci/run of commit 4f6863d, held to two cores, took 145.9 CPU minutes of user time and 75 minutes; that of commit bc28487, with every row over mismatch and eight cores, took 256 CPU minutes and 35.5 minutes. With the same rows and figures, the clean-clone .ci/run of commit 4011fab, held to two cores on 2026-12-25, took 181.3 CPU minutes and 93 minutes, over the budget; two eight-core runs of commit e18994a on the same day took 164.3 and 229.0 CPU minutes. The budget is not met on this machine today, and no row has been moved for it yet.
 
 ## Benches
 

@@ -110,7 +110,7 @@ The sequencer now runs the gap after R, TG and the gap before S at one clock a t
 
 **INL bench's top row under 350 mV at ff, 85 C.** In the clean-clone .ci/run of commit 7042be5 the inl bench stopped at ff, 85 C: its top row swung 349.99 mV, under the 350 mV that the inl_swing_high row asks of the bench, so the three INL rows gave no value there. The light of the later rows is set by two calibration rows, and the swing rises faster than the light at that corner, so the row aimed at 365 mV landed 15 mV short. Fix: the top row and the second calibration aim at 375 mV. The top row then swung 361.6 to 372.7 mV over the corners (clean-clone .ci/run of commit bc28487), inside the bench's 350 to 380 mV.
 
-**CI over its CPU budget.** With every row over mismatch in CI, the clean-clone .ci/run of commit bc28487 took 256 CPU minutes of user time and 35.5 minutes on eight cores, against a budget of 150 CPU minutes on a two-core machine. The 30 samples of each row ran on the extracted core, where a run of a column bench costs several times that of the schematic: two runs at once on two cores took 86 to 92 s for a sample of the start-up bench (two columns from a 0 V supply through three slow rows), 65 to 66 s for the modes bench and 41 to 44 s for the idd bench, about 0.8 of what the same runs took in that CI. Scaled so, the run would have needed about 205 CPU minutes on two cores. Fix: the common-mode margin's samples left CI, because 30 of them read 66.1 to 68.6 degrees against 55 (clean-clone .ci/run of commit 7042be5), and the start-up and modes rows over mismatch, about 77 CPU minutes together, run outside CI with `make mismatch` (see the mismatch page). The clean-clone .ci/run of commit 4f6863d, held to two cores with taskset, then took 145.9 CPU minutes of user time and 75 minutes, with every row it judged as in the run of bc28487. The OTA's own phase margins were weighed as a shorter stand-in for the loop's and not taken: with their own feedback network they read 50 to 58 degrees in fast mode, against 61 to 64 for the column loop, so they do not measure the same thing.
+**CI over its CPU budget.** With every row over mismatch in CI, the clean-clone .ci/run of commit bc28487 took 256 CPU minutes of user time and 35.5 minutes on eight cores, against a budget of 150 CPU minutes on a two-core machine. The 30 samples of each row ran on the extracted core, where a run of a column bench costs several times that of the schematic: two runs at once on two cores took 86 to 92 s for a sample of the start-up bench (two columns from a 0 V supply through three slow rows), 65 to 66 s for the modes bench and 41 to 44 s for the idd bench, about 0.8 of what the same runs took in that CI. Scaled so, the run would have needed about 205 CPU minutes on two cores. Fix: the common-mode margin's samples left CI, because 30 of them read 66.1 to 68.6 degrees against 55 (clean-clone .ci/run of commit 7042be5), and the start-up and modes rows over mismatch, about 77 CPU minutes together, run outside CI with `make mismatch` (see the mismatch page). The clean-clone .ci/run of commit 4f6863d, held to two cores with taskset, then took 145.9 CPU minutes of user time and 75 minutes, with every row it judged as in the run of bc28487. The OTA's own phase margins were weighed as a shorter stand-in for the loop's and not taken: with their own feedback network they read 50 to 58 degrees in fast mode, against 61 to 64 for the column loop, so they do not measure the same thing. Still open: with the same rows and figures, the clean-clone .ci/run of commit 4011fab, held to two cores on 2026-12-25, took 181.3 CPU minutes of user time and 93 minutes, and two eight-core runs of commit e18994a that day took 164.3 and 229.0, so this machine's user time for the same work varies by a third from run to run, and the 4 CPU minutes of margin measured on 4f6863d are gone. Not fixed yet.
 
 **Common mode rang at 6.5 MHz in slow mode.** Through every slow-mode Y the outputs swung 30 to 60 mV peak to peak at 6.5 to 8 MHz, the INL bench read 64 mV, and the small-signal benches found no DC state to hold. A held operating point kicked by 2 fC grew into the same ring with 5 ns steps, so it was the circuit, through the OTA's shared bias nodes vcp and vfn, which carry only 0.1 uA in slow mode. The return ratio at the OTA outputs did not show it, because that loop does not pass through the probes. Fix: 1 pF MIM decoupling on vcp (to vdd) and on vfn (to vss). Gear integration had hidden the ring at first, so every run keeps the trapezoidal rule.
 
